@@ -1,0 +1,42 @@
+# ==============================================================================
+# Makefile : ARLINQ netlists, logic, tests and sign-off
+# ==============================================================================
+
+SHELL   := /bin/bash
+PYTHON  ?= .venv/bin/python
+XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+CELLS   := dco coil div2 phase_buf counter dtc tdc bias sampler_load
+BUILT   := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists venv test clean
+
+all: netlists
+
+# ------------------------------------------------------------------------------
+# Cell netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(BUILT)
+
+build/cells/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschemrc
+	@mkdir -p $(HOME)/.xschem build/cells
+	$(XSCHEM) -o build/cells $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Python environment and tests
+# ------------------------------------------------------------------------------
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build run
