@@ -9,9 +9,11 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set
 CELLS   := dco coil div2 phase_buf counter dtc tdc bias sampler_load
 BUILT   := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists venv test clean
+.PHONY: all netlists venv test loop clean
 
-all: netlists
+all: netlists logic-cosim
+
+include rtl/Makefile.inc
 
 # ------------------------------------------------------------------------------
 # Cell netlists
@@ -35,8 +37,16 @@ venv: .venv/done
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: venv
+test: venv logic-sim
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Typical-corner loop on transistors
+# ------------------------------------------------------------------------------
+
+loop: all venv
+	signoff sim signoff/arlinq.toml settle --corner tt
+	signoff sim signoff/arlinq.toml cycles --corner tt
 
 clean:
 	rm -rf build run

@@ -78,7 +78,7 @@ def compose(body, header_file, netlist_files):
 
 def run(deck_text, folder, name="run"):
     """Run one deck in its own folder. Returns the printed figures and the log."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     deck = folder / f"{name}.spice"
@@ -130,7 +130,7 @@ def corner_header(folder, corner=None, seed=None):
 
 def run_bench(body, folder, corner=None, seed=None):
     """Compose a bench body with the corner and the cells, run it, and return its figures."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text = compose(body, corner_header(folder, corner, seed), cell_netlists())
     values, _ = run(text, folder, Path(body).stem)
