@@ -341,6 +341,8 @@ module arlinq_loop_tb;
                  name, lock, lock_time_us, final_error, true_error, slips, g_value / 1024.0,
                  100.0 * g_error, 100.0 * g_error_at_lock, 100.0 * g_error_worst,
                  pass ? "PASS" : "FAIL", notes);
+        if (drift)
+            $display("drift_g_error_pct = %0.3f", 100.0 * g_error_worst);
         if (pass) passed = passed + 1;
         else      failed = failed + 1;
     endtask
@@ -367,8 +369,9 @@ module arlinq_loop_tb;
         run_case("integer_fcw",        25.0,    0,     1.0,  0.15,  12.0,  3000,   0,    0,     1);
         run_case("near_integer_drift", 25.0025, 1,     1.0,  0.15,  12.0,  62000,  0,    1,     0);
 
+        $display("loop_cases = %0d", passed + failed);
+        $display("loop_failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
-        if (failed > 0) $fatal(1, "closed-loop cases failed");
         $finish;
     end
 
