@@ -4,7 +4,7 @@
 
 SHELL   := /bin/bash
 PYTHON  ?= .venv/bin/python
-XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM  := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 CELLS   := dco coil div2 phase_buf counter dtc tdc bias sampler_load
 BUILT   := $(CELLS:%=build/cells/%.spice)
@@ -25,6 +25,7 @@ build/cells/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschemrc
 	@mkdir -p $(HOME)/.xschem build/cells
 	$(XSCHEM) -o build/cells $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: a sub-cell is missing"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Python environment and tests
