@@ -5,6 +5,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice
@@ -13,11 +14,15 @@ BENCHES = ("dco", "dtc", "tdc", "counter", "bias")
 
 
 def measure(folder, corner=None):
-    """Run every block bench in its own folder and gather the figures."""
+    """Run every block bench in its own folder, side by side, and gather the figures."""
+
+    def one(name):
+        return ngspice.run_bench(ngspice.ROOT / "benches" / f"{name}.cir", Path(folder) / name, corner)
+
     found = {}
-    for name in BENCHES:
-        values = ngspice.run_bench(ngspice.ROOT / "benches" / f"{name}.cir", Path(folder) / name, corner)
-        found.update(values)
+    with ThreadPoolExecutor(len(BENCHES)) as pool:
+        for values in pool.map(one, BENCHES):
+            found.update(values)
     return found
 
 

@@ -17,6 +17,10 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?\d+)?|
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open input file|is not a valid .* line|Too (few|many) parameters", re.M)
 
+# The Icarus shim of d_cosim prints this when ngspice rejects a time step that the logic has
+# already run past, and carries on. Decks with d_cosim check the logic's outputs themselves.
+SHIM_REVERSAL = re.compile(r"^Error: time reversal \([-+0-9.e]+->[-+0-9.e]+\) in Icarus Shim VPI!$")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -88,7 +92,7 @@ def run(deck_text, folder, name="run"):
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     log = done.stdout
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.split("\n") if ERROR.search(line)]
+    errors = [line for line in log.split("\n") if ERROR.search(line) and not SHIM_REVERSAL.match(line.strip())]
     if done.returncode != 0 or errors:
         raise SimulationError(f"{deck}: ngspice failed: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
     return figures(log), log

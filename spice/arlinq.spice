@@ -6,6 +6,10 @@
 * output cells and input pins, on their own supply VDDD, so that VDD carries
 * the analog blocks alone.
 
+* A call of this subcircuit has 131 nodes. ngspice reads a node past about the
+* hundredth as a parameter of the same name, so the supplies must not be given
+* a parameter's name (vdd) at the call.
+
 .subckt arlinq fref rst_n en_bias en_dco en_div
 + band[4] band[3] band[2] band[1] band[0]
 + fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0]

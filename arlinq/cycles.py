@@ -1,0 +1,590 @@
+# ==============================================================================
+# cycles.py : ten reference cycles with every block as transistors
+# ==============================================================================
+
+import argparse
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from . import fit, measure, ngspice
+from .measure import MeasurementError
+
+CYCLES        = 10         # closed-loop reference cycles judged
+START_CYCLES  = 3          # logic clocks from reset to the aligning clock
+ALIGN_CLOCK   = START_CYCLES + 1
+ERROR_UI      = 0.15       # DCO lag placed at the aligning reference edge
+DEADBAND_UI   = 0.02
+POWER_CYCLES  = 8
+TANK_SWING    = 0.4        # V a side
+FIRST_FALL    = 0.3e-9     # first FREF falling edge, which is the first logic clock
+START_SPACING = 4e-9       # between the first two logic clocks, half the reference period
+RESET_TIME    = 0.1e-9
+OUTPUT_SETTLE = 1e-9       # after a logic clock, when its fine code is read at the kit buffers
+COUNT_SETTLE  = 2e-9       # after a reference edge, when its COUNT is read at the logic's pins
+PRE_SETTLE    = 1.5e-9     # CKFB edges before this are left out of the pre-run fit
+PRE_STOP      = 4.5e-9
+FINE_TRIES    = 2
+FINE_LIMIT    = 1.0        # fine codes of frequency error that a pre-run corrects
+STEP          = "1p"
+MAX_STEP      = "3p"       # 50 points a DCO cycle
+
+TOP     = "arlinq_cycles_bench"
+SOURCES = ("rtl/arlinq_loop.sv", "rtl/arlinq_cosim.sv", "benches/cycles/arlinq_cycles_bench.sv")
+RECORD  = ("time_ps", "rst_n", "running", "phr", "residue", "code", "count", "tdc_ones", "early",
+           "saturated", "phase_error", "fine", "g_value", "tracking", "lock")
+SAVED   = ("v(fref)", "v(clk)", "v(xarlinq.ckfb)", "v(xarlinq.fref_dly)", "v(xarlinq.ck_tdc)",
+           "v(xarlinq.tankp)", "v(xarlinq.tankn)", "i(vdd)", *(f"v(fine{bit})" for bit in range(8)),
+           *(f"v(count{bit})" for bit in range(8)))
+
+
+# ------------------------------------------------------------------------------
+# Schedule and detector
+# ------------------------------------------------------------------------------
+
+def logic_clock(clock, first_fall=FIRST_FALL):
+    """Time of logic clock number clock (1 for the first after reset).
+
+    Clocks 1 and 2 only step the logic's start-up counter, so they come at twice the reference
+    rate, with FREF pulses still long enough for the DTC. From reference edge 3 on, FREF runs
+    at its own period.
+    """
+    clock = np.asarray(clock)
+    if np.any(clock < 1):
+        raise MeasurementError("logic clocks are numbered from 1")
+    regular = first_fall + START_SPACING * 1.5 + (clock - 3) * fit.REF_PERIOD + fit.REF_PERIOD / 2
+    return np.where(clock < 3, first_fall + (clock - 1) * START_SPACING, regular)
+
+
+def reference_edge(clock, first_fall=FIRST_FALL):
+    """Time of the FREF rising edge that logic clock number clock measures."""
+    clock = np.asarray(clock)
+    if np.any(clock < 2):
+        raise MeasurementError(f"logic clock {clock} measures no reference edge")
+    early = logic_clock(clock, first_fall) - START_SPACING / 2
+    return np.where(clock < 3, early, logic_clock(clock, first_fall) - fit.REF_PERIOD / 2)
+
+
+def reference_source(first_fall, stop, edge=fit.REF_EDGE):
+    """PWL text of FREF up to stop, high at the start, with its falling edges on the logic clocks."""
+    clocks = np.arange(1, int(stop / fit.REF_PERIOD) + 4)
+    falls = logic_clock(clocks, first_fall)
+    rises = reference_edge(clocks[1:], first_fall)
+    events = sorted([(time, 0) for time in falls if time < stop] + [(time, 1) for time in rises if time < stop])
+    points = ["0 {vdd}"]
+    for time, level in events:
+        points.append(f"{fit._seconds(time - edge / 2)} {'0' if level else '{vdd}'}")
+        points.append(f"{fit._seconds(time + edge / 2)} {'{vdd}' if level else '0'}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def reference_fraction(clock, fcw=fit.FCW):
+    """PHR_F of the reference edge that logic clock number clock measures.
+
+    The logic starts PHR at zero in reset and the DTC code runs two clocks ahead, so the
+    edge measured by clock k was converted with PHR_F = frac((k - 2) x FCW_F).
+    """
+    if clock < 2:
+        raise MeasurementError(f"logic clock {clock} measures no converted reference edge")
+    word = int(round(fcw * 65536)) & 0xFFFF
+    return ((clock - 2) * word & 0xFFFF) / 65536.0
+
+
+def dtc_target(fraction, gain, offset=fit.D_OFFSET):
+    """Unrounded DTC code (1 - PHR_F) G + offset."""
+    if not 0.0 <= fraction < 1.0:
+        raise MeasurementError(f"PHR_F {fraction} lies outside [0, 1)")
+    return (1.0 - fraction) * gain + offset
+
+
+def feedback_line(tank_edges, feedback_edges):
+    """CKFB period and the time of a CKFB edge on the line through them.
+
+    The period is twice the tank period, fitted over the tank's rising zero crossings, which are
+    twice as many and carry no divider delay. The CKFB edges then give only the phase.
+    """
+    tank_edges = measure._window(tank_edges)
+    feedback_edges = measure._window(feedback_edges)
+    if tank_edges.size < 8 or feedback_edges.size < 4:
+        raise MeasurementError(f"{tank_edges.size} tank and {feedback_edges.size} CKFB edges, "
+                               "at least 8 and 4 needed to extend them")
+    period = 2.0 * fit.line_fit(np.arange(tank_edges.size), tank_edges, "tank edges").slope
+    cycles = np.round((feedback_edges - feedback_edges[0]) / period)
+    if np.any(np.diff(cycles) != 1):
+        raise MeasurementError("CKFB edges are missing or doubled against the tank period")
+    anchor = float(np.mean(feedback_edges - cycles * period))
+    return float(period), anchor
+
+
+def fref_shift(anchor, period, reference_time, lock_delay, error_ui):
+    """Delay to add to the reference so that the watched CKFB edge lags its lock point by error_ui.
+
+    CKFB edges lie at anchor + n x period. At the lock point the watched edge lies lock_delay
+    after the reference edge. The delay is returned within one period.
+    """
+    if not period > 0:
+        raise MeasurementError("the CKFB period must be positive")
+    return float((anchor - reference_time - lock_delay - error_ui * period) % period)
+
+
+def detector_error(intervals, residues, tdc_offset, tdc_lsb, period, centre=fit.TDC_CENTRE):
+    """Phase error in UI that the detector would read, from FREF_DLY-to-CK_TDC intervals.
+
+    The loop settles where the interval is tdc_offset + centre LSB less the DTC rounding residue
+    (in UI of the period, as the logic holds it), so the error is positive while the DCO lags.
+    """
+    intervals = measure._finite(intervals, "TDC intervals")
+    residues = measure._finite(residues, "DTC residues")
+    if intervals.size != residues.size:
+        raise MeasurementError(f"{intervals.size} TDC intervals against {residues.size} residues")
+    if not tdc_lsb > 0 or not period > 0:
+        raise MeasurementError("the TDC LSB and the period must be positive")
+    return (intervals - tdc_offset - centre * tdc_lsb) / period + residues
+
+
+def lock_constant(detected, relative):
+    """Constant that takes the edge phase error to the detector's, a whole UI at most apart.
+
+    The detector reads a lead past its margin against the following CKFB edge, a whole UI
+    away, so the constant is the circular mean of the differences.
+    """
+    detected = measure._finite(detected, "detector errors")
+    relative = measure._finite(relative, "edge errors")
+    if detected.size != relative.size:
+        raise MeasurementError(f"{detected.size} detector errors against {relative.size} edge errors")
+    return float(np.angle(np.mean(np.exp(2j * np.pi * (detected - relative)))) / (2 * np.pi))
+
+
+def wrap(value):
+    """Phase in UI folded into [-0.5, 0.5)."""
+    return (np.asarray(value, dtype=float) + 0.5) % 1.0 - 0.5
+
+
+def mean_power(time, current, supply, start, stop):
+    """Mean power delivered by a supply source over [start, stop], from its branch current.
+
+    ngspice gives a source that delivers power a negative current.
+    """
+    time = measure._finite(time, "time", 2)
+    current = measure._finite(current, "supply current", 2)
+    if time.size != current.size:
+        raise MeasurementError(f"{time.size} time points against {current.size} currents")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"the power window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    power = -supply * np.trapezoid(values, grid) / (stop - start)
+    if not power > 0:
+        raise MeasurementError(f"the supply delivers no power ({power:.4g} W)")
+    return float(power)
+
+
+def start_levels(words):
+    """Logic output levels at the operating point: band and fine presets, DTC code 0."""
+    band, fine = int(words["BAND"]), int(words["FINE"])
+    if not 0 <= band < fit.BANDS or not 0 <= fine < fit.FINE_CODES:
+        raise MeasurementError(f"band {band} or fine code {fine} is outside its bank")
+    levels = {f"band{bit}": band >> bit & 1 for bit in range(5)}
+    levels.update({f"fine{bit}": fine >> bit & 1 for bit in range(8)})
+    levels.update({f"ek{bit}": int(bit == 0) for bit in range(fit.DTC_STAGES)})
+    levels.update({f"eb{bit}": int(bit == 0) for bit in range(fit.DTC_STAGES)})
+    return levels
+
+
+def start_conditions(words, swing=TANK_SWING):
+    """The .ic list of a run: the tank's kick and the logic's output levels."""
+    terms = [f"v(xarlinq.tankp)={{vdd+{swing}/coil_q}}", f"v(xarlinq.tankn)={{vdd-{swing}/coil_q}}"]
+    terms += [f"v({node})={'{vdd}' if level else 0}" for node, level in start_levels(words).items()]
+    return "\n+ ".join(terms)
+
+
+def verdict(count_errors, correction):
+    """Locked when no count mismatches and every judged correction has the right sign."""
+    return int(count_errors == 0 and correction.verdict)
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def read_record(path):
+    """The logic's cycle record, one row a logic clock, as arrays by column name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: the logic wrote no cycle record")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0]) != RECORD:
+        raise MeasurementError(f"{path}: the header is not {' '.join(RECORD)}")
+    rows = lines[1:]
+    if not rows:
+        raise MeasurementError(f"{path}: no logic clocks recorded")
+    if any(len(row) != len(RECORD) for row in rows):
+        raise MeasurementError(f"{path}: a row does not have {len(RECORD)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path}: a value is not a number (an unknown logic level?)") from None
+    return {name: table[:, index] for index, name in enumerate(RECORD)}
+
+
+def clock_rows(record, first_fall, clocks):
+    """Record rows of logic clocks 1 to clocks, checked against their scheduled times."""
+    after_reset = np.flatnonzero(record["rst_n"] == 1)
+    if after_reset.size < clocks:
+        raise MeasurementError(f"{after_reset.size} logic clocks after reset, {clocks} expected")
+    rows = after_reset[:clocks]
+    times = record["time_ps"][rows] * 1e-12
+    expected = logic_clock(np.arange(1, clocks + 1), first_fall)
+    late = np.abs(times - expected)
+    if np.any(late > 0.25e-9):
+        raise MeasurementError(f"a logic clock lies {np.max(late) * 1e9:.2f} ns from its FREF falling edge")
+    return rows
+
+
+def nearest_edges(edges, times, tolerance):
+    """For each scheduled time, the measured edge nearest to it."""
+    edges = measure._window(edges)
+    times = measure._finite(times, "scheduled times")
+    if edges.size == 0:
+        raise MeasurementError("no edges to match")
+    index = np.clip(np.searchsorted(edges, times), 1, max(edges.size - 1, 1))
+    closer = np.abs(edges[index - 1] - times) <= np.abs(edges[np.minimum(index, edges.size - 1)] - times)
+    found = np.where(closer, edges[index - 1], edges[np.minimum(index, edges.size - 1)])
+    if np.any(np.abs(found - times) > tolerance):
+        raise MeasurementError(f"an edge lies {np.max(np.abs(found - times)) * 1e9:.3f} ns from its scheduled time")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Presets
+# ------------------------------------------------------------------------------
+
+class Presets(NamedTuple):
+    band: int
+    bands: dict
+    fine: fit.FineFit
+    phase: fit.PhaseFit
+    words: dict
+
+
+def frequency_runs(codes, stop=fit.DCO_STOP):
+    """Control lines for one transient a (band, fine) pair, each written to run<N>.txt."""
+    lines = ["save v(tankp) v(tankn)"]
+    for index, (band, fine) in enumerate(codes):
+        lines += [f"alter vband{bit} dc = {'$&supply' if band >> bit & 1 else 0}" for bit in range(5)]
+        lines += [f"alter vfine{bit} dc = {'$&supply' if fine >> bit & 1 else 0}" for bit in range(8)]
+        lines.append(f"tran {STEP} {fit._seconds(stop)} 0 {MAX_STEP}")
+        lines.append(f"wrdata run{index}.txt v(tankp) v(tankn)")
+        lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def dco_frequencies(folder, corner, codes):
+    """Tank frequency of each (band, fine) pair with the divider load, from one ngspice run."""
+    body = fit.render("cycles_dco.cir", folder, {"SWING": TANK_SWING, "RUNS": frequency_runs(codes)})
+    ngspice.run_bench(body, folder, corner)
+    return [fit.tank_frequency(measure.read_wrdata(Path(folder) / f"run{index}.txt")) for index in range(len(codes))]
+
+
+def choose_band(folder, corner, target):
+    """Band whose mid-scale frequency lies closest to target, by the settling run's search."""
+    measured = {}
+    for attempt in range(1, fit.BANDS + 1):
+        wanted = fit.next_bands(measured, target)
+        if not wanted:
+            return fit.pick_band(measured, target), measured
+        found = dco_frequencies(Path(folder) / f"band-{attempt}", corner, [(band, fit.FINE_MID) for band in wanted])
+        measured.update(zip(wanted, found))
+    raise MeasurementError("the band search did not converge")
+
+
+def measure_presets(folder, corner, vdd):
+    """Band, fine code, G and TDC normalisation from transistor runs at this corner."""
+    folder = Path(folder)
+    target = 2.0 * fit.FCW * fit.F_REF
+    band, bands = choose_band(folder / "band", corner, target)
+    codes = [(band, code) for code in fit.FINE_SWEEP]
+    fine = fit.fine_fit(fit.FINE_SWEEP, dco_frequencies(folder / "fine", corner, codes))
+    phase = fit.phase_path(folder / "phase", corner, vdd)
+    words = {**fit.presets(fine, phase.dtc, phase.tdc), "BAND": band}
+    return Presets(band, bands, fine, phase, words)
+
+
+def compile_logic(folder, words):
+    """Icarus image of the loop logic with the presets, in the run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "cycles.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", TOP,
+               *(f"-P{TOP}.{name}={int(value)}" for name, value in words.items()),
+               *(str(ngspice.ROOT / source) for source in SOURCES)]
+    done = subprocess.run(command, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (folder / "iverilog.log").write_text(" ".join(command) + "\n" + done.stdout)
+    if done.returncode != 0 or not image.is_file():
+        raise ngspice.SimulationError(f"iverilog failed: {(done.stdout.strip().splitlines() or ['no output'])[0]}")
+    return image
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(folder, corner, words, first_fall, stop):
+    """One run of the loop deck. Returns its waveforms and CPU seconds."""
+    folder = Path(folder)
+    image = compile_logic(folder, words)
+    values = {
+        "FREF_SOURCE": reference_source(first_fall, stop),
+        "RESET_TIME":  fit._seconds(RESET_TIME),
+        "RESET_END":   fit._seconds(RESET_TIME + fit.EDGE_TIME),
+        "EDGE":        fit._seconds(fit.EDGE_TIME),
+        "VVP":         image.name,
+        "START":       start_conditions(words),
+        "SAVED":       " ".join(SAVED),
+        "STEP":        STEP,
+        "MAX_STEP":    MAX_STEP,
+        "STOP_TIME":   fit._seconds(stop),
+        "WAVES":       "cycles_waves.txt",
+    }
+    body = fit.render("cycles.cir", folder, values)
+    before = child_seconds()
+    ngspice.run_bench(body, folder, corner)
+    seconds = child_seconds() - before
+    return measure.read_wrdata(folder / "cycles_waves.txt"), seconds
+
+
+class Placement(NamedTuple):
+    shift: float             # s added to the reference
+    period: float            # s, CKFB, from the pre-run
+    frequency_codes: float   # fine codes of DCO frequency error
+    dtc_zero: float          # s, FREF to FREF_DLY at code 0
+    gate: float              # s, CKFB to CK_TDC
+    lock_delay: float        # s, aligning reference edge to its locked CKFB edge
+    seconds: float           # CPU of the pre-run
+    simulated: float         # s of circuit time in the pre-run
+
+
+def pre_run(folder, corner, presets, vdd):
+    """The deck for a few nanoseconds: CKFB phase and period, DTC zero delay and stop gate."""
+    words = presets.words
+    waves, seconds = run_deck(folder, corner, words, FIRST_FALL, PRE_STOP)
+    threshold, hysteresis = vdd / 2, 0.1 * vdd
+
+    def rising(name):
+        return measure.edges(waves.time, waves.vector(name), threshold, "rising", hysteresis)
+
+    ckfb = rising("v(xarlinq.ckfb)")
+    swing = waves.vector("v(xarlinq.tankp)") - waves.vector("v(xarlinq.tankn)")
+    tank = measure.edges(waves.time, swing, 0.0, "rising", 0.05)
+    fref = nearest_edges(rising("v(fref)"), reference_edge(np.array([2])), 0.1e-9)
+
+    # The DTC holds code 0 from reset until logic clock 2, so this edge gives its zero delay.
+    start = fref + measure.edge_delays(fref, rising("v(xarlinq.fref_dly)"))[:1]
+    stop = start + measure.edge_delays(start, rising("v(xarlinq.ck_tdc)"))[:1]
+    dtc_zero = float(start[0] - fref[0])
+    gate = float(fit.latest_before(ckfb, stop)[0])
+
+    phase = presets.phase
+    target = dtc_target(reference_fraction(ALIGN_CLOCK), words["G"] / 1024.0)
+    lock_delay = (dtc_zero + target * phase.dtc.step + phase.tdc.offset
+                  + fit.TDC_CENTRE * phase.tdc.lsb - gate)
+    period, anchor = feedback_line(tank[tank >= PRE_SETTLE], ckfb[ckfb >= PRE_SETTLE])
+    shift = fref_shift(anchor, period, float(reference_edge(ALIGN_CLOCK)), lock_delay, ERROR_UI)
+    error = (2.0 / period - 2.0 * fit.FCW * fit.F_REF) / presets.fine.lsb
+    return Placement(shift, period, float(error), dtc_zero, gate, float(lock_delay), seconds, PRE_STOP)
+
+
+def place(folder, corner, presets, vdd):
+    """Pre-runs, with the fine preset moved while the DCO misses 6.28125 GHz by over a code."""
+    for attempt in range(1, FINE_TRIES + 2):
+        placement = pre_run(Path(folder) / f"pre-{attempt}", corner, presets, vdd)
+        if abs(placement.frequency_codes) <= FINE_LIMIT or attempt > FINE_TRIES:
+            return presets, placement
+        code = presets.words["FINE"] - int(round(placement.frequency_codes))
+        if not 0 <= code < fit.FINE_CODES:
+            raise MeasurementError(f"FINE {code} needed in the loop is outside the bank")
+        presets = presets._replace(words={**presets.words, "FINE": code})
+    raise AssertionError("unreachable")
+
+
+# ------------------------------------------------------------------------------
+# Loop run
+# ------------------------------------------------------------------------------
+
+def loop_stop(first_fall):
+    return float(reference_edge(ALIGN_CLOCK + CYCLES, first_fall)) + COUNT_SETTLE + 0.2e-9
+
+
+def loop_run(folder, corner, presets, placement, vdd):
+    """The ten-cycle run and its figures."""
+    first_fall = FIRST_FALL + placement.shift
+    stop = loop_stop(first_fall)
+    _, seconds = run_deck(folder, corner, presets.words, first_fall, stop)
+    return {**loop_figures(folder, presets, placement, vdd), "cycles_loop_cpu_seconds": seconds,
+            "cpu_seconds_per_cycle": seconds / (stop / fit.REF_PERIOD)}
+
+
+def loop_figures(folder, presets, placement, vdd):
+    """Figures of a finished ten-cycle run, from its waveforms and the logic's record."""
+    folder = Path(folder)
+    words = presets.words
+    first_fall = FIRST_FALL + placement.shift
+    judged = np.arange(ALIGN_CLOCK, ALIGN_CLOCK + CYCLES)
+    edges = reference_edge(np.arange(ALIGN_CLOCK, ALIGN_CLOCK + CYCLES + 1), first_fall)
+    stop = loop_stop(first_fall)
+    waves = measure.read_wrdata(folder / "cycles_waves.txt")
+    if waves.time[-1] < stop - 1e-12:
+        raise MeasurementError(f"the run ends at {waves.time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    threshold, hysteresis = vdd / 2, 0.1 * vdd
+
+    def rising(name):
+        return measure.edges(waves.time, waves.vector(name), threshold, "rising", hysteresis)
+
+    def levels(name, bits, times):
+        table = np.array([np.interp(times, waves.time, waves.vector(f"v({name}{bit})")) for bit in range(bits)])
+        return measure.levels_to_states(table, threshold)
+
+    # logic clocks from the aligning one on
+    record = read_record(folder / "cycles_record.txt")
+    rows = clock_rows(record, first_fall, int(judged[-1]))
+    running = record["running"][rows]
+    if np.any(running[:ALIGN_CLOCK - 1] != 0) or np.any(running[ALIGN_CLOCK - 1:] != 1):
+        raise MeasurementError(f"the logic did not start running at logic clock {ALIGN_CLOCK}")
+    loop = rows[ALIGN_CLOCK - 1:]
+    phr = record["phr"][loop[0]] / 65536.0
+    if abs(phr - reference_fraction(ALIGN_CLOCK)) > 1e-9:
+        raise MeasurementError(f"PHR_F at the aligning clock is {phr}, {reference_fraction(ALIGN_CLOCK)} expected")
+    clock_times = record["time_ps"][loop] * 1e-12
+
+    # The co-simulator cannot take back a rejected time step, so the fine codes that the logic
+    # drove are read again at the kit buffers.
+    if np.any(levels("fine", 8, clock_times + OUTPUT_SETTLE) != record["fine"][loop]):
+        raise MeasurementError("a fine code of the logic did not reach the DCO's kit buffers")
+
+    # phase error from the reference and CKFB edges
+    reference = nearest_edges(rising("v(fref)"), edges, 0.1e-9)
+    relative = measure.phase_error(reference, rising("v(xarlinq.ckfb)"), fit.FCW)
+
+    # its constant from the detector intervals
+    fref_dly = reference[:CYCLES] + measure.edge_delays(reference[:CYCLES], rising("v(xarlinq.fref_dly)"))
+    intervals = measure.edge_delays(fref_dly, rising("v(xarlinq.ck_tdc)"))
+    if fref_dly.size != CYCLES or intervals.size != CYCLES:
+        raise MeasurementError(f"{fref_dly.size} FREF_DLY and {intervals.size} CK_TDC edges for {CYCLES} cycles")
+    phase = presets.phase
+    detected = detector_error(intervals, record["residue"][loop] / 65536.0, phase.tdc.offset,
+                              phase.tdc.lsb, placement.period)
+    error = relative + lock_constant(detected, relative[:CYCLES])
+
+    # DTC code against the delay to FREF_DLY
+    code_error = (fref_dly - reference[:CYCLES] - placement.dtc_zero) / phase.dtc.step - record["code"][loop]
+    if np.max(np.abs(code_error)) > 1.0:
+        raise MeasurementError(f"FREF_DLY lies {np.max(np.abs(code_error)):.2f} DTC steps from the logic's code")
+
+    # count, as the counter holds it, and the logic's copy
+    states = levels("count", 8, edges + COUNT_SETTLE)
+    if np.any(states[:CYCLES] != record["count"][loop]):
+        raise MeasurementError("the logic sampled a COUNT that differs from the counter's")
+    count_errors = measure.count_mismatches(states, fit.FCW)
+
+    # corrections
+    codes = np.concatenate(([words["FINE"]], record["fine"][loop]))
+    correction = measure.correction_sign(error[:CYCLES], codes, lag=1, baseline=words["FINE"],
+                                         deadband=DEADBAND_UI)
+
+    # power over the last cycles
+    power = mean_power(waves.time, waves.vector("i(vdd)"), vdd, reference[-1 - POWER_CYCLES], reference[-1])
+
+    clean = record["saturated"][loop] == 0
+    logic_error = record["phase_error"][loop] / 65536.0
+    return {
+        "locked":                      verdict(count_errors, correction),
+        "count_errors":                count_errors,
+        "correction_ok":               int(correction.verdict),
+        "power_mw":                    power * 1e3,
+        "phase_error_start_ui":        error[0],
+        "phase_error_end_ui":          error[-1],
+        "cycles_run":                  CYCLES,
+        "cycles_simulated_ns":         stop * 1e9,
+        "cycles_corrections_judged":   int(np.count_nonzero(correction.judged)),
+        "cycles_fine_first":           codes[1],
+        "cycles_fine_last":            codes[-1],
+        "cycles_detector_spread_ui":   float(np.max(np.abs(wrap(detected - error[:CYCLES])))),
+        "cycles_logic_mismatch_ui":    (float(np.max(np.abs(logic_error[clean] - error[:CYCLES][clean])))
+                                        if np.any(clean) else math.nan),
+        "cycles_saturated_readings":   int(np.count_nonzero(~clean)),
+        "cycles_dtc_code_error_steps": float(np.max(np.abs(code_error))),
+    }
+
+
+def write_setup(path, presets, placement):
+    """Presets and placement of a run, kept beside it for the record and never read back."""
+    setup = {"words": presets.words, "band": presets.band, "bands": {str(band): value for band, value in presets.bands.items()},
+             "fine": presets.fine._asdict(), "dtc": presets.phase.dtc._asdict(), "tdc": presets.phase.tdc._asdict(),
+             "placement": placement._asdict()}
+    Path(path).write_text(json.dumps(setup, indent=2, default=float) + "\n")
+
+
+def preset_figures(presets, placement):
+    phase, fine = presets.phase, presets.fine
+    return {
+        "cycles_band":              presets.band,
+        "cycles_fine_preset":       presets.words["FINE"],
+        "cycles_fine_lsb_mhz":      fine.lsb / 1e6,
+        "cycles_g":                 presets.words["G"] / 1024.0,
+        "cycles_tdc_codes_per_ui":  65536.0 / presets.words["TDC_NORM"],
+        "cycles_dtc_step_ps":       phase.dtc.step * 1e12,
+        "cycles_tdc_lsb_ps":        phase.tdc.lsb * 1e12,
+        "cycles_tdc_offset_ps":     phase.tdc.offset * 1e12,
+        "cycles_dtc_zero_ps":       placement.dtc_zero * 1e12,
+        "cycles_gate_delay_ps":     placement.gate * 1e12,
+        "cycles_fref_shift_ps":     placement.shift * 1e12,
+        "cycles_pre_error_codes":   placement.frequency_codes,
+        "cycles_pre_cpu_seconds":   placement.seconds,
+        "cycles_pre_cpu_seconds_per_ns": placement.seconds / (placement.simulated * 1e9),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Ten reference cycles of the loop at one corner, every "
+                                                 "analog block as transistors, the logic co-simulated.")
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("--dir")
+    arguments = parser.parse_args(argv)
+
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    corner = None if signoff else ngspice.corners()[arguments.corner]
+    name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.dir or ngspice.ROOT / "run" / "cycles" / f"cycles-{name}")
+
+    print(f"note: corner {name}. Every analog block is schematic transistors; the logic is its RTL under d_cosim.")
+    try:
+        vdd = fit.vdd_of(corner)
+        presets = measure_presets(folder / "fit", corner, vdd)
+        presets, placement = place(folder, corner, presets, vdd)
+        write_setup(folder / "setup.json", presets, placement)
+        figures = preset_figures(presets, placement)
+        figures.update(loop_run(folder / "loop", corner, presets, placement, vdd))
+    except (ngspice.SimulationError, MeasurementError, OSError) as error:
+        print(f"Error: {error}")
+        return 1
+    figures["cpu_seconds"] = child_seconds()
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

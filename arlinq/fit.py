@@ -1,0 +1,523 @@
+# ==============================================================================
+# fit.py : corner fits for the settling run's behavioural blocks
+# ==============================================================================
+
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from . import measure, ngspice
+from .measure import MeasurementError
+
+F_REF        = 125e6
+FCW          = 25.125
+BANDS        = 32
+FINE_CODES   = 256
+FINE_MID     = 128
+DTC_STAGES   = 40
+TDC_LEVELS   = 16
+D_OFFSET     = 1
+TDC_CENTRE   = 8.5       # TDC levels at which the loop settles, floor bias included
+
+FINE_SWEEP   = (0, 64, 128, 192, 255)
+DTC_SWEEP    = (0, 13, 26, 39)
+TDC_COARSE   = 8
+TDC_FINE     = 14
+TDC_FROM     = -40e-12
+TDC_TO       = 140e-12
+
+FIELD = re.compile(r"@[A-Z_]+@")
+
+# numerical settings shared by the fit decks and the settling run
+PHASE_STEP     = "1p"
+PHASE_MAX_STEP = "200p"
+DCO_STEP       = "2p"
+DCO_SETTLE     = 1.5e-9
+DCO_STOP       = 4.0e-9
+EDGE_TIME      = 20e-12   # logic-side ramps into kit buffers, as the settling run's dac_bridge
+REF_EDGE       = 50e-12
+REF_PERIOD     = 8e-9
+REF_FIRST      = 4e-9
+SUPPLY_START   = 0.1e-9
+SUPPLY_END     = 3e-9
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+class Line(NamedTuple):
+    slope: float
+    intercept: float
+    residual: np.ndarray
+
+
+def line_fit(x, y, what="line"):
+    """Least-squares straight line through at least two distinct abscissae."""
+    x = measure._finite(x, f"{what} abscissae", 2)
+    y = measure._finite(y, f"{what} values", 2)
+    if x.size != y.size:
+        raise MeasurementError(f"{what}: {x.size} abscissae against {y.size} values")
+    if np.unique(x).size < 2:
+        raise MeasurementError(f"{what}: fewer than two distinct abscissae")
+    slope, intercept = np.polyfit(x, y, 1)
+    return Line(float(slope), float(intercept), y - (slope * x + intercept))
+
+
+class FineFit(NamedTuple):
+    f0: float          # Hz at FINE 0
+    lsb: float         # Hz per code
+    inl: float         # Hz, largest distance from the line
+
+
+def fine_fit(codes, frequencies):
+    """Frequency against FINE at one band. The bank must rise with the code."""
+    line = line_fit(codes, frequencies, "fine sweep")
+    order = np.argsort(codes)
+    if line.slope <= 0 or np.any(np.diff(np.asarray(frequencies, dtype=float)[order]) <= 0):
+        raise MeasurementError("the DCO frequency does not rise with FINE")
+    return FineFit(line.intercept, line.slope, float(np.max(np.abs(line.residual))))
+
+
+class DtcFit(NamedTuple):
+    t0: float          # s at code 0
+    step: float        # s per code
+    inl: float         # steps, largest distance from the line
+
+
+def dtc_fit(codes, delays):
+    line = line_fit(codes, delays, "DTC transfer")
+    if line.slope <= 0:
+        raise MeasurementError("the DTC delay does not grow with the code")
+    return DtcFit(line.intercept, line.slope, float(np.max(np.abs(line.residual)) / line.slope))
+
+
+class TdcFit(NamedTuple):
+    lsb: float         # s per level
+    offset: float      # s, interval at which level 1 starts
+    points: int        # unsaturated readings used
+
+
+def tdc_fit(intervals, levels, full_scale=TDC_LEVELS):
+    """LSB and offset of level = clamp(floor((interval - offset) / LSB), 0, full_scale).
+
+    Only unsaturated readings are used. A reading at level n spans n to n + 1 LSB past the
+    offset, so the interval is regressed on n + 1/2.
+    """
+    intervals = measure._finite(intervals, "TDC intervals", 2)
+    levels = measure._finite(levels, "TDC levels", 2)
+    if intervals.size != levels.size:
+        raise MeasurementError(f"{intervals.size} TDC intervals against {levels.size} readings")
+    if np.any(levels != np.round(levels)) or np.any((levels < 0) | (levels > full_scale)):
+        raise MeasurementError(f"TDC readings must be whole levels from 0 to {full_scale}")
+    inside = (levels > 0) & (levels < full_scale)
+    if np.count_nonzero(inside) < 4 or np.unique(levels[inside]).size < 3:
+        raise MeasurementError(f"only {np.count_nonzero(inside)} unsaturated TDC readings, too few for a fit")
+    line = line_fit(levels[inside] + 0.5, intervals[inside], "TDC transfer")
+    if line.slope <= 0:
+        raise MeasurementError("the TDC reading does not grow with the interval")
+    return TdcFit(line.slope, line.intercept, int(np.count_nonzero(inside)))
+
+
+def span_bracket(intervals, levels, full_scale=TDC_LEVELS):
+    """Intervals that bracket the TDC's unsaturated range: the last reading at 0 and the first at full scale."""
+    intervals = measure._finite(intervals, "TDC intervals", 2)
+    levels = measure._finite(levels, "TDC levels", 2)
+    if intervals.size != levels.size:
+        raise MeasurementError(f"{intervals.size} TDC intervals against {levels.size} readings")
+    order = np.argsort(intervals)
+    intervals, levels = intervals[order], levels[order]
+    empty = np.flatnonzero(levels <= 0)
+    full = np.flatnonzero(levels >= full_scale)
+    if empty.size == 0 or full.size == 0 or full[0] <= empty[-1]:
+        raise MeasurementError("the coarse TDC sweep does not run from an empty to a full reading")
+    return float(intervals[empty[-1]]), float(intervals[full[0]])
+
+
+def popcount(levels, threshold):
+    """Number of Q bits above threshold, one reading for each column of levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 2 or levels.shape[0] != TDC_LEVELS or not np.all(np.isfinite(levels)):
+        raise MeasurementError(f"TDC readings need {TDC_LEVELS} finite rows of bit levels")
+    return np.count_nonzero(levels > threshold, axis=0)
+
+
+def latest_before(causes, effects):
+    """Delay from the latest cause at or before each effect; effects with no cause are dropped."""
+    causes = measure._window(causes)
+    effects = measure._window(effects)
+    index = np.searchsorted(causes, effects, side="right") - 1
+    caused = index >= 0
+    if not np.any(caused):
+        raise MeasurementError("no effect follows a cause")
+    return effects[caused] - causes[index[caused]]
+
+
+# ------------------------------------------------------------------------------
+# Band choice
+# ------------------------------------------------------------------------------
+
+def _check_bands(measured):
+    bands = sorted(measured)
+    values = np.array([measured[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("a DCO band did not oscillate")
+    if np.any(np.diff(values) <= 0):
+        raise MeasurementError("the DCO frequency does not rise with BAND")
+    return bands, values
+
+
+def next_bands(measured, target, bands=BANDS):
+    """Bands to run next in the search for the band closest to target; empty once it is found.
+
+    measured maps band codes to frequencies at mid-scale FINE. The ends and the middle come
+    first, then a linear guess inside the tightest bracket, until the bracket is two adjacent
+    bands.
+    """
+    ends = [band for band in (0, bands // 2, bands - 1) if band not in measured]
+    if ends:
+        return ends
+    codes, values = _check_bands(measured)
+    if target <= values[0] or target >= values[-1]:
+        return []
+    above = int(np.searchsorted(values, target))
+    low, high = codes[above - 1], codes[above]
+    if high - low == 1:
+        return []
+
+    # The bank is a capacitance, so frequency bends down with the code: a curve
+    # through the three nearest bands guesses better than a line.
+    near = np.argsort(np.abs(np.array(codes) - (low + high) / 2))[:3]
+    curve = np.polyfit(np.array(codes)[near], values[near], min(2, near.size - 1))
+    roots = np.roots(curve - np.array([0.0] * (curve.size - 1) + [target]))
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots > low) & (roots < high)]
+    guess = roots[0] if roots.size else low + (target - values[above - 1]) / (values[above] - values[above - 1]) * (high - low)
+    first = int(np.clip(np.floor(guess), low + 1, high - 1))
+    return [band for band in (first, first + 1) if low < band < high]
+
+
+def pick_band(measured, target):
+    codes, values = _check_bands(measured)
+    return int(codes[int(np.argmin(np.abs(values - target)))])
+
+
+def band_step(measured):
+    """Mean frequency step of one band code over the measured bands."""
+    codes, values = _check_bands(measured)
+    return line_fit(codes, values, "band sweep").slope
+
+
+# ------------------------------------------------------------------------------
+# Presets
+# ------------------------------------------------------------------------------
+
+def ckfb_period(fcw=FCW):
+    return 1.0 / (fcw * F_REF)
+
+
+def presets(fine, dtc, tdc, fcw=FCW):
+    """Logic preset words from the fitted fine bank, DTC and TDC."""
+    period = ckfb_period(fcw)
+    target = 2.0 * fcw * F_REF
+    code = int(round((target - fine.f0) / fine.lsb))
+    if not 0 <= code < FINE_CODES:
+        raise MeasurementError(f"FINE {code} needed for {target / 1e9:.5f} GHz is outside the bank")
+    gain = period / dtc.step
+    if gain + D_OFFSET > DTC_STAGES - 1:
+        raise MeasurementError(f"G = {gain:.2f} needs more than {DTC_STAGES} DTC stages")
+    return {
+        "FCW":      int(round(fcw * 65536)),
+        "FINE":     code,
+        "G":        int(round(gain * 1024)),
+        "GEAR":     1,
+        "DCO_NORM": int(round(F_REF / (fine.lsb / 2.0) * 64)),
+        "TDC_NORM": int(round(tdc.lsb / period * 65536)),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def render(template, folder, values):
+    """A bench body with its @NAME@ fields filled in, written into folder."""
+    text = (ngspice.ROOT / "benches" / template).read_text()
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = FIELD.search(text)
+    if left:
+        raise ngspice.SimulationError(f"{template}: field {left[0]} is not filled in")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = folder / template
+    body.write_text(text)
+    return body
+
+
+def _seconds(value):
+    return f"{value * 1e12:.3f}p"
+
+
+def _waves(path):
+    if not Path(path).is_file():
+        raise ngspice.SimulationError(f"{path}: ngspice wrote no waveform file")
+    return measure.read_wrdata(path)
+
+
+def dco_runs(codes, saved, stop=DCO_STOP):
+    """Control lines for one transient a (band, fine) pair, each written to run<N>.txt."""
+    lines = [f"save {' '.join(saved)}"]
+    for index, (band, fine) in enumerate(codes):
+        lines.append(f"echo run {index}: band {band} fine {fine}")
+        lines += [f"alter vband{bit} dc = {'$&supply' if band >> bit & 1 else 0}" for bit in range(5)]
+        lines += [f"alter vfine{bit} dc = {'$&supply' if fine >> bit & 1 else 0}" for bit in range(8)]
+        lines.append(f"tran {DCO_STEP} {_seconds(stop)} 0 {DCO_STEP}")
+        lines.append(f"wrdata run{index}.txt {' '.join(saved)}")
+        lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def tank_frequency(waves, settle=DCO_SETTLE):
+    """Mean frequency of TANKP - TANKN over the whole cycles after settle."""
+    swing = waves.vector("v(tankp)") - waves.vector("v(tankn)")
+    late = waves.time >= settle
+    if np.ptp(swing[late]) < 0.1:
+        raise MeasurementError("the DCO does not oscillate")
+    rising = measure.edges(waves.time, swing, 0.0, "rising", hysteresis=0.05)
+    return measure.mean_frequency(rising, start=settle)
+
+
+def dco_frequencies(folder, corner, codes):
+    """Tank frequency of each (band, fine) pair, from one ngspice run."""
+    values = {"RUNS": dco_runs(codes, ["v(tankp)", "v(tankn)"])}
+    ngspice.run_bench(render("settle_osc.cir", folder, values), folder, corner)
+    return [tank_frequency(_waves(Path(folder) / f"run{index}.txt")) for index in range(len(codes))]
+
+
+def choose_band(folder, corner, target):
+    """Band whose mid-scale frequency lies closest to target, with every band measured."""
+    measured = {}
+    for attempt in range(1, BANDS + 1):
+        wanted = next_bands(measured, target)
+        if not wanted:
+            return pick_band(measured, target), measured
+        found = dco_frequencies(Path(folder) / f"band-{attempt}", corner, [(band, FINE_MID) for band in wanted])
+        measured.update(zip(wanted, found))
+    raise MeasurementError("the band search did not converge")
+
+
+CLOCK_SAVED = ["v(tankp)", "v(tankn)", "v(ip)", "v(in)", "v(ckfb)", "v(fref_dly)", "v(ck_tdc)", "v(early)",
+               *(f"v(count{bit})" for bit in range(8))]
+CLOCK_EDGES = 6
+CLOCK_SPACING = 1.75e-9   # about 5.5 CKFB periods, so EARLY alternates
+CLOCK_FIRST = 2.0e-9
+CLOCK_RAMP = 30e-12
+
+
+class ClockFit(NamedTuple):
+    frequency: float   # Hz, tank
+    divider: float     # s, tank rise to CKFB rise
+    gate: float        # s, CK rise to CK_TDC rise
+    count: float       # s, CK fall (CKR) to COUNT
+    early: float       # s, FREF_DLY rise to EARLY
+
+
+def clock_path(folder, corner, band, fine, vdd):
+    """Divider, CKFB buffer and counter delays at one code pair, with FREF_DLY pulsed."""
+    stop = CLOCK_FIRST + CLOCK_EDGES * CLOCK_SPACING
+    low = CLOCK_SPACING / 2
+    source = (f"pulse({{vdd}} 0 {_seconds(CLOCK_FIRST - low - CLOCK_RAMP)} {_seconds(CLOCK_RAMP)} "
+              f"{_seconds(CLOCK_RAMP)} {_seconds(low)} {_seconds(CLOCK_SPACING)})")
+    start = (f"pulse(0 {{vdd}} {_seconds(CLOCK_FIRST)} {_seconds(CLOCK_RAMP)} {_seconds(CLOCK_RAMP)} "
+             f"{_seconds(low - CLOCK_RAMP)} {_seconds(CLOCK_SPACING)})")
+    values = {"FREF_DLY_SOURCE": source, "START_SOURCE": start,
+              "RUNS": dco_runs([(band, fine)], CLOCK_SAVED, stop)}
+    ngspice.run_bench(render("settle_dco.cir", folder, values), folder, corner)
+    waves = _waves(Path(folder) / "run0.txt")
+
+    def crossings(name, edge, threshold=vdd / 2, other=None):
+        value = waves.vector(name) - (waves.vector(other) if other else 0.0)
+        found = measure.edges(waves.time, value, threshold, edge, hysteresis=0.1 * vdd if not other else 0.05)
+        return found[found >= DCO_SETTLE]
+
+    tank = crossings("v(tankp)", "rising", 0.0, "v(tankn)")
+    quadrant = crossings("v(ip)", "rising", 0.0, "v(in)")
+    ckfb = crossings("v(ckfb)", "rising")
+    ckfb_fall = crossings("v(ckfb)", "falling")
+    fref_dly = crossings("v(fref_dly)", "rising")
+    ck_tdc = crossings("v(ck_tdc)", "rising")
+    early = np.sort(np.concatenate([crossings("v(early)", edge) for edge in ("rising", "falling")]))
+    count = np.unique(np.concatenate([crossings(f"v(count{bit})", edge)
+                                      for bit in range(8) for edge in ("rising", "falling")]))
+
+    frequency = measure.mean_frequency(tank)
+    if abs(measure.mean_frequency(ckfb) * 2 / frequency - 1) > 0.01:
+        raise MeasurementError("CKFB is not the tank frequency divided by two")
+    if ck_tdc.size < fref_dly.size - 1 or fref_dly.size < CLOCK_EDGES - 1:
+        raise MeasurementError(f"{ck_tdc.size} CK_TDC pulses for {fref_dly.size} FREF_DLY edges")
+    if early.size == 0:
+        raise MeasurementError("EARLY never changed, so its delay cannot be fitted")
+    if count.size == 0:
+        raise MeasurementError("COUNT never changed, so its delay cannot be fitted")
+
+    divider = np.mean(latest_before(tank, quadrant)) + np.mean(latest_before(quadrant, ckfb))
+    return ClockFit(frequency, float(divider), float(np.mean(latest_before(ckfb, ck_tdc))),
+                    float(np.mean(latest_before(ckfb_fall, count))),
+                    float(np.mean(latest_before(fref_dly, early))))
+
+
+def _pwl(changes, rise=EDGE_TIME, high="{vdd}"):
+    """PWL text of a logic level that takes each (time, level) of changes with a ramp."""
+    level = changes[0][1]
+    points = [f"0 {high if level else 0}"]
+    for time, new in changes[1:]:
+        if new != level:
+            points.append(f"{_seconds(time)} {high if level else 0}")
+            points.append(f"{_seconds(time + rise)} {high if new else 0}")
+            level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def code_sources(codes, times):
+    """EK and EB sources that hold codes[k] from times[k] on."""
+    lines = []
+    for bit in range(DTC_STAGES):
+        ek = [(time, code == bit) for time, code in zip(times, codes)]
+        eb = [(time, bit <= code) for time, code in zip(times, codes)]
+        lines.append(f"vek{bit} dtc_ek{bit} 0 {_pwl(ek, 50e-12)}")
+        lines.append(f"veb{bit} dtc_eb{bit} 0 {_pwl(eb, 50e-12)}")
+    return "\n".join(lines)
+
+
+def stop_source(times, width):
+    changes = [(0.0, False)]
+    for time in times:
+        changes += [(time, True), (time + width, False)]
+    return _pwl(changes)
+
+
+def reference_source():
+    return (f"pulse(0 {{vdd}} {_seconds(REF_FIRST)} {_seconds(REF_EDGE)} {_seconds(REF_EDGE)} "
+            f"{_seconds(REF_PERIOD / 2 - REF_EDGE)} {_seconds(REF_PERIOD)})")
+
+
+PHASE_SAVED = ["v(fref)", "v(fref_dly)", "v(stop)", "v(stop_in)", *(f"v(q{bit})" for bit in range(TDC_LEVELS))]
+
+
+def phase_deck(folder, corner, codes, stops, vdd):
+    """One reference edge a code, with a STOP pulse after each. Returns the waveforms."""
+    edges = REF_FIRST + REF_PERIOD * np.arange(len(codes))
+    changes = np.concatenate(([0.0], edges[1:] - REF_PERIOD / 2))
+    values = {
+        "FREF_SOURCE":  reference_source(),
+        "CODE_SOURCES": code_sources(list(codes), list(changes)),
+        "STOP_SOURCE":  stop_source(list(edges + np.asarray(stops)), 0.5 * ckfb_period()),
+        "SAVED":        " ".join(PHASE_SAVED),
+        "RAMP_START":   _seconds(SUPPLY_START),
+        "RAMP_END":     _seconds(SUPPLY_END),
+        "STEP":         PHASE_STEP,
+        "MAX_STEP":     PHASE_MAX_STEP,
+        "STOP_TIME":    _seconds(edges[-1] + REF_PERIOD / 2),
+    }
+    ngspice.run_bench(render("settle_phase.cir", folder, values), folder, corner)
+    return _waves(Path(folder) / "phase.txt"), edges
+
+
+TDC_SAVED = ["v(start)", "v(stop)", *(f"v(q{bit})" for bit in range(TDC_LEVELS))]
+
+
+def tdc_deck(folder, corner, intervals):
+    """One START a reference period, each followed by STOP after roughly the given interval."""
+    starts = REF_FIRST + REF_PERIOD * np.arange(len(intervals))
+    values = {
+        "START_SOURCE": stop_source(list(starts), REF_PERIOD / 2),
+        "STOP_SOURCE":  stop_source(list(starts + np.asarray(intervals)), 0.5 * ckfb_period()),
+        "SAVED":        " ".join(TDC_SAVED),
+        "STEP":         PHASE_STEP,
+        "MAX_STEP":     PHASE_MAX_STEP,
+        "STOP_TIME":    _seconds(starts[-1] + REF_PERIOD / 2),
+        "RAMP_START":   _seconds(SUPPLY_START),
+        "RAMP_END":     _seconds(SUPPLY_END),
+    }
+    ngspice.run_bench(render("settle_tdc.cir", folder, values), folder, corner)
+    return _waves(Path(folder) / "tdc.txt")
+
+
+class PhaseFit(NamedTuple):
+    dtc: DtcFit
+    tdc: TdcFit
+    stop_path: float   # s, STOP driver input crossing to STOP
+
+
+def phase_path(folder, corner, vdd):
+    """DTC transfer and STOP driver delay from one run, then the TDC transfer in two sweeps."""
+    threshold = vdd / 2
+    hysteresis = 0.1 * vdd
+
+    def rising(waves, name):
+        return measure.edges(waves.time, waves.vector(name), threshold, "rising", hysteresis)
+
+    # DTC, with STOP late so that the TDC runs its full cycle
+    waves, _ = phase_deck(Path(folder) / "dtc", corner, DTC_SWEEP, [1.5e-9] * len(DTC_SWEEP), vdd)
+    reference = rising(waves, "v(fref)")
+    delays = measure.edge_delays(reference, rising(waves, "v(fref_dly)"))
+    if delays.size != len(DTC_SWEEP):
+        raise MeasurementError(f"{delays.size} FREF_DLY edges for {len(DTC_SWEEP)} DTC codes")
+    dtc = dtc_fit(DTC_SWEEP, delays)
+    stop_path = float(np.mean(measure.edge_delays(rising(waves, "v(stop_in)"), rising(waves, "v(stop)"))))
+
+    # TDC, coarse then across the span found
+    def sweep(name, targets):
+        waves = tdc_deck(Path(folder) / name, corner, targets)
+        start = rising(waves, "v(start)")
+        stop = rising(waves, "v(stop)")
+        if start.size != targets.size or stop.size != targets.size:
+            raise MeasurementError(f"{start.size} START and {stop.size} STOP edges for {targets.size} TDC points")
+        bits = np.array([np.interp(start + 3e-9, waves.time, waves.vector(f"v(q{bit})"))
+                         for bit in range(TDC_LEVELS)])
+        return stop - start, popcount(bits, threshold)
+
+    coarse, coarse_levels = sweep("tdc-coarse", np.linspace(TDC_FROM, TDC_TO, TDC_COARSE))
+    low, high = span_bracket(coarse, coarse_levels)
+    fine, fine_levels = sweep("tdc-fine", np.linspace(low, high, TDC_FINE))
+    tdc = tdc_fit(np.concatenate((coarse, fine)), np.concatenate((coarse_levels, fine_levels)))
+    return PhaseFit(dtc, tdc, stop_path)
+
+
+# ------------------------------------------------------------------------------
+# Whole fit
+# ------------------------------------------------------------------------------
+
+class Fit(NamedTuple):
+    band: int
+    bands: dict
+    band_step: float
+    fine: FineFit
+    clock: ClockFit
+    phase: PhaseFit
+    presets: dict
+
+
+def vdd_of(corner):
+    if corner is not None:
+        return float(corner["vdd"])
+    return float(ngspice.corner_from_environment()["vdd"])
+
+
+def measure_corner(folder, corner=None, fcw=FCW):
+    """Every fit of the settling run at one corner, each deck in its own subfolder."""
+    folder = Path(folder)
+    vdd = vdd_of(corner)
+    target = 2.0 * fcw * F_REF
+
+    band, bands = choose_band(folder, corner, target)
+    codes = [(band, fine) for fine in FINE_SWEEP]
+    fine = fine_fit(FINE_SWEEP, dco_frequencies(folder / "fine", corner, codes))
+    phase = phase_path(folder, corner, vdd)
+    words = presets(fine, phase.dtc, phase.tdc, fcw)
+    clock = clock_path(folder / "clock", corner, band, words["FINE"], vdd)
+    step = band_step(bands) if len(bands) > 1 else 0.0
+    return Fit(band, bands, step, fine, clock, phase, words)

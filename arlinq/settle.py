@@ -1,0 +1,369 @@
+# ==============================================================================
+# settle.py : settling run with transistor DTC and TDC
+# ==============================================================================
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from . import fit, measure, ngspice
+from .measure import MeasurementError
+
+CYCLES       = 150
+LEAD_UI      = 0.16
+LEAD_MIN_UI  = 0.1
+LOCK_WINDOW  = 0.05
+LOCK_CYCLES  = 64
+START_CYCLES = 3
+RESET_TIME   = 10e-9
+LOGIC_DELAY  = 1e-12      # d_cosim output delay
+INPUT_DELAY  = 1e-12      # adc_bridge rise and fall delay
+LOGIC_LAG    = 4e-9       # the logic samples on the FREF falling edge
+STEP         = fit.PHASE_STEP
+MAX_STEP     = fit.PHASE_MAX_STEP
+
+TOP = "arlinq_settle_bench"
+SOURCES = ("rtl/arlinq_loop.sv", "model/sv/arlinq_settle_cosim.sv", "model/sv/arlinq_dco_model.sv",
+           "model/sv/arlinq_div2_model.sv", "model/sv/arlinq_counter_model.sv",
+           "benches/settle/arlinq_settle_bench.sv")
+REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+REVERSAL_LIMIT = 20e-12
+COLUMNS = ("time_ps", "rst_n", "running", "phase_error", "tdc_ones", "early", "count", "expected",
+           "dtc_code", "fine", "g_value", "tracking", "saturated", "lock")
+
+
+# ------------------------------------------------------------------------------
+# Records of the run
+# ------------------------------------------------------------------------------
+
+def read_cycles(path):
+    """The logic's record, one row a logic clock, as arrays by column name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: the logic wrote no cycle record")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0]) != COLUMNS:
+        raise MeasurementError(f"{path}: the header is not {' '.join(COLUMNS)}")
+    rows = lines[1:]
+    if not rows:
+        raise MeasurementError(f"{path}: no cycles recorded")
+    if any(len(row) != len(COLUMNS) for row in rows):
+        raise MeasurementError(f"{path}: a row does not have {len(COLUMNS)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path}: a value is not a number (an unknown logic level?)") from None
+    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def read_edges(path):
+    """CKFB rising edges written by the model, in seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: the model wrote no CKFB edges")
+    try:
+        edges = np.array([float(line) for line in path.read_text().split()]) * 1e-12
+    except ValueError:
+        raise MeasurementError(f"{path}: a CKFB edge time is not a number") from None
+    edges = measure._finite(edges, "CKFB edges", 2)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{path}: CKFB edge times do not increase")
+    return edges
+
+
+def match_cycles(reference, logic_times, lag=LOGIC_LAG, tolerance=1e-9):
+    """The reference edge that each logic clock measures, lag before it."""
+    reference = measure._window(reference)
+    logic_times = measure._finite(logic_times, "logic clock times")
+    index = np.searchsorted(reference, logic_times - lag + tolerance) - 1
+    if np.any(index < 0):
+        raise MeasurementError("a logic clock comes before any reference edge")
+    offset = logic_times - reference[index] - lag
+    if np.any(np.abs(offset) > tolerance):
+        raise MeasurementError(f"a logic clock lies {np.max(np.abs(offset)) * 1e9:.2f} ns from its reference edge")
+    return reference[index]
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+class Settling(NamedTuple):
+    locked: bool
+    lock_index: int          # first cycle of the final in-window run, -1 without one
+    lead: float              # UI, DCO lead at the first cycle against the final phase
+    edge_error: np.ndarray   # UI, from edges, less its mean over the final cycles
+    mismatch: float          # UI, largest logic-against-edge difference on unsaturated cycles
+
+
+def settling(logic_error, edge_error, saturated, window=LOCK_WINDOW, hold=LOCK_CYCLES, lead_min=LEAD_MIN_UI):
+    """Lock verdict of a run from the logic's and the edges' phase errors, one value a cycle.
+
+    The edge error carries an arbitrary constant, which is taken as its mean over the last hold
+    cycles. A cycle is in the window when both errors lie within it and the TDC is unsaturated.
+    The run is locked when the last hold cycles are in the window and the DCO led by at least
+    lead_min at the first cycle, since a run that starts near lock shows nothing.
+    """
+    logic_error = measure._finite(logic_error, "logic phase error", hold)
+    edge_error = measure._finite(edge_error, "edge phase error", hold)
+    saturated = measure._finite(saturated, "saturation flags", hold)
+    if not logic_error.size == edge_error.size == saturated.size:
+        raise MeasurementError(f"{logic_error.size} logic errors, {edge_error.size} edge errors and "
+                               f"{saturated.size} saturation flags")
+    if np.any((saturated != 0) & (saturated != 1)):
+        raise MeasurementError("saturation flags must be 0 or 1")
+
+    relative = edge_error - np.mean(edge_error[-hold:])
+    inside = (np.abs(logic_error) <= window) & (np.abs(relative) <= window) & (saturated == 0)
+    outside = np.flatnonzero(~inside)
+    run = inside.size - (outside[-1] + 1 if outside.size else 0)
+    lead = -relative[0]
+    locked = run >= hold and lead >= lead_min
+    index = inside.size - run if run >= hold else -1
+
+    clean = saturated == 0
+    mismatch = float(np.max(np.abs(logic_error[clean] - relative[clean]))) if np.any(clean) else math.nan
+    return Settling(bool(locked), int(index), float(lead), relative, mismatch)
+
+
+# ------------------------------------------------------------------------------
+# Model and deck
+# ------------------------------------------------------------------------------
+
+class StopTiming(NamedTuple):
+    gate: float        # s, CK to CK_TDC in the model
+    excess: float      # s, by which the deck's stop path exceeds the transistor counter's
+    lock_delay: float  # s, FREF to the locked CKFB edge at DTC code D_OFFSET
+    margin: float      # s, CK after FREF_DLY as the model's counter sees them, in lock
+
+
+def stop_timing(fitted):
+    """The model's gate delay that gives the transistor counter's CK to STOP delay.
+
+    The co-simulated counter sees FREF_DLY late by the adc_bridge delay, and its CK_TDC
+    reaches STOP through the d_cosim delay, the dac_bridge ramp and a kit buffer. Both are
+    taken out of the gate delay, so that the TDC reads what it would behind the transistor
+    counter. Where they exceed it the gate delay is zero and the excess is reported.
+    """
+    clock, phase = fitted.clock, fitted.phase
+    path = LOGIC_DELAY + fit.EDGE_TIME / 2 + phase.stop_path
+    seen = INPUT_DELAY
+    gate = clock.gate - path - seen
+    excess = max(0.0, -gate)
+    gate = max(0.0, gate)
+    interval = phase.tdc.offset + fit.TDC_CENTRE * phase.tdc.lsb
+    lock_delay = phase.dtc.t0 + fit.D_OFFSET * phase.dtc.step + interval - gate - path
+    return StopTiming(gate, excess, lock_delay, interval - gate - path - seen)
+
+
+def model_parameters(fitted, lead=LEAD_UI):
+    """Icarus parameters of the settling-run top from the corner fit."""
+    clock = fitted.clock
+    timing = stop_timing(fitted)
+    return {
+        **fitted.presets,
+        "BAND":           fitted.band,
+        "F_BAND0":        fitted.fine.f0 - fitted.band_step * fitted.band,
+        "F_BAND_STEP":    fitted.band_step,
+        "K_FINE":         fitted.fine.lsb,
+        "DIV_DELAY_PS":   clock.divider * 1e12,
+        "COUNT_DELAY_PS": clock.count * 1e12,
+        "EARLY_DELAY_PS": clock.early * 1e12,
+        "GATE_DELAY_PS":  timing.gate * 1e12,
+        "LOCK_DELAY_PS":  timing.lock_delay * 1e12,
+        "LEAD_UI":        lead,
+        "T_REF_PS":       fit.REF_PERIOD * 1e12,
+        "START_CYCLES":   START_CYCLES,
+    }
+
+
+def _parameter(value):
+    return str(value) if isinstance(value, int) else f"{value:.12g}"
+
+
+def compile_model(folder, parameters):
+    """Icarus image of the loop model with the fitted parameters, in the run folder."""
+    image = Path(folder) / "settle.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", TOP,
+               *(f"-P{TOP}.{name}={_parameter(value)}" for name, value in parameters.items()),
+               *(str(ngspice.ROOT / source) for source in SOURCES)]
+    done = subprocess.run(command, cwd=folder, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (Path(folder) / "iverilog.log").write_text(" ".join(command) + "\n" + done.stdout)
+    if done.returncode != 0 or not image.is_file():
+        raise ngspice.SimulationError(f"iverilog failed: {(done.stdout.strip().splitlines() or ['no output'])[0]}")
+    return image
+
+
+def alignment_edge():
+    """The reference edge at which the logic starts running, START_CYCLES clocks after reset."""
+    first_fall = fit.REF_FIRST + fit.REF_PERIOD / 2
+    falls = first_fall + fit.REF_PERIOD * math.ceil((RESET_TIME - first_fall) / fit.REF_PERIOD)
+    return falls + (START_CYCLES - 1) * fit.REF_PERIOD + fit.REF_PERIOD / 2
+
+
+def deck(folder, image, cycles):
+    stop = alignment_edge() + (cycles - 1) * fit.REF_PERIOD + LOGIC_LAG + 0.5e-9
+    values = {
+        "FREF_SOURCE": fit.reference_source(),
+        "RAMP_START":  fit._seconds(fit.SUPPLY_START),
+        "RAMP_END":    fit._seconds(fit.SUPPLY_END),
+        "RESET_TIME":  fit._seconds(RESET_TIME),
+        "RESET_END":   fit._seconds(RESET_TIME + fit.EDGE_TIME),
+        "EDGE":        fit._seconds(fit.EDGE_TIME),
+        "VVP":         image.name,
+        "STEP":        STEP,
+        "MAX_STEP":    MAX_STEP,
+        "STOP_TIME":   fit._seconds(stop),
+    }
+    return fit.render("settle.cir", folder, values)
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run_cosim(body, folder, corner):
+    """Run the closed-loop deck. Returns the count and the largest of the shim's steps back.
+
+    ngspice can reject a time step after Icarus has run to its end. The shim then reports a
+    time reversal and goes on from where Icarus stands, so an input in that step reaches the
+    logic late by at most the rejected step. The run fails when one exceeds REVERSAL_LIMIT.
+    """
+    folder = Path(folder).resolve()
+    text = ngspice.compose(body, ngspice.corner_header(folder, corner), ngspice.cell_netlists())
+    _, log = ngspice.run(text, folder, Path(body).stem)
+    reversals = [float(match[1]) - float(match[2]) for match in REVERSAL.finditer(log)]
+    largest = max(reversals, default=0.0)
+    if largest > REVERSAL_LIMIT:
+        raise ngspice.SimulationError(f"{folder}: Icarus was asked to step back {largest * 1e12:.1f} ps")
+    return len(reversals), largest
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(folder, corner, fitted, cycles=CYCLES, lead=LEAD_UI):
+    """The closed-loop run and its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = fit.vdd_of(corner)
+    image = compile_model(folder, model_parameters(fitted, lead))
+
+    before = child_seconds()
+    reversals, largest = run_cosim(deck(folder, image, cycles), folder, corner)
+    loop_seconds = child_seconds() - before
+
+    # cycles that the logic ran
+    record = read_cycles(folder / "settle_cycles.txt")
+    running = (record["running"] == 1) & (record["rst_n"] == 1)
+    if np.count_nonzero(running) != cycles:
+        raise MeasurementError(f"the logic ran {np.count_nonzero(running)} cycles, {cycles} expected")
+    logic_times = record["time_ps"][running] * 1e-12
+    logic_error = record["phase_error"][running] / 65536.0
+    saturated = record["saturated"][running]
+
+    # phase error from the reference and CKFB edges
+    waves = measure.read_wrdata(folder / "settle_wave.txt")
+    reference = measure.edges(waves.time, waves.vector("v(fref)"), vdd / 2, "rising", 0.1 * vdd)
+    measured = match_cycles(reference, logic_times)
+    edge_error = measure.phase_error(measured, read_edges(folder / "settle_ckfb.txt"), fitted.presets["FCW"] / 65536)
+
+    result = settling(logic_error, edge_error, saturated)
+    lock_flags = np.flatnonzero(record["lock"][running] == 1)
+    simulated = reference.size
+    figures = {
+        "locked":                      int(result.locked),
+        "lock_time_ns":                ((measured[result.lock_index] - measured[0]) * 1e9
+                                        if result.lock_index >= 0 else math.nan),
+        "final_phase_error_ui":        logic_error[-1],
+        "cycles_run":                  cycles,
+        "cpu_seconds_per_cycle":       loop_seconds / simulated,
+        "settle_loop_cpu_seconds":     loop_seconds,
+        "settle_reference_cycles":     simulated,
+        "settle_start_lead_ui":        result.lead,
+        "settle_final_edge_error_ui":  result.edge_error[-1],
+        "settle_detector_mismatch_ui": result.mismatch,
+        "settle_logic_lock_ns":        ((measured[lock_flags[0]] - measured[0]) * 1e9
+                                        if lock_flags.size else math.nan),
+        "settle_cosim_reversals":      reversals,
+        "settle_cosim_reversal_ps":    largest * 1e12,
+        "settle_final_g":              record["g_value"][running][-1] / 1024,
+        "settle_final_fine":           record["fine"][running][-1],
+    }
+    return figures
+
+
+def fitted_figures(fitted):
+    phase, clock, fine = fitted.phase, fitted.clock, fitted.fine
+    period = fit.ckfb_period()
+    timing = stop_timing(fitted)
+    return {
+        "settle_band":              fitted.band,
+        "settle_fdco_ghz":          fitted.bands[fitted.band] / 1e9,
+        "settle_fine_preset":       fitted.presets["FINE"],
+        "settle_fine_lsb_mhz":      fine.lsb / 1e6,
+        "settle_fine_inl_mhz":      fine.inl / 1e6,
+        "settle_fdco_preset_ghz":   clock.frequency / 1e9,
+        "settle_band_step_mhz":     fitted.band_step / 1e6,
+        "settle_div_delay_ps":      clock.divider * 1e12,
+        "settle_gate_delay_ps":     clock.gate * 1e12,
+        "settle_count_delay_ps":    clock.count * 1e12,
+        "settle_early_delay_ps":    clock.early * 1e12,
+        "settle_dtc_t0_ps":         phase.dtc.t0 * 1e12,
+        "settle_dtc_step_ps":       phase.dtc.step * 1e12,
+        "settle_dtc_inl_steps":     phase.dtc.inl,
+        "settle_g":                 period / phase.dtc.step,
+        "settle_tdc_lsb_ps":        phase.tdc.lsb * 1e12,
+        "settle_tdc_offset_ps":     phase.tdc.offset * 1e12,
+        "settle_tdc_codes_per_ui":  period / phase.tdc.lsb,
+        "settle_tdc_fit_points":    phase.tdc.points,
+        "settle_stop_path_ps":      phase.stop_path * 1e12,
+        "settle_model_gate_ps":     timing.gate * 1e12,
+        "settle_stop_excess_ps":    timing.excess * 1e12,
+        "settle_lock_margin_ps":    timing.margin * 1e12,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling run at one corner: transistor DTC and TDC, "
+                                                 "behavioural DCO, divider and counter fitted at that corner.")
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--dir")
+    arguments = parser.parse_args(argv)
+
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    corner = None if signoff else ngspice.corners()[arguments.corner]
+    name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.dir or ngspice.ROOT / "run" / "settle" / f"settle-{name}")
+
+    print(f"note: corner {name}. DTC, TDC and the kit buffers at the logic's pins are transistors.")
+    print("note: the DCO, divider, CKFB buffer and counter are behavioural models fitted at this corner.")
+    try:
+        start = child_seconds()
+        fitted = fit.measure_corner(folder / "fit", corner)
+        fit_seconds = child_seconds() - start
+        figures = fitted_figures(fitted)
+        figures["settle_fit_cpu_seconds"] = fit_seconds
+        figures.update(run(folder / "loop", corner, fitted, arguments.cycles))
+    except (ngspice.SimulationError, MeasurementError, OSError) as error:
+        print(f"Error: {error}")
+        return 1
+    figures["cpu_seconds"] = child_seconds()
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+settle: closed loop with transistor DTC and TDC around co-simulated logic
+* ==============================================================================
+* settle.cir : settling run, transistor DTC and TDC, co-simulated logic
+* ==============================================================================
+
+* The logic, DCO, divider, CKFB buffer and counter are one Icarus model under
+* d_cosim, fitted to this corner by arlinq/fit.py. The nets in lower case are
+* the logic's side, and kit buffers stand for its pins as in the loop
+* composition. arlinq/settle.py fills in the fields between @ signs.
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+* The run starts from zero with both supplies ramped. The operating point of
+* the DTC and TDC with the bridges attached does not converge, even by source
+* stepping, and the ramp gives every latch a defined start.
+
+vdd    VDD  0 pwl(0 0 @RAMP_START@ 0 @RAMP_END@ {vdd})
+vddd   VDDD 0 pwl(0 0 @RAMP_START@ 0 @RAMP_END@ {vdd})
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+
+vref   fref_source 0 @FREF_SOURCE@
+rref   fref_source fref 50
+xfref  FREFB fref VDDD 0 sg13g2_buf_4
+
+* ------------------------------------------------------------------------------
+* DTC codes from the logic
+* ------------------------------------------------------------------------------
+
+aek   [ d_ek39 d_ek38 d_ek37 d_ek36 d_ek35 d_ek34 d_ek33 d_ek32 d_ek31 d_ek30 d_ek29 d_ek28
++      d_ek27 d_ek26 d_ek25 d_ek24 d_ek23 d_ek22 d_ek21 d_ek20 d_ek19 d_ek18 d_ek17 d_ek16
++      d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8 d_ek7 d_ek6 d_ek5 d_ek4 d_ek3 d_ek2
++      d_ek1 d_ek0 d_eb39 d_eb38 d_eb37 d_eb36 d_eb35 d_eb34 d_eb33 d_eb32 d_eb31 d_eb30 d_eb29
++      d_eb28 d_eb27 d_eb26 d_eb25 d_eb24 d_eb23 d_eb22 d_eb21 d_eb20 d_eb19 d_eb18 d_eb17
++      d_eb16 d_eb15 d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5 d_eb4
++      d_eb3 d_eb2 d_eb1 d_eb0]
++     [ dtc_ek39 dtc_ek38 dtc_ek37 dtc_ek36 dtc_ek35 dtc_ek34 dtc_ek33 dtc_ek32 dtc_ek31
++      dtc_ek30 dtc_ek29 dtc_ek28 dtc_ek27 dtc_ek26 dtc_ek25 dtc_ek24 dtc_ek23 dtc_ek22 dtc_ek21
++      dtc_ek20 dtc_ek19 dtc_ek18 dtc_ek17 dtc_ek16 dtc_ek15 dtc_ek14 dtc_ek13 dtc_ek12 dtc_ek11
++      dtc_ek10 dtc_ek9 dtc_ek8 dtc_ek7 dtc_ek6 dtc_ek5 dtc_ek4 dtc_ek3 dtc_ek2 dtc_ek1 dtc_ek0
++      dtc_eb39 dtc_eb38 dtc_eb37 dtc_eb36 dtc_eb35 dtc_eb34 dtc_eb33 dtc_eb32 dtc_eb31 dtc_eb30
++      dtc_eb29 dtc_eb28 dtc_eb27 dtc_eb26 dtc_eb25 dtc_eb24 dtc_eb23 dtc_eb22 dtc_eb21 dtc_eb20
++      dtc_eb19 dtc_eb18 dtc_eb17 dtc_eb16 dtc_eb15 dtc_eb14 dtc_eb13 dtc_eb12 dtc_eb11 dtc_eb10
++      dtc_eb9 dtc_eb8 dtc_eb7 dtc_eb6 dtc_eb5 dtc_eb4 dtc_eb3 dtc_eb2 dtc_eb1 dtc_eb0] logic_out
+
+xek0  ek0  dtc_ek0  VDDD 0 sg13g2_buf_1
+xek1  ek1  dtc_ek1  VDDD 0 sg13g2_buf_1
+xek2  ek2  dtc_ek2  VDDD 0 sg13g2_buf_1
+xek3  ek3  dtc_ek3  VDDD 0 sg13g2_buf_1
+xek4  ek4  dtc_ek4  VDDD 0 sg13g2_buf_1
+xek5  ek5  dtc_ek5  VDDD 0 sg13g2_buf_1
+xek6  ek6  dtc_ek6  VDDD 0 sg13g2_buf_1
+xek7  ek7  dtc_ek7  VDDD 0 sg13g2_buf_1
+xek8  ek8  dtc_ek8  VDDD 0 sg13g2_buf_1
+xek9  ek9  dtc_ek9  VDDD 0 sg13g2_buf_1
+xek10 ek10 dtc_ek10 VDDD 0 sg13g2_buf_1
+xek11 ek11 dtc_ek11 VDDD 0 sg13g2_buf_1
+xek12 ek12 dtc_ek12 VDDD 0 sg13g2_buf_1
+xek13 ek13 dtc_ek13 VDDD 0 sg13g2_buf_1
+xek14 ek14 dtc_ek14 VDDD 0 sg13g2_buf_1
+xek15 ek15 dtc_ek15 VDDD 0 sg13g2_buf_1
+xek16 ek16 dtc_ek16 VDDD 0 sg13g2_buf_1
+xek17 ek17 dtc_ek17 VDDD 0 sg13g2_buf_1
+xek18 ek18 dtc_ek18 VDDD 0 sg13g2_buf_1
+xek19 ek19 dtc_ek19 VDDD 0 sg13g2_buf_1
+xek20 ek20 dtc_ek20 VDDD 0 sg13g2_buf_1
+xek21 ek21 dtc_ek21 VDDD 0 sg13g2_buf_1
+xek22 ek22 dtc_ek22 VDDD 0 sg13g2_buf_1
+xek23 ek23 dtc_ek23 VDDD 0 sg13g2_buf_1
+xek24 ek24 dtc_ek24 VDDD 0 sg13g2_buf_1
+xek25 ek25 dtc_ek25 VDDD 0 sg13g2_buf_1
+xek26 ek26 dtc_ek26 VDDD 0 sg13g2_buf_1
+xek27 ek27 dtc_ek27 VDDD 0 sg13g2_buf_1
+xek28 ek28 dtc_ek28 VDDD 0 sg13g2_buf_1
+xek29 ek29 dtc_ek29 VDDD 0 sg13g2_buf_1
+xek30 ek30 dtc_ek30 VDDD 0 sg13g2_buf_1
+xek31 ek31 dtc_ek31 VDDD 0 sg13g2_buf_1
+xek32 ek32 dtc_ek32 VDDD 0 sg13g2_buf_1
+xek33 ek33 dtc_ek33 VDDD 0 sg13g2_buf_1
+xek34 ek34 dtc_ek34 VDDD 0 sg13g2_buf_1
+xek35 ek35 dtc_ek35 VDDD 0 sg13g2_buf_1
+xek36 ek36 dtc_ek36 VDDD 0 sg13g2_buf_1
+xek37 ek37 dtc_ek37 VDDD 0 sg13g2_buf_1
+xek38 ek38 dtc_ek38 VDDD 0 sg13g2_buf_1
+xek39 ek39 dtc_ek39 VDDD 0 sg13g2_buf_1
+xeb0  eb0  dtc_eb0  VDDD 0 sg13g2_buf_1
+xeb1  eb1  dtc_eb1  VDDD 0 sg13g2_buf_1
+xeb2  eb2  dtc_eb2  VDDD 0 sg13g2_buf_1
+xeb3  eb3  dtc_eb3  VDDD 0 sg13g2_buf_1
+xeb4  eb4  dtc_eb4  VDDD 0 sg13g2_buf_1
+xeb5  eb5  dtc_eb5  VDDD 0 sg13g2_buf_1
+xeb6  eb6  dtc_eb6  VDDD 0 sg13g2_buf_1
+xeb7  eb7  dtc_eb7  VDDD 0 sg13g2_buf_1
+xeb8  eb8  dtc_eb8  VDDD 0 sg13g2_buf_1
+xeb9  eb9  dtc_eb9  VDDD 0 sg13g2_buf_1
+xeb10 eb10 dtc_eb10 VDDD 0 sg13g2_buf_1
+xeb11 eb11 dtc_eb11 VDDD 0 sg13g2_buf_1
+xeb12 eb12 dtc_eb12 VDDD 0 sg13g2_buf_1
+xeb13 eb13 dtc_eb13 VDDD 0 sg13g2_buf_1
+xeb14 eb14 dtc_eb14 VDDD 0 sg13g2_buf_1
+xeb15 eb15 dtc_eb15 VDDD 0 sg13g2_buf_1
+xeb16 eb16 dtc_eb16 VDDD 0 sg13g2_buf_1
+xeb17 eb17 dtc_eb17 VDDD 0 sg13g2_buf_1
+xeb18 eb18 dtc_eb18 VDDD 0 sg13g2_buf_1
+xeb19 eb19 dtc_eb19 VDDD 0 sg13g2_buf_1
+xeb20 eb20 dtc_eb20 VDDD 0 sg13g2_buf_1
+xeb21 eb21 dtc_eb21 VDDD 0 sg13g2_buf_1
+xeb22 eb22 dtc_eb22 VDDD 0 sg13g2_buf_1
+xeb23 eb23 dtc_eb23 VDDD 0 sg13g2_buf_1
+xeb24 eb24 dtc_eb24 VDDD 0 sg13g2_buf_1
+xeb25 eb25 dtc_eb25 VDDD 0 sg13g2_buf_1
+xeb26 eb26 dtc_eb26 VDDD 0 sg13g2_buf_1
+xeb27 eb27 dtc_eb27 VDDD 0 sg13g2_buf_1
+xeb28 eb28 dtc_eb28 VDDD 0 sg13g2_buf_1
+xeb29 eb29 dtc_eb29 VDDD 0 sg13g2_buf_1
+xeb30 eb30 dtc_eb30 VDDD 0 sg13g2_buf_1
+xeb31 eb31 dtc_eb31 VDDD 0 sg13g2_buf_1
+xeb32 eb32 dtc_eb32 VDDD 0 sg13g2_buf_1
+xeb33 eb33 dtc_eb33 VDDD 0 sg13g2_buf_1
+xeb34 eb34 dtc_eb34 VDDD 0 sg13g2_buf_1
+xeb35 eb35 dtc_eb35 VDDD 0 sg13g2_buf_1
+xeb36 eb36 dtc_eb36 VDDD 0 sg13g2_buf_1
+xeb37 eb37 dtc_eb37 VDDD 0 sg13g2_buf_1
+xeb38 eb38 dtc_eb38 VDDD 0 sg13g2_buf_1
+xeb39 eb39 dtc_eb39 VDDD 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* DTC and TDC
+* ------------------------------------------------------------------------------
+
+xdtc   FREFB ek39 ek38 ek37 ek36 ek35 ek34 ek33 ek32 ek31 ek30 ek29 ek28 ek27 ek26 ek25 ek24
++      ek23 ek22 ek21 ek20 ek19 ek18 ek17 ek16 ek15 ek14 ek13 ek12 ek11 ek10 ek9 ek8 ek7 ek6 ek5 ek4
++      ek3 ek2 ek1 ek0 eb39 eb38 eb37 eb36 eb35 eb34 eb33 eb32 eb31 eb30 eb29 eb28 eb27 eb26 eb25 eb24
++      eb23 eb22 eb21 eb20 eb19 eb18 eb17 eb16 eb15 eb14 eb13 eb12 eb11 eb10 eb9 eb8 eb7 eb6 eb5 eb4
++      eb3 eb2 eb1 eb0 FREF_DLY VDD 0 dtc
+
+xtdc   FREF_DLY STOP q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 VDD 0 tdc
+
+* ------------------------------------------------------------------------------
+* Counter side
+* ------------------------------------------------------------------------------
+* The behavioural counter reads FREF_DLY at the net, and a kit buffer input
+* stands for the load of its transistor version. CK_TDC comes back through an
+* 8x kit buffer, which stands for the counter's output stage. The TDC STOP
+* input is a heavy load, and a 4x buffer takes 62 ps to drive it at typical.
+
+xldly  fref_dly_load FREF_DLY VDDD 0 sg13g2_buf_1
+astop  [d_ck_tdc] [stop_in] logic_out
+xstop  STOP stop_in VDDD 0 sg13g2_buf_8
+
+* ------------------------------------------------------------------------------
+* TDC to the logic
+* ------------------------------------------------------------------------------
+
+xlq0   tdc_q0  q0  VDDD 0 sg13g2_buf_1
+xlq1   tdc_q1  q1  VDDD 0 sg13g2_buf_1
+xlq2   tdc_q2  q2  VDDD 0 sg13g2_buf_1
+xlq3   tdc_q3  q3  VDDD 0 sg13g2_buf_1
+xlq4   tdc_q4  q4  VDDD 0 sg13g2_buf_1
+xlq5   tdc_q5  q5  VDDD 0 sg13g2_buf_1
+xlq6   tdc_q6  q6  VDDD 0 sg13g2_buf_1
+xlq7   tdc_q7  q7  VDDD 0 sg13g2_buf_1
+xlq8   tdc_q8  q8  VDDD 0 sg13g2_buf_1
+xlq9   tdc_q9  q9  VDDD 0 sg13g2_buf_1
+xlq10  tdc_q10 q10 VDDD 0 sg13g2_buf_1
+xlq11  tdc_q11 q11 VDDD 0 sg13g2_buf_1
+xlq12  tdc_q12 q12 VDDD 0 sg13g2_buf_1
+xlq13  tdc_q13 q13 VDDD 0 sg13g2_buf_1
+xlq14  tdc_q14 q14 VDDD 0 sg13g2_buf_1
+xlq15  tdc_q15 q15 VDDD 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Logic, DCO, divider and counter
+* ------------------------------------------------------------------------------
+
+vrst   rst_n 0 pwl(0 0 @RESET_TIME@ 0 @RESET_END@ {vdd})
+
+ain   [ fref rst_n fref_dly tdc_q15 tdc_q14 tdc_q13 tdc_q12 tdc_q11 tdc_q10 tdc_q9 tdc_q8
++      tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0]
++     [ d_fref d_rst_n d_fref_dly d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5
++      d_q4 d_q3 d_q2 d_q1 d_q0] logic_in
+
+alogic [ d_fref d_rst_n d_fref_dly d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5
++       d_q4 d_q3 d_q2 d_q1 d_q0]
++      [ d_ek39 d_ek38 d_ek37 d_ek36 d_ek35 d_ek34 d_ek33 d_ek32 d_ek31 d_ek30 d_ek29 d_ek28
++       d_ek27 d_ek26 d_ek25 d_ek24 d_ek23 d_ek22 d_ek21 d_ek20 d_ek19 d_ek18 d_ek17 d_ek16
++       d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8 d_ek7 d_ek6 d_ek5 d_ek4 d_ek3
++       d_ek2 d_ek1 d_ek0 d_eb39 d_eb38 d_eb37 d_eb36 d_eb35 d_eb34 d_eb33 d_eb32 d_eb31 d_eb30
++       d_eb29 d_eb28 d_eb27 d_eb26 d_eb25 d_eb24 d_eb23 d_eb22 d_eb21 d_eb20 d_eb19 d_eb18
++       d_eb17 d_eb16 d_eb15 d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5
++       d_eb4 d_eb3 d_eb2 d_eb1 d_eb0 d_ck_tdc d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7
++       d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_lock d_tracking d_saturated
++       d_ref_ok] loop_model
+
+* Bridges default to 1 ns delays, so every delay and edge is set here.
+.model logic_in   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model logic_out  dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=@EDGE@ t_fall=@EDGE@
+.model loop_model d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1p
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+* XSPICE sets trtol to 1, and the fit decks use the same.
+.options method=trap
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(fref) v(fref_dly) v(stop)
+tran @STEP@ @STOP_TIME@ 0 @MAX_STEP@ uic
+wrdata settle_wave.txt v(fref) v(fref_dly) v(stop)
+.endc
+
+.end
