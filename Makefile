@@ -11,7 +11,7 @@ BUILT   := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists venv test loop clean
 
-all: netlists logic-cosim $(LOGIC_BUILD)/arlinq_loop_tb.vvp
+all: netlists logic-cosim build/logic/arlinq_loop_tb.vvp
 
 include rtl/Makefile.inc
 
