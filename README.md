@@ -57,9 +57,10 @@ is described in the design notes.
 
 Lock on transistors is not signed off yet. The settling run (DTC and TDC as
 transistors, logic by d_cosim, behavioural DCO, divider and counter fitted at
-the corner) and the ten-cycle run (every block as transistors) are built, but
-both run longer than their 45-minute limit in `signoff run`, so the rows
-lock_tt, cycles_tt and power stand in `signoff/pending`. A ten-cycle run at
+the corner) and the ten-cycle run (every block as transistors) are built. In
+`signoff run` the settling run is longer than its 45-minute limit, and the
+ten-cycle run stops in its placement pre-run with a transient operating-point
+failure, so the rows lock_tt, cycles_tt and power stand in `signoff/pending`. A ten-cycle run at
 typical made outside sign-off (run folder `run/cycles/cycles-tt`, not committed,
 read from its cycle record) sampled counts that advance by 9 or 10 a cycle, as
 FCW 25.125 requires, and raised the fine code from its preset 95 while the
