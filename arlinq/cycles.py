@@ -21,7 +21,7 @@ CYCLES        = 10         # closed-loop reference cycles judged
 START_CYCLES  = 3          # logic clocks from reset to the aligning clock
 ALIGN_CLOCK   = START_CYCLES + 1
 ERROR_UI      = 0.15       # DCO lag placed at the aligning reference edge
-DEADBAND_UI   = 0.02
+DEADBAND_UI   = 0.05       # the logic's lock window, about two fine codes of the modulator
 POWER_CYCLES  = 8
 TANK_SWING    = 0.4        # V a side
 FIRST_FALL    = 0.3e-9     # first FREF falling edge, which is the first logic clock
@@ -478,13 +478,18 @@ def loop_figures(folder, presets, placement, vdd):
     reference = nearest_edges(rising("v(fref)"), edges, 0.1e-9)
     relative = measure.phase_error(reference, rising("v(xarlinq.ckfb)"), fit.FCW)
 
-    # its constant from the detector intervals
+    # Its constant is taken where the detector would read zero, with the stop gate delay of the
+    # pre-run, because the gate delay moves with the CKFB edge's distance from FREF_DLY.
+    ckfb = rising("v(xarlinq.ckfb)")
     fref_dly = reference[:CYCLES] + measure.edge_delays(reference[:CYCLES], rising("v(xarlinq.fref_dly)"))
-    intervals = measure.edge_delays(fref_dly, rising("v(xarlinq.ck_tdc)"))
-    if fref_dly.size != CYCLES or intervals.size != CYCLES:
-        raise MeasurementError(f"{fref_dly.size} FREF_DLY and {intervals.size} CK_TDC edges for {CYCLES} cycles")
+    spacing = measure.edge_delays(fref_dly, ckfb)
+    stops = fref_dly + measure.edge_delays(fref_dly, rising("v(xarlinq.ck_tdc)"))
+    if fref_dly.size != CYCLES or spacing.size != CYCLES or stops.size != CYCLES:
+        raise MeasurementError(f"{fref_dly.size} FREF_DLY, {spacing.size} CKFB and {stops.size} CK_TDC edges "
+                               f"for {CYCLES} cycles")
+    gates = fit.latest_before(ckfb, stops)
     phase = presets.phase
-    detected = detector_error(intervals, record["residue"][loop] / 65536.0, phase.tdc.offset,
+    detected = detector_error(spacing + placement.gate, record["residue"][loop] / 65536.0, phase.tdc.offset,
                               phase.tdc.lsb, placement.period)
     error = relative + lock_constant(detected, relative[:CYCLES])
 
@@ -509,6 +514,17 @@ def loop_figures(folder, presets, placement, vdd):
 
     clean = record["saturated"][loop] == 0
     logic_error = record["phase_error"][loop] / 65536.0
+    write_table(folder / "cycles_table.txt", {
+        "edge":          np.arange(ALIGN_CLOCK, ALIGN_CLOCK + CYCLES),
+        "error_ui":      error[:CYCLES],
+        "logic_ui":      logic_error,
+        "tdc":           record["tdc_ones"][loop],
+        "early":         record["early"][loop],
+        "fine":          record["fine"][loop],
+        "count":         [measure.johnson_count(state) for state in states[:CYCLES]],
+        "dly_to_ckfb_ps": spacing * 1e12,
+        "gate_ps":       gates * 1e12,
+    })
     return {
         "locked":                      verdict(count_errors, correction),
         "count_errors":                count_errors,
@@ -526,7 +542,17 @@ def loop_figures(folder, presets, placement, vdd):
                                         if np.any(clean) else math.nan),
         "cycles_saturated_readings":   int(np.count_nonzero(~clean)),
         "cycles_dtc_code_error_steps": float(np.max(np.abs(code_error))),
+        "cycles_gate_delay_min_ps":    float(np.min(gates)) * 1e12,
+        "cycles_gate_delay_max_ps":    float(np.max(gates)) * 1e12,
     }
+
+
+def write_table(path, columns):
+    """One line a judged cycle, for the record."""
+    names = list(columns)
+    rows = zip(*(np.asarray(columns[name], dtype=float) for name in names))
+    lines = [" ".join(names)] + [" ".join(f"{value:.4f}".rstrip("0").rstrip(".") for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def write_setup(path, presets, placement):

@@ -24,9 +24,9 @@ TDC_CENTRE   = 8.5       # TDC levels at which the loop settles, floor bias incl
 FINE_SWEEP   = (0, 64, 128, 192, 255)
 DTC_SWEEP    = (0, 13, 26, 39)
 TDC_COARSE   = 8
-TDC_FINE     = 14
+TDC_FINE     = 16
 TDC_FROM     = -40e-12
-TDC_TO       = 140e-12
+TDC_TO       = 240e-12
 
 FIELD = re.compile(r"@[A-Z_]+@")
 
@@ -155,6 +155,37 @@ def latest_before(causes, effects):
     return effects[caused] - causes[index[caused]]
 
 
+def first_responses(causes, effects):
+    """Delay from each cause to the first effect before the next cause; causes with none are dropped."""
+    causes = measure._window(causes)
+    effects = measure._window(effects)
+    index = np.searchsorted(effects, causes, side="left")
+    following = np.append(causes[1:], np.inf)
+    answered = (index < effects.size)
+    answered[answered] &= effects[index[answered]] < following[answered]
+    if not np.any(answered):
+        raise MeasurementError("no cause is followed by an effect")
+    return effects[index[answered]] - causes[answered]
+
+
+class GateTiming(NamedTuple):
+    lead: np.ndarray   # s, FREF_DLY rise to the CK rise that passed
+    delay: np.ndarray  # s, that CK rise to CK_TDC
+
+
+def gate_timing(fref_dly, ck, ck_tdc):
+    """Lead and stop delay of every CK_TDC pulse, taken from the CK rise just before it."""
+    fref_dly, ck, ck_tdc = (measure._window(edges) for edges in (fref_dly, ck, ck_tdc))
+    passed = np.searchsorted(ck, ck_tdc, side="right") - 1
+    known = passed >= 0
+    reference = np.searchsorted(fref_dly, ck[passed[known]], side="right") - 1
+    found = reference >= 0
+    if not np.any(found):
+        raise MeasurementError("no CK_TDC pulse follows a FREF_DLY edge")
+    rises = ck[passed[known]][found]
+    return GateTiming(rises - fref_dly[reference[found]], ck_tdc[known][found] - rises)
+
+
 # ------------------------------------------------------------------------------
 # Band choice
 # ------------------------------------------------------------------------------
@@ -173,8 +204,8 @@ def next_bands(measured, target, bands=BANDS):
     """Bands to run next in the search for the band closest to target; empty once it is found.
 
     measured maps band codes to frequencies at mid-scale FINE. The ends and the middle come
-    first, then a linear guess inside the tightest bracket, until the bracket is two adjacent
-    bands.
+    first, then the two bands around a guess inside the tightest bracket, until the bracket is
+    two adjacent bands.
     """
     ends = [band for band in (0, bands // 2, bands - 1) if band not in measured]
     if ends:
@@ -194,7 +225,10 @@ def next_bands(measured, target, bands=BANDS):
     roots = np.roots(curve - np.array([0.0] * (curve.size - 1) + [target]))
     roots = roots[np.isreal(roots)].real
     roots = roots[(roots > low) & (roots < high)]
-    guess = roots[0] if roots.size else low + (target - values[above - 1]) / (values[above] - values[above - 1]) * (high - low)
+    if roots.size:
+        guess = roots[0]
+    else:
+        guess = low + (target - values[above - 1]) / (values[above] - values[above - 1]) * (high - low)
     first = int(np.clip(np.floor(guess), low + 1, high - 1))
     return [band for band in (first, first + 1) if low < band < high]
 
@@ -311,16 +345,17 @@ def choose_band(folder, corner, target):
 
 CLOCK_SAVED = ["v(tankp)", "v(tankn)", "v(ip)", "v(in)", "v(ckfb)", "v(fref_dly)", "v(ck_tdc)", "v(early)",
                *(f"v(count{bit})" for bit in range(8))]
-CLOCK_EDGES = 6
+CLOCK_EDGES = 4
 CLOCK_SPACING = 1.75e-9   # about 5.5 CKFB periods, so EARLY alternates
 CLOCK_FIRST = 2.0e-9
 CLOCK_RAMP = 30e-12
+GATE_LEAD_MIN = 30e-12
 
 
 class ClockFit(NamedTuple):
     frequency: float   # Hz, tank
     divider: float     # s, tank rise to CKFB rise
-    gate: float        # s, CK rise to CK_TDC rise
+    gate: float        # s, CK rise to CK_TDC rise, FREF_DLY well ahead
     count: float       # s, CK fall (CKR) to COUNT
     early: float       # s, FREF_DLY rise to EARLY
 
@@ -336,8 +371,11 @@ def clock_path(folder, corner, band, fine, vdd):
     values = {"FREF_DLY_SOURCE": source, "START_SOURCE": start,
               "RUNS": dco_runs([(band, fine)], CLOCK_SAVED, stop)}
     ngspice.run_bench(render("settle_dco.cir", folder, values), folder, corner)
-    waves = _waves(Path(folder) / "run0.txt")
+    return clock_figures(_waves(Path(folder) / "run0.txt"), vdd)
 
+
+def clock_figures(waves, vdd):
+    """Frequency and clock path delays from the waveforms of a clock path run."""
     def crossings(name, edge, threshold=vdd / 2, other=None):
         value = waves.vector(name) - (waves.vector(other) if other else 0.0)
         found = measure.edges(waves.time, value, threshold, edge, hysteresis=0.1 * vdd if not other else 0.05)
@@ -363,10 +401,20 @@ def clock_path(folder, corner, band, fine, vdd):
     if count.size == 0:
         raise MeasurementError("COUNT never changed, so its delay cannot be fitted")
 
+    # Below a lead of about 25 ps FREF_DLY itself times part of the stop edge, so
+    # the gate delay is taken from the pulses that CK alone timed.
+    gate = gate_timing(fref_dly, ckfb, ck_tdc)
+    clean = gate.lead >= GATE_LEAD_MIN
+    if not np.any(clean):
+        raise MeasurementError(f"no CK_TDC pulse with FREF_DLY {GATE_LEAD_MIN * 1e12:.0f} ps ahead of CK")
+
+    # CKR is the first CK fall after each FREF_DLY rise
+    after = np.searchsorted(ckfb_fall, fref_dly)
+    retime = ckfb_fall[after[after < ckfb_fall.size]]
     divider = np.mean(latest_before(tank, quadrant)) + np.mean(latest_before(quadrant, ckfb))
-    return ClockFit(frequency, float(divider), float(np.mean(latest_before(ckfb, ck_tdc))),
-                    float(np.mean(latest_before(ckfb_fall, count))),
-                    float(np.mean(latest_before(fref_dly, early))))
+    return ClockFit(frequency, float(divider), float(np.mean(gate.delay[clean])),
+                    float(np.mean(first_responses(retime, count))),
+                    float(np.mean(first_responses(fref_dly, early))))
 
 
 def _pwl(changes, rise=EDGE_TIME, high="{vdd}"):
@@ -430,11 +478,15 @@ TDC_SAVED = ["v(start)", "v(stop)", *(f"v(q{bit})" for bit in range(TDC_LEVELS))
 
 
 def tdc_deck(folder, corner, intervals):
-    """One START a reference period, each followed by STOP after roughly the given interval."""
-    starts = REF_FIRST + REF_PERIOD * np.arange(len(intervals))
+    """One START a reference period, each but the first followed by STOP after about the interval.
+
+    The first conversion after the supply ramp resolves the arbiter latches slowly, so the first
+    START has no STOP and sets them.
+    """
+    starts = REF_FIRST + REF_PERIOD * np.arange(len(intervals) + 1)
     values = {
         "START_SOURCE": stop_source(list(starts), REF_PERIOD / 2),
-        "STOP_SOURCE":  stop_source(list(starts + np.asarray(intervals)), 0.5 * ckfb_period()),
+        "STOP_SOURCE":  stop_source(list(starts[1:] + np.asarray(intervals)), 0.5 * ckfb_period()),
         "SAVED":        " ".join(TDC_SAVED),
         "STEP":         PHASE_STEP,
         "MAX_STEP":     PHASE_MAX_STEP,
@@ -472,7 +524,7 @@ def phase_path(folder, corner, vdd):
     # TDC, coarse then across the span found
     def sweep(name, targets):
         waves = tdc_deck(Path(folder) / name, corner, targets)
-        start = rising(waves, "v(start)")
+        start = rising(waves, "v(start)")[1:]
         stop = rising(waves, "v(stop)")
         if start.size != targets.size or stop.size != targets.size:
             raise MeasurementError(f"{start.size} START and {stop.size} STOP edges for {targets.size} TDC points")

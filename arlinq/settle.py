@@ -17,8 +17,8 @@ import numpy as np
 from . import fit, measure, ngspice
 from .measure import MeasurementError
 
-CYCLES       = 150
-LEAD_UI      = 0.16
+CYCLES       = 100
+LEAD_UI      = 0.14
 LEAD_MIN_UI  = 0.1
 LOCK_WINDOW  = 0.05
 LOCK_CYCLES  = 64
@@ -35,6 +35,9 @@ SOURCES = ("rtl/arlinq_loop.sv", "model/sv/arlinq_settle_cosim.sv", "model/sv/ar
            "model/sv/arlinq_div2_model.sv", "model/sv/arlinq_counter_model.sv",
            "benches/settle/arlinq_settle_bench.sv")
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+
+# A late FREF_DLY must not change which CK edge the counter model passes near
+# lock, so a step back stays well under half the TDC span (about 30 ps).
 REVERSAL_LIMIT = 20e-12
 COLUMNS = ("time_ps", "rst_n", "running", "phase_error", "tdc_ones", "early", "count", "expected",
            "dtc_code", "fine", "g_value", "tracking", "saturated", "lock")

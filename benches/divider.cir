@@ -3,6 +3,9 @@ divider testbench
 * divider.cir : quadrature divider and phase buffers with lane loads
 * ==============================================================================
 
+* The lane sampler load is a bench cell, not one of the IP's leaf cells.
+.include $ROOT/build/cells/sampler_load.spice
+
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
@@ -15,8 +18,8 @@ divider testbench
 .param rtank    = 259
 .param cdivider = 85f
 .param ctank    = {1/(39.4784176*ftank*ftank*ltank) - cdivider}
-.param tsettle  = 4n
-.param tstop    = 7.1n
+.param tsettle  = 12n
+.param tstop    = 15.1n
 
 .csparam vdd_value   = {vdd}
 .csparam settle_time = {tsettle}
@@ -108,6 +111,10 @@ xsamplerdmd  ckdummy vdd 0 sampler_load
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
+* tsettle is 12 ns because with mismatch each buffer's mirror stage starts away
+* from its working level, and its coupling capacitor needs about 10 ns to
+* recharge. A 4 ns window read 2.6 degrees at tt for a sample that settles to 0.5.
+
 * Edges are taken at VDD/2 over eight divided cycles after tsettle. The rises of
 * CK090, CK180 and CK270 are counted from the first CK000 rise, so the k-th rise
 * of each lane belongs to the same cycle, and the spacings are averaged before

@@ -9,13 +9,16 @@ tdc testbench: vernier transfer, linearity, output timing and supply power
 * Settings
 * ------------------------------------------------------------------------------
 
+* STOP lands 7 to 15 ps earlier at the ports than set here. dlow and dhigh
+* bracket the full scale of every corner, the widest being slow (about 45 to
+* 135 ps at the ports), with margin.
 .param tref   = 8n
 .param tfirst = 2n
 .param tedge  = 30p
 .param thigh  = 156p
 .param tagain = 320p
 .param dlow   = 28p
-.param dhigh  = 150p
+.param dhigh  = 170p
 .param dstep  = 2p
 .param ncycle = {1 + 2*floor((dhigh - dlow)/dstep + 0.5)}
 .param tend   = {tfirst + ncycle*tref + 5n}

@@ -259,8 +259,11 @@ def steps(changes):
     return corners
 
 
-def synthetic_run(folder, lag_ui, fine_step):
-    """Waveforms and a logic record of an ideal loop run with a constant DCO lag."""
+def synthetic_run(folder, lag_ui, fine_step, late_gate=0.0):
+    """Waveforms and a logic record of an ideal loop run with a constant DCO lag.
+
+    late_gate delays the last CK_TDC edge further, as a stop gate that slows near FREF_DLY does.
+    """
     first = cycles.FIRST_FALL
     clocks = np.arange(1, cycles.ALIGN_CLOCK + cycles.CYCLES)
     falls = cycles.logic_clock(clocks, first)
@@ -278,6 +281,7 @@ def synthetic_run(folder, lag_ui, fine_step):
     ckfb = watched[index] + (np.arange(int(stop / PERIOD) + 2) - int(watched[index] / PERIOD)) * PERIOD
     ckfb = ckfb[(ckfb > 0.2 * NS) & (ckfb < stop)]
     ck_tdc = np.array([ckfb[np.searchsorted(ckfb, edge)] for edge in fref_dly]) + GATE
+    ck_tdc[cycles.CYCLES - 1] += late_gate
 
     # Johnson count at each reference edge, held from 1 ns after it
     counts = [np.searchsorted(ckfb, edge + PERIOD / 2) % 16 for edge in watched]
@@ -336,6 +340,15 @@ def test_loop_figures_of_a_run_with_a_known_lag(tmp_path):
     assert figures["power_mw"] == pytest.approx(60.0, rel=1e-6)
     assert figures["cycles_dtc_code_error_steps"] < 1e-3
     assert figures["cycles_detector_spread_ui"] < 2e-3
+    assert figures["cycles_gate_delay_max_ps"] == pytest.approx(GATE / PS, abs=0.1)
+
+
+def test_loop_figures_ignore_a_slow_stop_gate(tmp_path):
+    presets, placement = synthetic_run(tmp_path, 0.15, 6, late_gate=40 * PS)
+    figures = cycles.loop_figures(tmp_path, presets, placement, VDD)
+    assert figures["phase_error_start_ui"] == pytest.approx(0.15, abs=2e-3)
+    assert figures["cycles_gate_delay_max_ps"] == pytest.approx((GATE + 40 * PS) / PS, abs=0.1)
+    assert figures["locked"] == 1
 
 
 def test_loop_figures_catch_a_correction_of_the_wrong_sign(tmp_path):

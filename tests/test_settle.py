@@ -107,6 +107,24 @@ def test_latest_before():
         fit.latest_before([0.0, np.nan], [1.0])
 
 
+def test_first_responses_stop_at_the_next_cause():
+    delays = fit.first_responses([0.0, 10.0, 20.0, 30.0], [4.0, 5.0, 27.0, 29.0])
+    np.testing.assert_allclose(delays, [4.0, 7.0])
+    with pytest.raises(MeasurementError):
+        fit.first_responses([10.0, 20.0], [1.0, 2.0])
+
+
+def test_gate_timing_names_the_passed_edge():
+    ck = np.arange(0.0, 2000.0, 318.0) * PS
+    fref_dly = np.array([250.0, 1250.0]) * PS
+    ck_tdc = np.array([318.0 + 90.0, 1272.0 + 104.0]) * PS
+    timing = fit.gate_timing(fref_dly, ck, ck_tdc)
+    np.testing.assert_allclose(timing.lead, [68 * PS, 22 * PS])
+    np.testing.assert_allclose(timing.delay, [90 * PS, 104 * PS])
+    with pytest.raises(MeasurementError):
+        fit.gate_timing([1.0], ck, [0.5 * PS])
+
+
 # ------------------------------------------------------------------------------
 # Band choice and presets
 # ------------------------------------------------------------------------------

@@ -31,9 +31,9 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=input_tail}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {8 um by 0.2 um a side. Its offset over the
-divider slope sets most of the edge spread,
-but 16 um loads the divider so far that the
-lanes lose their swing at the slow corner} 260 20 0 0 0.2 0.2 {}
+divider slope moves the edge, but 16 um loads
+the divider so far that the lanes lose their
+swing at the slow corner} 260 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -160 0 0 {name=Rload_n w=2e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -190 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l10 sig_type=std_logic lab=first_n}
@@ -46,8 +46,8 @@ C {sg13g2_pr/rppd.sym} 100 160 0 0 {name=Rtail_input w=2e-6 l=4.5e-6 model=rppd 
 C {devices/lab_pin.sym} 100 130 0 1 {name=l13 sig_type=std_logic lab=input_tail}
 C {devices/lab_pin.sym} 100 190 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {Resistor tail, about 0.6 mA. A mirror
-from a local reference moved the
-edge by 0.5 ps rms with its own offset} 140 170 0 0 0.2 0.2 {}
+from a local reference spread the
+edge with its own offset} 140 170 0 0 0.2 0.2 {}
 
 T {---- Mirror stage ----} 560 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mota_in_p[3:0] l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -105,9 +105,9 @@ C {devices/lab_pin.sym} 1320 70 0 1 {name=l41 sig_type=std_logic lab=inv_out}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l42 sig_type=std_logic lab=inv_in}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {12 um / 26 um total; its threshold
-offset dominates the edge spread,
-so it is the largest small stage} 1360 120 0 0 0.2 0.2 {}
+T {12 um / 26 um total; after the input
+pair its threshold offset moves the
+edge most, so it is kept large} 1360 120 0 0 0.2 0.2 {}
 
 T {---- Predriver ----} 1430 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -200 0 0 {name=Mpre_p[7:0] l=0.13u w=3.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -26,7 +26,7 @@ module arlinq_settle_bench #(
 
     // start
     parameter real LOCK_DELAY_PS  = 600.0,   // FREF to the locked CKFB edge at DTC code D_OFFSET
-    parameter real LEAD_UI        = 0.16,
+    parameter real LEAD_UI        = 0.14,
     parameter real SLEW_PS        = 2000.0,
     parameter real T_REF_PS       = 8000.0,
     parameter int  START_CYCLES   = 3

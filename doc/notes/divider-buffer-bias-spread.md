@@ -11,3 +11,5 @@ A first version mirrored both tails from a local reference of one w = 2 um, l = 
 ## 3 Fix
 
 The resistor tails remove the reference. The same measurement at 0.15 V a side gave 0.11 ps rms (run/divider/proto/mc-tt-mms0_mmb0_mmq0_mmw0_rw2u_ral7u_wa24u_la0.3u_w1n6u_w1p13u_w4n16u_w4p34u_ccb12u-*). Both figures come from schematic transistors at tt in a single-buffer prototype bench driven by a 3.125 GHz differential sine, with the input pair then drawn 24 um by 0.3 um.
+
+Note that the single-buffer prototype took its edges from about 2 ns on. Later runs showed that with mismatch the buffer is still settling then (see Divider Start-Up in the Testbench), so these spreads may be overstated, and they were not repeated with a later window.

@@ -11,3 +11,5 @@ The kit's mismatch model draws one length error of 2 nm rms for each device inst
 ## 3 Fix
 
 Unit arrays average the length draws as a finger layout does. Eight driver units gave 0.27 ps rms in the same measurement (run/divider/proto/mc-tt-mma0_mmb0_mms0_mmq0_mmC0_mmD1-*). Note that the edge spread of the self-biased inverter is set by its threshold offset, not its length, so only its area helps there.
+
+Note that the single-buffer prototype took its edges from about 2 ns on. Later runs showed that with mismatch the buffer is still settling then (see Divider Start-Up in the Testbench), so these spreads may be overstated, and they were not repeated with a later window.

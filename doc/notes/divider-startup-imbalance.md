@@ -12,4 +12,11 @@ The first testbench forced IP and QP 0.1 V above IN and QN as an initial conditi
 
 The kick replaced the initial condition and leaves the operating point balanced, so the lanes settle within 1.5 ns. The run gave 3.124 GHz and 0.02 degrees (run/divider/proto/dbg3-tt). A 10 kohm resistor from the mirror stage output to the mirror node had been tried first and alone gave 2.8 degrees (run/divider/proto/dbg2-tt). It is not kept. The kick was later moved to 300 ps, when the tank has grown, so that the divider also starts within about 1 ns at the slow corner.
 
-At the slow corner a slower drift remains after the start, most likely from the clock gate bias (21 kohm with the 490 fF coupler, about 10 ns), which was not tested further. The testbench therefore takes its edges from 4 ns on. Without mismatch the slow corner read 0.99 degrees with the window at 2.5 ns (run/divider/proto/dbg10-slow) and 0.42 degrees with it at 4 ns (run/divider/proto/late-slow).
+With mismatch a slower drift remains. Each buffer's mirror stage rests at a level set by its own offset before the clock starts, and the coupling capacitor then recharges through 5 kohm with the inverter driven hard, which takes about 10 ns. The testbench therefore takes its edges from 12 ns on. The table below shows the effect on two samples.
+
+| Sample | Window from 4 ns | Window from 12 ns |
+|---|---|---|
+| tt, seed 2 | 2.58 deg, 2.19 % (run/divider/divider-tt-s2) | 0.51 deg, 1.29 % (run/divider/proto/late12-tt-s2) |
+| slow, seed 1 | 26.7 deg, 10.1 % (run/divider/divider-slow-s1) | 5.03 deg, 3.62 % (run/divider/proto/late12-slow-s1) |
+
+The 12 ns window makes one run take about 4 minutes on a shared machine. A smaller coupling time constant in the buffer would shorten it and was not tried.

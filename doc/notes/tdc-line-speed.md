@@ -10,12 +10,14 @@ The first plan used buffer stages of two inverters, as most vernier lines do. Wi
 
 ## 3 Fix
 
-Every stage is now a single inverter (2 um NMOS, 4 um PMOS, two fingers each, minimum length). The inverters are wide against the arbiter input and the estimated wire, so each node is close to a fan-out of one. Both lines invert, so the rising and falling arbiters alternate along the line (tdc_arbiter_rise at odd nodes, tdc_arbiter_fall at even nodes). The table below gives the stage delays and the STOP-to-node-16 time from single conversions of the finished cell (run/tdc/explore/est2-tt, est2-slow, est2-fast).
+Every stage is now a single inverter (2 um NMOS, 4 um PMOS, two fingers each, minimum length). The inverters are wide against the arbiter input and the estimated wire, so each node is close to a fan-out of one. Both lines invert, so the rising and falling arbiters alternate along the line (tdc_arbiter_rise at odd nodes, tdc_arbiter_fall at even nodes). The table below gives the stage delays and the STOP-to-node-16 time from single conversions of the cell as it stands (run/tdc/explore/est4-tt, est4-slow, est4-fast).
 
 | Corner | Fast stage (ps) | Slow stage (ps) | STOP to node 16 (ps) |
 |---|---|---|---|
-| tt | 26.1 | 30.0 | 447 |
-| slow | 36.7 | 42.0 | 634 |
-| fast | 19.0 | 21.9 | 324 |
+| tt | 28.2 | 32.4 | 480 |
+| slow | 39.5 | 45.2 | 679 |
+| fast | 20.5 | 23.7 | 348 |
 
 Twice the minimum length is used only off the timed path (the LSB trim loads, the offset load and the capture keeper). The line inverters and the arbiters stay at minimum length, so their flicker noise and mismatch are those of minimum-length devices.
+
+The margin is small. In the sweep at tt the last bit of at least one conversion moved between 0.9 ns and 1.0 ns after STOP (run/tdc/tdc-tt). That conversion was not traced. A mutex resolving a near tie is the likely cause, because in an earlier diagnostic sweep the conversions settled within 0.5 ns (run/tdc/explore/diag-tt). The Q path after node 16 (input buffer, mutex, grant buffer, latch and output inverter) is the place to gain time at slow.
