@@ -42,10 +42,10 @@ C {devices/lab_pin.sym} 200 -190 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -130 0 1 {name=l12 sig_type=std_logic lab=first_p}
 T {1.2 kohm; 2 um wide for
 width matching} 240 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 160 0 0 {name=Rtail_input w=2e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 160 0 0 {name=Rtail_input w=2e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 130 0 1 {name=l13 sig_type=std_logic lab=input_tail}
 C {devices/lab_pin.sym} 100 190 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {Resistor tail, about 0.6 mA. A mirror
+T {Resistor tail, about 0.8 mA. A mirror
 from a local reference spread the
 edge with its own offset} 140 170 0 0 0.2 0.2 {}
 
@@ -77,17 +77,26 @@ T {24 um keeps the mirror level near
 mid-swing; at 8 um it sat 0.1 V above
 the tail at the slow corner and the
 output swing was clipped below} 860 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 160 0 0 {name=Rtail_ota w=2e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 160 0 0 {name=Rtail_ota w=2e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 130 0 1 {name=l31 sig_type=std_logic lab=ota_tail}
 C {devices/lab_pin.sym} 700 190 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {About 0.6 mA, resistor
-tail as above} 740 170 0 0 0.2 0.2 {}
+T {About 1 mA. It sets the swing at
+ota_out, which is smallest at the
+slow corner} 740 170 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 700 -420 0 0 {name=Rlevel w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 -450 0 1 {name=l71 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 700 -390 0 1 {name=l72 sig_type=std_logic lab=ota_out}
+T {About 10 kohm. It holds ota_out near
+the mirror level whatever the offset, so
+the coupling capacitor starts close to
+its working charge} 740 -460 0 0 0.2 0.2 {}
 
 T {---- Self-biased inverter ----} 1060 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=Ccouple model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=Ccouple model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l33 sig_type=std_logic lab=ota_out}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l34 sig_type=std_logic lab=inv_in}
-T {380 fF, several times
+T {150 fF, several times
 the inverter input} 1140 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -160 0 0 {name=Rself w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -190 0 1 {name=l35 sig_type=std_logic lab=inv_out}
@@ -95,34 +104,44 @@ C {devices/lab_pin.sym} 1100 -130 0 1 {name=l36 sig_type=std_logic lab=inv_in}
 T {5 kohm: the input sits at the inverter's
 own threshold, so its offset and the
 stage levels do not move the edges} 1140 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -40 0 0 {name=Minv_p[7:0] l=0.13u w=3.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -40 0 0 {name=Minv_p[7:0] l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 -40 0 0 {name=l38 sig_type=std_logic lab=inv_in}
 C {devices/lab_pin.sym} 1320 -10 0 1 {name=l39 sig_type=std_logic lab=inv_out}
 C {devices/lab_pin.sym} 1320 -40 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=Minv_n[7:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=Minv_n[7:0] l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l41 sig_type=std_logic lab=inv_out}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l42 sig_type=std_logic lab=inv_in}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {12 um / 26 um total; after the input
-pair its threshold offset moves the
-edge most, so it is kept large} 1360 120 0 0 0.2 0.2 {}
+T {9 um / 19 um total. It works as a
+linear amplifier at the slow corner} 1360 120 0 0 0.2 0.2 {}
 
-T {---- Predriver ----} 1430 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -200 0 0 {name=Mpre_p[7:0] l=0.13u w=3.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {---- Self-biased predriver ----} 1430 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=Ccouple_pre model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -330 0 1 {name=l73 sig_type=std_logic lab=inv_out}
+C {devices/lab_pin.sym} 1400 -270 0 1 {name=l74 sig_type=std_logic lab=pre_in}
+T {215 fF} 1440 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 -440 0 0 {name=Rself_pre w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1560 -470 0 1 {name=l75 sig_type=std_logic lab=predrive}
+C {devices/lab_pin.sym} 1560 -410 0 1 {name=l76 sig_type=std_logic lab=pre_in}
+T {5 kohm. A DC-coupled predriver sliced
+inv_out at its own threshold, which
+moved the edge by about 1.5 ps rms at
+the slow corner} 1600 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -200 0 0 {name=Mpre_p[7:0] l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -230 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1430 -200 0 0 {name=l64 sig_type=std_logic lab=inv_out}
+C {devices/lab_pin.sym} 1430 -200 0 0 {name=l64 sig_type=std_logic lab=pre_in}
 C {devices/lab_pin.sym} 1470 -170 0 1 {name=l65 sig_type=std_logic lab=predrive}
 C {devices/lab_pin.sym} 1470 -200 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 240 0 0 {name=Mpre_n[7:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 240 0 0 {name=Mpre_n[7:0] l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1470 210 0 1 {name=l67 sig_type=std_logic lab=predrive}
-C {devices/lab_pin.sym} 1430 240 0 0 {name=l68 sig_type=std_logic lab=inv_out}
+C {devices/lab_pin.sym} 1430 240 0 0 {name=l68 sig_type=std_logic lab=pre_in}
 C {devices/lab_pin.sym} 1470 270 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1470 240 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {Same size as the inverter. It gives the
-driver full-swing edges at the slow corner
-and restores the polarity} 1500 250 0 0 0.2 0.2 {}
+T {Same size as the inverter, and biased
+the same way, so it slices inv_out at
+its mean at every corner} 1500 250 0 0 0.2 0.2 {}
 
 T {---- Driver ----} 1560 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -40 0 0 {name=Mdrive_p[7:0] l=0.13u w=4.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The two differential stages of the phase buffer take their tail current through rppd resistors (about 0.6 mA each), so the current is set by the input common mode, one gate-source voltage and a wide resistor.
+The two differential stages of the phase buffer take their tail current through rppd resistors (about 0.8 mA and 1 mA), so the current is set by the input common mode, one gate-source voltage and a wide resistor.
 
 ## 2 Failure
 

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Every phase buffer compares INP with INN in a resistor-loaded differential pair before anything is converted to CMOS levels. A mirror stage then gives a single-ended signal with equal slew both ways, which is AC coupled into a self-biased inverter and the driver.
+Every phase buffer compares INP with INN in a resistor-loaded differential pair before anything is converted to CMOS levels. A mirror stage then gives a single-ended signal with equal slew both ways, which passes through a self-biased inverter and a self-biased predriver, each AC coupled, to the driver.
 
 ## 2 Failure
 

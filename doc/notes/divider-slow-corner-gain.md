@@ -17,4 +17,6 @@ Each change below was run at the slow corner without mismatch. The duty error is
 | first version | 0.55 to 0.90 | no crossing | run/divider/proto/dbg4-slow |
 | 56 tail units, 24 um mirror | 0.33 to 1.00 | 15.3 | run/divider/proto/dbg8-slow |
 | 8 um input pair, 1.2 kohm loads | 0.25 to 1.08 | 8.3 | run/divider/proto/dbg9-slow |
-| predriver added (as built) | 0 to 1.14 | 0.9 | run/divider/proto/dbg10-slow |
+| predriver added | 0 to 1.14 | 0.9 | run/divider/proto/dbg10-slow |
+
+The predriver was later given its own coupling capacitor and feedback resistor, and the inverter and predriver were made smaller (see Lane Timing over Mismatch at the Slow Corner).
