@@ -9,25 +9,33 @@ tdc testbench: vernier transfer, linearity, output timing and supply power
 * Settings
 * ------------------------------------------------------------------------------
 
-* STOP lands 7 to 15 ps earlier at the ports than set here. dlow and dhigh
-* bracket the full scale of every corner, the widest being slow (about 45 to
-* 135 ps at the ports), with margin.
+* The first pass sweeps coarsely across the full scale of every corner. The
+* second sweeps in nfine steps from just below code 1 to just above code 16 as
+* the first found them, so its resolution follows the LSB. STOP lands 7 to
+* 15 ps earlier at the ports than set here.
 .param tref   = 8n
 .param tfirst = 2n
 .param tedge  = 30p
 .param thigh  = 156p
 .param tagain = 320p
-.param dlow   = 28p
-.param dhigh  = 170p
-.param dstep  = 2p
+.param dlow   = 40p
+.param dhigh  = 280p
+.param dstep  = 20p
+.param nfine  = 40
+.param dguard = 3p
 .param ncycle = {1 + 2*floor((dhigh - dlow)/dstep + 0.5)}
 .param tend   = {tfirst + ncycle*tref + 5n}
 
-.csparam vsup   = {vdd}
-.csparam tref   = {tref}
-.csparam tfirst = {tfirst}
-.csparam ncycle = {ncycle}
-.csparam tend   = {tend}
+.csparam vsup       = {vdd}
+.csparam tref       = {tref}
+.csparam tfirst     = {tfirst}
+.csparam ncycle     = {ncycle}
+.csparam tend       = {tend}
+.csparam nfine      = {nfine}
+.csparam dguard     = {dguard}
+.csparam sweep_low  = {dlow}
+.csparam sweep_high = {dhigh}
+.csparam sweep_step = {dstep}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -110,6 +118,64 @@ XL15 l15 q15 vlog 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 
 .control
+
+* ------------------------------------------------------------------------------
+* Coarse pass
+* ------------------------------------------------------------------------------
+
+tran 20p $&tend
+
+let vhalf = vsup/2
+let bits = (v(q0) gt vhalf) + (v(q1) gt vhalf) + (v(q2) gt vhalf) + (v(q3) gt vhalf)
+let bits = bits + (v(q4) gt vhalf) + (v(q5) gt vhalf) + (v(q6) gt vhalf) + (v(q7) gt vhalf)
+let bits = bits + (v(q8) gt vhalf) + (v(q9) gt vhalf) + (v(q10) gt vhalf) + (v(q11) gt vhalf)
+let bits = bits + (v(q12) gt vhalf) + (v(q13) gt vhalf) + (v(q14) gt vhalf) + (v(q15) gt vhalf)
+
+* set delay and code of every conversion, up and down sweeps in turn
+let coarse = vector(ncycle)
+let delay = vector(ncycle)
+let n = 0
+while n lt ncycle
+  let k_start = n + 2
+  let m_start = -1
+  meas tran m_start when v(start)=$&vhalf rise=$&k_start
+  let t_late = m_start + 4.5n
+  let m_count = -1
+  meas tran m_count find bits at=$&t_late
+  let coarse[$&n] = m_count
+  let half = floor(n/2)
+  if n - 2*half gt 0
+    let delay[$&n] = sweep_high - sweep_step/2 - half*sweep_step
+  else
+    let delay[$&n] = sweep_low + half*sweep_step
+  end
+  let n = n + 1
+end
+
+* code 1 lies above the grid point below the lowest nonzero conversion, and
+* code 16 below the grid point above the highest one short of full scale
+let nonzero = coarse ge 1
+let short = coarse le 15
+let fine_low = sweep_low
+let fine_high = sweep_high
+if (vecmax(nonzero) gt 0) and (vecmax(short) gt 0) and (vecmin(coarse) ge 0)
+  let fine_low = vecmin(delay*nonzero + 1*(1 - nonzero)) - sweep_step/2 - dguard
+  let fine_high = vecmax(delay*short - 1*(1 - short)) + sweep_step/2 + dguard
+end
+let fine_step = (fine_high - fine_low)/nfine
+let low_ps = fine_low*1e12
+let high_ps = fine_high*1e12
+echo "tdc_sweep_low_ps = $&low_ps"
+echo "tdc_sweep_high_ps = $&high_ps"
+alterparam dlow = $&fine_low
+alterparam dhigh = $&fine_high
+alterparam dstep = $&fine_step
+reset
+
+* ------------------------------------------------------------------------------
+* Fine pass
+* ------------------------------------------------------------------------------
+
 tran 20p $&tend
 
 * thermometer count and code word

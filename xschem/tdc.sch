@@ -8,6 +8,7 @@ T {==============================================================
 tdc.sch : 4-bit vernier TDC between FREF_DLY and CK_TDC
 ==============================================================} -800 -620 0 0 0.3 0.3 {}
 T {ports} -800 -500 0 0 0.25 0.25 {}
+T {stop gate copy} -500 -240 0 0 0.25 0.25 {}
 T {edge capture} -140 -500 0 0 0.25 0.25 {}
 T {vernier lines, nodes 0 to 20} 260 -500 0 0 0.25 0.25 {}
 T {arbiters, node k sets bit k-1 of Q} 660 -500 0 0 0.25 0.25 {}
@@ -25,8 +26,16 @@ C {devices/opin.sym} -660 -460 0 0 {name=p3 lab=Q[15:0]}
 C {devices/iopin.sym} -760 -360 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -760 -320 0 0 {name=p5 lab=VSS}
 
+C {tdc_replica.sym} -400 -120 0 0 {name=xreplica}
+C {devices/lab_pin.sym} -500 -140 0 0 {name=l81 sig_type=std_logic lab=START}
+C {devices/lab_pin.sym} -300 -140 0 1 {name=l82 sig_type=std_logic lab=START_GATED}
+C {devices/lab_pin.sym} -420 -200 0 0 {name=l83 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -380 -40 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {START passes a copy of the counter stop gate, so
+the offset follows the CK to CK_TDC delay} -500 -20 0 0 0.2 0.2 {}
+
 C {tdc_capture.sym} 0 -380 0 0 {name=xcapture_start}
-C {devices/lab_pin.sym} -100 -400 0 0 {name=l1 sig_type=std_logic lab=START}
+C {devices/lab_pin.sym} -100 -400 0 0 {name=l1 sig_type=std_logic lab=START_GATED}
 C {devices/lab_pin.sym} -100 -360 0 0 {name=l2 sig_type=std_logic lab=START}
 C {devices/lab_pin.sym} 100 -400 0 1 {name=l3 sig_type=std_logic lab=S[0]}
 C {devices/lab_pin.sym} -20 -460 0 0 {name=l4 sig_type=std_logic lab=VDD}
@@ -39,21 +48,22 @@ C {devices/lab_pin.sym} 100 -140 0 1 {name=l8 sig_type=std_logic lab=F[0]}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l10 sig_type=std_logic lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MOFFSETP l=0.26u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MOFFSETP l=0.26u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l57 sig_type=std_logic lab=S[0]}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l58 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {as MOFFSETN} 60 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MOFFSETN l=0.26u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MOFFSETN l=0.26u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l61 sig_type=std_logic lab=S[0]}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {gate load on S[0] that delays START by
-about one gate, so t_off tracks the
-counter stop gate; long for matching} 60 210 0 0 0.2 0.2 {}
+T {adds about 12 ps at tt, so the lock
+point clears the stop gate also with
+a CK edge as slow as in the counter
+testbench; long for matching} 60 210 0 0 0.2 0.2 {}
 
 C {tdc_stage.sym} 400 -260 0 0 {name=xstage[19:0]}
 C {devices/lab_pin.sym} 300 -280 0 0 {name=l11 sig_type=std_logic lab=S[19:0]}
@@ -142,6 +152,12 @@ C {sg13g2_pr/cap_cpara.sym} -100 380 0 0 {name=CWSTART model=cparasitic C=2f spi
 C {devices/lab_pin.sym} -100 350 0 0 {name=l45 sig_type=std_logic lab=START}
 C {devices/lab_pin.sym} -100 410 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {20 um to both captures} -80 420 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} -300 380 0 0 {name=CWGATED model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} -300 350 0 0 {name=l85 sig_type=std_logic lab=START_GATED}
+C {devices/lab_pin.sym} -300 410 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {as CWSTOP, so the copy sees
+the load of the stop gate} -280 420 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 100 380 0 0 {name=CWSTOP model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 100 350 0 0 {name=l47 sig_type=std_logic lab=STOP}

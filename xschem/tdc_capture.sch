@@ -11,8 +11,9 @@ T {ports} -600 -300 0 0 0.25 0.25 {}
 T {capture gate, OUT = not((IN or HOLD) and ARM)} -80 -300 0 0 0.25 0.25 {}
 T {keeper} 720 -300 0 0 0.25 0.25 {}
 T {OUT falls on the first IN edge while ARM is high and stays low through later IN pulses,
-because HOLD takes over from IN. ARM low releases OUT and ignores IN. The START copy has
-IN and ARM both on START, so its falling edge passes the same two-high stack as the STOP copy.} -80 300 0 0 0.2 0.2 {}
+because HOLD takes over from IN. ARM low releases OUT and ignores IN. Both copies are armed by
+START, and the START copy takes IN from the stop gate copy, so ARM is already high when either
+IN edge arrives and both OUT edges pass the same two-high stack.} -80 300 0 0 0.2 0.2 {}
 
 C {devices/ipin.sym} -560 -260 0 0 {name=p1 lab=IN}
 C {devices/ipin.sym} -560 -220 0 0 {name=p2 lab=ARM}

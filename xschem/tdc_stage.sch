@@ -52,20 +52,20 @@ C {devices/lab_pin.sym} 420 90 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {as MSLOWN} 460 100 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -120 0 0 {name=MTRIMP l=0.26u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -120 0 0 {name=MTRIMP l=0.26u w=0.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -120 0 0 {name=l17 sig_type=std_logic lab=SO}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {gate load for falling SO, as MTRIMN} 860 -170 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=MTRIMN l=0.26u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=MTRIMN l=0.26u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 60 0 0 {name=l21 sig_type=std_logic lab=SO}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 90 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {gate load for rising SO, w sets the
-LSB (3.5 ps at tt), twice minimum
+LSB (4.0 ps at tt), twice minimum
 length for matching} 860 100 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 1100 -20 0 0 {name=CWSLOW model=cparasitic C=1f spiceprefix=X}
