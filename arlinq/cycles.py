@@ -32,9 +32,11 @@ COUNT_SETTLE  = 2e-9       # after a reference edge, when its COUNT is read at t
 PRE_SETTLE    = 1.5e-9     # CKFB edges before this are left out of the pre-run fit
 PRE_STOP      = 4.5e-9
 FINE_TRIES    = 2
-FINE_LIMIT    = 1.0        # fine codes of frequency error that a pre-run corrects
+FINE_LIMIT    = 2.0        # fine codes of frequency error left to the loop, 1 ps of drift a cycle
 STEP          = "1p"
-MAX_STEP      = "3p"       # 50 points a DCO cycle
+MAX_STEP      = "5p"       # 64 points a CKFB cycle
+SHUNT         = "1e9"      # ohm on every node while the operating point is sought
+WAVES         = "cycles_waves.txt"
 
 TOP     = "arlinq_cycles_bench"
 SOURCES = ("rtl/arlinq_loop.sv", "rtl/arlinq_cosim.sv", "benches/cycles/arlinq_cycles_bench.sv")
@@ -342,8 +344,8 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(folder, corner, words, first_fall, stop):
-    """One run of the loop deck. Returns its waveforms and CPU seconds."""
+def render_deck(folder, words, first_fall, stop, analysis, nodeset=None, options=""):
+    """The loop deck in folder, with its logic image."""
     folder = Path(folder)
     image = compile_logic(folder, words)
     values = {
@@ -353,17 +355,78 @@ def run_deck(folder, corner, words, first_fall, stop):
         "EDGE":        fit._seconds(fit.EDGE_TIME),
         "VVP":         image.name,
         "START":       start_conditions(words),
-        "SAVED":       " ".join(SAVED),
-        "STEP":        STEP,
-        "MAX_STEP":    MAX_STEP,
-        "STOP_TIME":   fit._seconds(stop),
-        "WAVES":       "cycles_waves.txt",
+        "NODESET":     f'.include "{Path(nodeset).resolve()}"' if nodeset else "",
+        "OPTIONS":     options,
+        "ANALYSIS":    analysis,
     }
-    body = fit.render("cycles.cir", folder, values)
+    return fit.render("cycles.cir", folder, values)
+
+
+def transient(stop):
+    return "\n".join([f"save {' '.join(SAVED)}", f"tran {STEP} {fit._seconds(stop)} 0 {MAX_STEP}",
+                      f"wrdata {WAVES} {' '.join(SAVED)}"])
+
+
+def run_deck(folder, corner, words, first_fall, stop, nodeset):
+    """One run of the loop deck. Returns its waveforms and CPU seconds."""
+    folder = Path(folder)
+    body = render_deck(folder, words, first_fall, stop, transient(stop), nodeset)
     before = child_seconds()
     ngspice.run_bench(body, folder, corner)
     seconds = child_seconds() - before
-    return measure.read_wrdata(folder / "cycles_waves.txt"), seconds
+    return measure.read_wrdata(folder / WAVES), seconds
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+def read_operating_point(path):
+    """Node voltages at the first point of an ngspice ASCII raw file, by v(node) name.
+
+    Device-internal nodes (their names hold a #) are left out, since .nodeset cannot name them.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: ngspice wrote no operating point")
+    lines = path.read_text().splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+        variables = [line.split() for line in lines[first:values_at]]
+        numbers = [float(token) for line in lines[values_at + 1:] for token in line.split()]
+    except ValueError:
+        raise MeasurementError(f"{path}: not an ASCII raw file of numbers") from None
+    if not variables or any(len(fields) != 3 for fields in variables):
+        raise MeasurementError(f"{path}: the variable list is garbled")
+    # each point is its index followed by one value a variable
+    if not numbers or len(numbers) % (len(variables) + 1):
+        raise MeasurementError(f"{path}: {len(numbers)} numbers do not make whole points of {len(variables)} variables")
+    voltages = {name: value for (_, name, kind), value in zip(variables, numbers[1:])
+                if kind == "voltage" and "#" not in name}
+    if not voltages or not all(np.isfinite(list(voltages.values()))):
+        raise MeasurementError(f"{path}: no finite node voltages")
+    return voltages
+
+
+def nodeset_text(voltages):
+    return ".nodeset " + "\n+ ".join(f"{name}={value:.6g}" for name, value in voltages.items()) + "\n"
+
+
+def operating_point(folder, corner, words):
+    """A .nodeset file from the operating point found with a shunt on every node, and its CPU seconds.
+
+    The point is the first of a transient of two femtoseconds, because plain op ignores .ic.
+    """
+    folder = Path(folder)
+    analysis = "tran 1f 2f 0 1f\nset filetype=ascii\nwrite operating_point.raw all"
+    body = render_deck(folder, words, FIRST_FALL, PRE_STOP, analysis, options=f"rshunt={SHUNT}")
+    before = child_seconds()
+    ngspice.run_bench(body, folder, corner)
+    seconds = child_seconds() - before
+    path = folder / "nodeset.spice"
+    path.write_text(nodeset_text(read_operating_point(folder / "operating_point.raw")))
+    return path, seconds
 
 
 class Placement(NamedTuple):
@@ -377,10 +440,10 @@ class Placement(NamedTuple):
     simulated: float         # s of circuit time in the pre-run
 
 
-def pre_run(folder, corner, presets, vdd):
+def pre_run(folder, corner, presets, vdd, nodeset):
     """The deck for a few nanoseconds: CKFB phase and period, DTC zero delay and stop gate."""
     words = presets.words
-    waves, seconds = run_deck(folder, corner, words, FIRST_FALL, PRE_STOP)
+    waves, seconds = run_deck(folder, corner, words, FIRST_FALL, PRE_STOP, nodeset)
     threshold, hysteresis = vdd / 2, 0.1 * vdd
 
     def rising(name):
@@ -401,16 +464,19 @@ def pre_run(folder, corner, presets, vdd):
     target = dtc_target(reference_fraction(ALIGN_CLOCK), words["G"] / 1024.0)
     lock_delay = (dtc_zero + target * phase.dtc.step + phase.tdc.offset
                   + fit.TDC_CENTRE * phase.tdc.lsb - gate)
-    period, anchor = feedback_line(tank[tank >= PRE_SETTLE], ckfb[ckfb >= PRE_SETTLE])
+    # The phase buffers can take 2 ns to start toggling at slow, so the fit starts one
+    # CKFB period after the first edge.
+    settle = max(PRE_SETTLE, float(ckfb[1])) if ckfb.size > 1 else PRE_SETTLE
+    period, anchor = feedback_line(tank[tank >= settle], ckfb[ckfb >= settle])
     shift = fref_shift(anchor, period, float(reference_edge(ALIGN_CLOCK)), lock_delay, ERROR_UI)
     error = (2.0 / period - 2.0 * fit.FCW * fit.F_REF) / presets.fine.lsb
     return Placement(shift, period, float(error), dtc_zero, gate, float(lock_delay), seconds, PRE_STOP)
 
 
-def place(folder, corner, presets, vdd):
+def place(folder, corner, presets, vdd, nodeset):
     """Pre-runs, with the fine preset moved while the DCO misses 6.28125 GHz by over a code."""
     for attempt in range(1, FINE_TRIES + 2):
-        placement = pre_run(Path(folder) / f"pre-{attempt}", corner, presets, vdd)
+        placement = pre_run(Path(folder) / f"pre-{attempt}", corner, presets, vdd, nodeset)
         if abs(placement.frequency_codes) <= FINE_LIMIT or attempt > FINE_TRIES:
             return presets, placement
         code = presets.words["FINE"] - int(round(placement.frequency_codes))
@@ -428,11 +494,11 @@ def loop_stop(first_fall):
     return float(reference_edge(ALIGN_CLOCK + CYCLES, first_fall)) + COUNT_SETTLE + 0.2e-9
 
 
-def loop_run(folder, corner, presets, placement, vdd):
+def loop_run(folder, corner, presets, placement, vdd, nodeset):
     """The ten-cycle run and its figures."""
     first_fall = FIRST_FALL + placement.shift
     stop = loop_stop(first_fall)
-    _, seconds = run_deck(folder, corner, presets.words, first_fall, stop)
+    _, seconds = run_deck(folder, corner, presets.words, first_fall, stop, nodeset)
     return {**loop_figures(folder, presets, placement, vdd), "cycles_loop_cpu_seconds": seconds,
             "cpu_seconds_per_cycle": seconds / (stop / fit.REF_PERIOD)}
 
@@ -478,8 +544,10 @@ def loop_figures(folder, presets, placement, vdd):
     reference = nearest_edges(rising("v(fref)"), edges, 0.1e-9)
     relative = measure.phase_error(reference, rising("v(xarlinq.ckfb)"), fit.FCW)
 
-    # Its constant is taken where the detector would read zero, with the stop gate delay of the
-    # pre-run, because the gate delay moves with the CKFB edge's distance from FREF_DLY.
+    # Its constant is taken where the detector would read zero, with the median stop gate delay
+    # of the run. The gate slows when a CKFB edge comes close to FREF_DLY, and the pre-run's
+    # single edge can fall there (129 ps against 110 ps in the loop at slow), which moved the
+    # zero by 0.06 UI.
     ckfb = rising("v(xarlinq.ckfb)")
     fref_dly = reference[:CYCLES] + measure.edge_delays(reference[:CYCLES], rising("v(xarlinq.fref_dly)"))
     spacing = measure.edge_delays(fref_dly, ckfb)
@@ -488,8 +556,9 @@ def loop_figures(folder, presets, placement, vdd):
         raise MeasurementError(f"{fref_dly.size} FREF_DLY, {spacing.size} CKFB and {stops.size} CK_TDC edges "
                                f"for {CYCLES} cycles")
     gates = fit.latest_before(ckfb, stops)
+    gate = float(np.median(gates))
     phase = presets.phase
-    detected = detector_error(spacing + placement.gate, record["residue"][loop] / 65536.0, phase.tdc.offset,
+    detected = detector_error(spacing + gate, record["residue"][loop] / 65536.0, phase.tdc.offset,
                               phase.tdc.lsb, placement.period)
     error = relative + lock_constant(detected, relative[:CYCLES])
 
@@ -542,6 +611,7 @@ def loop_figures(folder, presets, placement, vdd):
                                         if np.any(clean) else math.nan),
         "cycles_saturated_readings":   int(np.count_nonzero(~clean)),
         "cycles_dtc_code_error_steps": float(np.max(np.abs(code_error))),
+        "cycles_gate_delay_median_ps": gate * 1e12,
         "cycles_gate_delay_min_ps":    float(np.min(gates)) * 1e12,
         "cycles_gate_delay_max_ps":    float(np.max(gates)) * 1e12,
     }
@@ -599,10 +669,12 @@ def main(argv=None):
     try:
         vdd = fit.vdd_of(corner)
         presets = measure_presets(folder / "fit", corner, vdd)
-        presets, placement = place(folder, corner, presets, vdd)
+        nodeset, op_seconds = operating_point(folder / "op", corner, presets.words)
+        presets, placement = place(folder, corner, presets, vdd, nodeset)
         write_setup(folder / "setup.json", presets, placement)
         figures = preset_figures(presets, placement)
-        figures.update(loop_run(folder / "loop", corner, presets, placement, vdd))
+        figures["cycles_op_cpu_seconds"] = op_seconds
+        figures.update(loop_run(folder / "loop", corner, presets, placement, vdd, nodeset))
     except (ngspice.SimulationError, MeasurementError, OSError) as error:
         print(f"Error: {error}")
         return 1

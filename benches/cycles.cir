@@ -214,8 +214,14 @@ rfine0  l_fine0  fine0  {rlogic}
 * at the operating point, so the inputs of its output cells are held at the
 * preset codes and DTC code 0 there, which the first clock after reset loads.
 
+* Newton does not find the operating point from scratch, because the phase
+* buffers self-bias at mid-rail and leave the sampler latches and the counter
+* near metastable points. A first run solves it with a 1 GOhm shunt on every
+* node, and its node voltages come back here as .nodeset for the real one.
+
 .ic @START@
-.options method=trap
+@NODESET@
+.options method=trap @OPTIONS@
 
 * ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE devices,
 * which nearly doubles the time points. The analog default of 7 is restored.
@@ -224,9 +230,7 @@ rfine0  l_fine0  fine0  {rlogic}
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save @SAVED@
-tran @STEP@ @STOP_TIME@ 0 @MAX_STEP@
-wrdata @WAVES@ @SAVED@
+@ANALYSIS@
 .endc
 
 .end

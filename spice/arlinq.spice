@@ -41,11 +41,18 @@ xcnt   CKFB FREF_DLY RSTNA COUNTA[7] COUNTA[6] COUNTA[5] COUNTA[4] COUNTA[3] COU
 xtdc   FREF_DLY CK_TDC QA[15] QA[14] QA[13] QA[12] QA[11] QA[10] QA[9] QA[8] QA[7] QA[6] QA[5] QA[4] QA[3] QA[2] QA[1] QA[0] VDD VSS tdc
 
 * ------------------------------------------------------------------------------
-* Dummy buffer load
+* Buffer loads inside the loop
 * ------------------------------------------------------------------------------
-* The dummy sees the counter's clock load, so that I and Q buffers match.
+* Every buffer carries the lane load of four sampler inputs and 100 fF, which
+* switches 188 fC at tt. The counter's clock input switches 117 fC, so CKFB
+* gets 60 fF of wire on top to match.
 
-xdumload CKDUM VDD VSS sampler_load
+xdumload0 CKDUM VDD VSS sampler_load
+xdumload1 CKDUM VDD VSS sampler_load
+xdumload2 CKDUM VDD VSS sampler_load
+xdumload3 CKDUM VDD VSS sampler_load
+xdumwire  CKDUM VSS cparasitic C=100f
+xfbwire   CKFB  VSS cparasitic C=60f
 
 * ------------------------------------------------------------------------------
 * Reference input

@@ -371,3 +371,53 @@ def test_loop_figures_refuse_a_short_run(tmp_path):
     (tmp_path / "cycles_waves.txt").write_text("\n".join(waves[: len(waves) // 2]) + "\n")
     with pytest.raises(MeasurementError):
         cycles.loop_figures(tmp_path, presets, placement, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+RAW = """Title: loop
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdda)\tvoltage
+\t1\tv(xarlinq.tankp)\tvoltage
+\t2\ti(vdd)\tcurrent
+\t3\tv(n.xarlinq.xm1.nsg13_lv_nmos#di)\tvoltage
+\t4\tv(xs000a.out_p)\tvoltage
+Values:
+ 0\t1.2
+\t1.19531
+\t-0.0176
+\t0.31
+\t0.491684
+"""
+
+
+def test_read_operating_point_keeps_circuit_nodes(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    voltages = cycles.read_operating_point(path)
+    assert voltages == {"v(vdda)": 1.2, "v(xarlinq.tankp)": 1.19531, "v(xs000a.out_p)": 0.491684}
+    text = cycles.nodeset_text(voltages)
+    assert text.startswith(".nodeset v(vdda)=1.2\n+ v(xarlinq.tankp)=1.19531\n")
+
+
+def test_read_operating_point_refuses_garbled_files(tmp_path):
+    with pytest.raises(MeasurementError):
+        cycles.read_operating_point(tmp_path / "absent.raw")
+    short = tmp_path / "short.raw"
+    short.write_text(RAW.replace("\t0.491684\n", ""))
+    with pytest.raises(MeasurementError):
+        cycles.read_operating_point(short)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(RAW.replace("1.19531", "nan"))
+    with pytest.raises(MeasurementError):
+        cycles.read_operating_point(garbled)
+    words = tmp_path / "words.raw"
+    words.write_text(RAW.replace("1.19531", "x"))
+    with pytest.raises(MeasurementError):
+        cycles.read_operating_point(words)

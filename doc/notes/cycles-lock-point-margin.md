@@ -21,3 +21,14 @@ At this corner the TDC offset is 36.5 ps and the stop gate of the counter takes 
 ## 3 Fix
 
 No fix is made in the ten-cycle run, since the cause lies in the counter's stop gate and the TDC offset. The lock point must lie at least half a DTC step plus the stop gate's slow-down region after FREF_DLY. The TDC offset can be raised to the stop gate delay, or the gate made faster and its delay independent of the edge spacing. The run measures the edge error against the detector's lock point with the pre-run's gate delay, so it is not biased by the slow gate, and it prints the smallest and largest gate delay of the run (cycles_gate_delay_min_ps, cycles_gate_delay_max_ps).
+
+## 4 Status
+
+The TDC now starts through a replica of the stop gate, so its offset follows the gate over the corners. The table below gives the placement terms of the sign-off runs with that TDC (schematic transistors), with the median stop-gate delay of the judged cycles. The lock point is the distance from FREF_DLY to the watched CKFB edge with the TDC at mid-scale.
+
+| Corner | TDC offset (ps) | TDC LSB (ps) | Stop gate (ps) | Lock point (ps) | Half DTC step (ps) | Run |
+|---|---|---|---|---|---|---|
+| tt | 85.3 | 4.04 | 71.2 | 48.4 | 17.2 | run/cycles/signoff-tt |
+| slow | 117.7 | 5.43 | 110.1 | 53.7 | 24.2 | run/cycles/signoff-slow |
+
+The lock point now clears half a DTC step at both corners.
