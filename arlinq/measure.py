@@ -100,6 +100,12 @@ def read_wrdata(path, single_scale=False):
             raise MeasurementError(f"{path}: the time columns of the pairs differ")
         time, values = table[:, 0], table[:, 1::2].T
 
+    # ngspice can write an accepted point twice at a breakpoint, equal to rounding
+    same = np.isclose(values[:, 1:], values[:, :-1], rtol=1e-6, atol=1e-9).all(axis=0)
+    repeated = np.flatnonzero((np.diff(time) == 0) & same)
+    if repeated.size:
+        time, values = np.delete(time, repeated + 1), np.delete(values, repeated + 1, axis=1)
+
     if time.size < 2:
         raise MeasurementError(f"{path}: a single time point")
     steps = np.diff(time)

@@ -92,6 +92,14 @@ def test_read_wrdata_refuses_garbled(tmp_path, text):
         measure.read_wrdata(path)
 
 
+def test_read_wrdata_drops_a_row_written_twice(tmp_path):
+    path = tmp_path / "twice.txt"
+    path.write_text(" time v(a) v(b)\n0 0 1\n1e-12 0.1 0.9\n1e-12 0.1 0.90000000000001\n2e-12 0.2 0.8\n")
+    waves = measure.read_wrdata(path)
+    np.testing.assert_array_equal(waves.time, [0, 1e-12, 2e-12])
+    np.testing.assert_array_equal(waves.vector("v(b)"), [1, 0.9, 0.8])
+
+
 def test_read_wrdata_refuses_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         measure.read_wrdata(tmp_path / "absent.txt")
