@@ -10,17 +10,21 @@ from pathlib import Path
 
 from . import ngspice
 
-BENCHES = ("dco", "dtc", "tdc", "counter", "bias")
+BENCHES = ("tdc", "dtc", "dco", "counter", "bias")
+WORKERS = 2
 
 
 def measure(folder, corner=None):
-    """Run every block bench in its own folder, side by side, and gather the figures."""
+    """Run every block bench in its own folder, two at a time, and gather the figures."""
 
     def one(name):
         return ngspice.run_bench(ngspice.ROOT / "benches" / f"{name}.cir", Path(folder) / name, corner)
 
+    # The TDC bench is the longest, so it starts first and the others follow it on
+    # the second worker. More workers would only crowd the cores that the other
+    # corners and the loop runs of a sign-off use at the same time.
     found = {}
-    with ThreadPoolExecutor(len(BENCHES)) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         for values in pool.map(one, BENCHES):
             found.update(values)
     return found

@@ -21,21 +21,22 @@ TDC_LEVELS   = 16
 D_OFFSET     = 1
 TDC_CENTRE   = 8.5       # TDC levels at which the loop settles, floor bias included
 
-FINE_SWEEP   = (0, 64, 128, 192, 255)
-DTC_SWEEP    = (0, 13, 26, 39)
-TDC_COARSE   = 8
+FINE_SWEEP   = (0, FINE_MID, 255)
+DTC_SWEEP    = (0, 20, 39)
+TDC_COARSE   = 10
 TDC_FINE     = 16
 TDC_FROM     = -40e-12
-TDC_TO       = 240e-12
+TDC_TO       = 400e-12
 
 FIELD = re.compile(r"@[A-Z_]+@")
 
 # numerical settings shared by the fit decks and the settling run
 PHASE_STEP     = "1p"
 PHASE_MAX_STEP = "200p"
+PHASE_TRTOL    = 1
 DCO_STEP       = "2p"
-DCO_SETTLE     = 1.5e-9
-DCO_STOP       = 4.0e-9
+DCO_SETTLE     = 1.0e-9
+DCO_STOP       = 3.0e-9
 EDGE_TIME      = 20e-12   # logic-side ramps into kit buffers, as the settling run's dac_bridge
 REF_EDGE       = 50e-12
 REF_PERIOD     = 8e-9
@@ -122,7 +123,11 @@ def tdc_fit(intervals, levels, full_scale=TDC_LEVELS):
 
 
 def span_bracket(intervals, levels, full_scale=TDC_LEVELS):
-    """Intervals that bracket the TDC's unsaturated range: the last reading at 0 and the first at full scale."""
+    """Intervals that bracket the TDC's unsaturated range: the last reading at 0 and the first at full scale
+    after it.
+
+    A STOP that comes before START also reads full scale, so full readings below the empty ones are passed over.
+    """
     intervals = measure._finite(intervals, "TDC intervals", 2)
     levels = measure._finite(levels, "TDC levels", 2)
     if intervals.size != levels.size:
@@ -131,7 +136,9 @@ def span_bracket(intervals, levels, full_scale=TDC_LEVELS):
     intervals, levels = intervals[order], levels[order]
     empty = np.flatnonzero(levels <= 0)
     full = np.flatnonzero(levels >= full_scale)
-    if empty.size == 0 or full.size == 0 or full[0] <= empty[-1]:
+    if empty.size:
+        full = full[full > empty[-1]]
+    if empty.size == 0 or full.size == 0:
         raise MeasurementError("the coarse TDC sweep does not run from an empty to a full reading")
     return float(intervals[empty[-1]]), float(intervals[full[0]])
 
@@ -345,9 +352,9 @@ def choose_band(folder, corner, target):
 
 CLOCK_SAVED = ["v(tankp)", "v(tankn)", "v(ip)", "v(in)", "v(ckfb)", "v(fref_dly)", "v(ck_tdc)", "v(early)",
                *(f"v(count{bit})" for bit in range(8))]
-CLOCK_EDGES = 4
+CLOCK_EDGES = 3
 CLOCK_SPACING = 1.75e-9   # about 5.5 CKFB periods, so EARLY alternates
-CLOCK_FIRST = 2.0e-9
+CLOCK_FIRST = 1.5e-9
 CLOCK_RAMP = 30e-12
 GATE_LEAD_MIN = 30e-12
 
@@ -361,8 +368,12 @@ class ClockFit(NamedTuple):
 
 
 def clock_path(folder, corner, band, fine, vdd):
-    """Divider, CKFB buffer and counter delays at one code pair, with FREF_DLY pulsed."""
-    stop = CLOCK_FIRST + CLOCK_EDGES * CLOCK_SPACING
+    """Divider, CKFB buffer and counter delays at one code pair, with FREF_DLY pulsed.
+
+    The run ends between source edges, because a run that ended on a FREF_DLY edge stopped
+    with a time step too small at slow and wrote its last time point twice at tt.
+    """
+    stop = CLOCK_FIRST + (CLOCK_EDGES - 0.25) * CLOCK_SPACING
     low = CLOCK_SPACING / 2
     source = (f"pulse({{vdd}} 0 {_seconds(CLOCK_FIRST - low - CLOCK_RAMP)} {_seconds(CLOCK_RAMP)} "
               f"{_seconds(CLOCK_RAMP)} {_seconds(low)} {_seconds(CLOCK_SPACING)})")
@@ -429,14 +440,18 @@ def _pwl(changes, rise=EDGE_TIME, high="{vdd}"):
     return "pwl(" + " ".join(points) + ")"
 
 
-def code_sources(codes, times):
-    """EK and EB sources that hold codes[k] from times[k] on."""
+def code_sources(codes, times, inverted=False):
+    """EK and EB sources that hold codes[k] from times[k] on.
+
+    With inverted set, the sources drive the complements ek_n and eb_n into kit inverters.
+    """
     lines = []
     for bit in range(DTC_STAGES):
-        ek = [(time, code == bit) for time, code in zip(times, codes)]
-        eb = [(time, bit <= code) for time, code in zip(times, codes)]
-        lines.append(f"vek{bit} dtc_ek{bit} 0 {_pwl(ek, 50e-12)}")
-        lines.append(f"veb{bit} dtc_eb{bit} 0 {_pwl(eb, 50e-12)}")
+        ek = [(time, (code == bit) != inverted) for time, code in zip(times, codes)]
+        eb = [(time, (bit <= code) != inverted) for time, code in zip(times, codes)]
+        names = (f"ek_n{bit}", f"eb_n{bit}") if inverted else (f"dtc_ek{bit}", f"dtc_eb{bit}")
+        lines.append(f"vek{bit} {names[0]} 0 {_pwl(ek, 50e-12)}")
+        lines.append(f"veb{bit} {names[1]} 0 {_pwl(eb, 50e-12)}")
     return "\n".join(lines)
 
 
@@ -461,13 +476,14 @@ def phase_deck(folder, corner, codes, stops, vdd):
     changes = np.concatenate(([0.0], edges[1:] - REF_PERIOD / 2))
     values = {
         "FREF_SOURCE":  reference_source(),
-        "CODE_SOURCES": code_sources(list(codes), list(changes)),
+        "CODE_SOURCES": code_sources(list(codes), list(changes), inverted=True),
         "STOP_SOURCE":  stop_source(list(edges + np.asarray(stops)), 0.5 * ckfb_period()),
         "SAVED":        " ".join(PHASE_SAVED),
         "RAMP_START":   _seconds(SUPPLY_START),
         "RAMP_END":     _seconds(SUPPLY_END),
         "STEP":         PHASE_STEP,
         "MAX_STEP":     PHASE_MAX_STEP,
+        "TRTOL":        PHASE_TRTOL,
         "STOP_TIME":    _seconds(edges[-1] + REF_PERIOD / 2),
     }
     ngspice.run_bench(render("settle_phase.cir", folder, values), folder, corner)
@@ -490,6 +506,7 @@ def tdc_deck(folder, corner, intervals):
         "SAVED":        " ".join(TDC_SAVED),
         "STEP":         PHASE_STEP,
         "MAX_STEP":     PHASE_MAX_STEP,
+        "TRTOL":        PHASE_TRTOL,
         "STOP_TIME":    _seconds(starts[-1] + REF_PERIOD / 2),
         "RAMP_START":   _seconds(SUPPLY_START),
         "RAMP_END":     _seconds(SUPPLY_END),
@@ -535,7 +552,10 @@ def phase_path(folder, corner, vdd):
     coarse, coarse_levels = sweep("tdc-coarse", np.linspace(TDC_FROM, TDC_TO, TDC_COARSE))
     low, high = span_bracket(coarse, coarse_levels)
     fine, fine_levels = sweep("tdc-fine", np.linspace(low, high, TDC_FINE))
-    tdc = tdc_fit(np.concatenate((coarse, fine)), np.concatenate((coarse_levels, fine_levels)))
+    intervals = np.concatenate((coarse, fine))
+    levels = np.concatenate((coarse_levels, fine_levels))
+    inside = (intervals >= low) & (intervals <= high)
+    tdc = tdc_fit(intervals[inside], levels[inside])
     return PhaseFit(dtc, tdc, stop_path)
 
 
@@ -565,9 +585,12 @@ def measure_corner(folder, corner=None, fcw=FCW):
     vdd = vdd_of(corner)
     target = 2.0 * fcw * F_REF
 
+    # The band search has already run the chosen band at mid-scale FINE.
     band, bands = choose_band(folder, corner, target)
-    codes = [(band, fine) for fine in FINE_SWEEP]
-    fine = fine_fit(FINE_SWEEP, dco_frequencies(folder / "fine", corner, codes))
+    ends = [code for code in FINE_SWEEP if code != FINE_MID]
+    found = dict(zip(ends, dco_frequencies(folder / "fine", corner, [(band, code) for code in ends])))
+    found[FINE_MID] = bands[band]
+    fine = fine_fit(FINE_SWEEP, [found[code] for code in FINE_SWEEP])
     phase = phase_path(folder, corner, vdd)
     words = presets(fine, phase.dtc, phase.tdc, fcw)
     clock = clock_path(folder / "clock", corner, band, words["FINE"], vdd)

@@ -17,11 +17,12 @@ import numpy as np
 from . import fit, measure, ngspice
 from .measure import MeasurementError
 
-CYCLES       = 100
-LEAD_UI      = 0.14
+CYCLE_LIMIT  = 100
+LEAD_UI      = 0.15
 LEAD_MIN_UI  = 0.1
 LOCK_WINDOW  = 0.05
 LOCK_CYCLES  = 64
+STOP_MARGIN  = 8          # cycles past LOCK_CYCLES before the deck stops
 START_CYCLES = 3
 RESET_TIME   = 10e-9
 LOGIC_DELAY  = 1e-12      # d_cosim output delay
@@ -29,6 +30,7 @@ INPUT_DELAY  = 1e-12      # adc_bridge rise and fall delay
 LOGIC_LAG    = 4e-9       # the logic samples on the FREF falling edge
 STEP         = fit.PHASE_STEP
 MAX_STEP     = fit.PHASE_MAX_STEP
+TRTOL        = fit.PHASE_TRTOL
 
 TOP = "arlinq_settle_bench"
 SOURCES = ("rtl/arlinq_loop.sv", "model/sv/arlinq_settle_cosim.sv", "model/sv/arlinq_dco_model.sv",
@@ -185,6 +187,8 @@ def model_parameters(fitted, lead=LEAD_UI):
         "LEAD_UI":        lead,
         "T_REF_PS":       fit.REF_PERIOD * 1e12,
         "START_CYCLES":   START_CYCLES,
+        "WINDOW_UI":      LOCK_WINDOW,
+        "HOLD_CYCLES":    LOCK_CYCLES + STOP_MARGIN,
     }
 
 
@@ -213,6 +217,7 @@ def alignment_edge():
 
 
 def deck(folder, image, cycles):
+    """The closed-loop deck, run for at most cycles logic clocks."""
     stop = alignment_edge() + (cycles - 1) * fit.REF_PERIOD + LOGIC_LAG + 0.5e-9
     values = {
         "FREF_SOURCE": fit.reference_source(),
@@ -224,6 +229,7 @@ def deck(folder, image, cycles):
         "VVP":         image.name,
         "STEP":        STEP,
         "MAX_STEP":    MAX_STEP,
+        "TRTOL":       TRTOL,
         "STOP_TIME":   fit._seconds(stop),
     }
     return fit.render("settle.cir", folder, values)
@@ -255,8 +261,13 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(folder, corner, fitted, cycles=CYCLES, lead=LEAD_UI):
-    """The closed-loop run and its figures."""
+def run(folder, corner, fitted, cycles=CYCLE_LIMIT, lead=LEAD_UI):
+    """The closed-loop run and its figures.
+
+    The run ends LOCK_CYCLES + STOP_MARGIN cycles after the logic's own phase error enters the
+    lock window for good, or after cycles logic clocks. The margin is needed because the phase
+    error from the edges can enter the window a few cycles after the logic's does.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = fit.vdd_of(corner)
@@ -269,8 +280,9 @@ def run(folder, corner, fitted, cycles=CYCLES, lead=LEAD_UI):
     # cycles that the logic ran
     record = read_cycles(folder / "settle_cycles.txt")
     running = (record["running"] == 1) & (record["rst_n"] == 1)
-    if np.count_nonzero(running) != cycles:
-        raise MeasurementError(f"the logic ran {np.count_nonzero(running)} cycles, {cycles} expected")
+    ran = int(np.count_nonzero(running))
+    if not LOCK_CYCLES <= ran <= cycles:
+        raise MeasurementError(f"the logic ran {ran} cycles, {LOCK_CYCLES} to {cycles} expected")
     logic_times = record["time_ps"][running] * 1e-12
     logic_error = record["phase_error"][running] / 65536.0
     saturated = record["saturated"][running]
@@ -289,7 +301,8 @@ def run(folder, corner, fitted, cycles=CYCLES, lead=LEAD_UI):
         "lock_time_ns":                ((measured[result.lock_index] - measured[0]) * 1e9
                                         if result.lock_index >= 0 else math.nan),
         "final_phase_error_ui":        logic_error[-1],
-        "cycles_run":                  cycles,
+        "cycles_run":                  ran,
+        "settle_cycle_limit":          cycles,
         "cpu_seconds_per_cycle":       loop_seconds / simulated,
         "settle_loop_cpu_seconds":     loop_seconds,
         "settle_reference_cycles":     simulated,
@@ -341,7 +354,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling run at one corner: transistor DTC and TDC, "
                                                  "behavioural DCO, divider and counter fitted at that corner.")
     parser.add_argument("corner", nargs="?", default="tt")
-    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--cycles", type=int, default=CYCLE_LIMIT, help="largest number of logic clocks")
     parser.add_argument("--dir")
     arguments = parser.parse_args(argv)
 

@@ -5,7 +5,7 @@ settle: closed loop with transistor DTC and TDC around co-simulated logic
 
 * The logic, DCO, divider, CKFB buffer and counter are one Icarus model under
 * d_cosim, fitted to this corner by arlinq/fit.py. The nets in lower case are
-* the logic's side, and kit buffers stand for its pins as in the loop
+* the logic's side, and kit cells stand for its pins as in the loop
 * composition. arlinq/settle.py fills in the fields between @ signs.
 
 * ------------------------------------------------------------------------------
@@ -30,6 +30,8 @@ xfref  FREFB fref VDDD 0 sg13g2_buf_4
 * ------------------------------------------------------------------------------
 * DTC codes from the logic
 * ------------------------------------------------------------------------------
+* The logic's output cells on EK and EB are kit inverters fed the complement.
+* Their output stage is that of sg13g2_buf_1, and they carry half its devices.
 
 aek   [ d_ek39 d_ek38 d_ek37 d_ek36 d_ek35 d_ek34 d_ek33 d_ek32 d_ek31 d_ek30 d_ek29 d_ek28
 +      d_ek27 d_ek26 d_ek25 d_ek24 d_ek23 d_ek22 d_ek21 d_ek20 d_ek19 d_ek18 d_ek17 d_ek16
@@ -38,95 +40,95 @@ aek   [ d_ek39 d_ek38 d_ek37 d_ek36 d_ek35 d_ek34 d_ek33 d_ek32 d_ek31 d_ek30 d_
 +      d_eb28 d_eb27 d_eb26 d_eb25 d_eb24 d_eb23 d_eb22 d_eb21 d_eb20 d_eb19 d_eb18 d_eb17
 +      d_eb16 d_eb15 d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5 d_eb4
 +      d_eb3 d_eb2 d_eb1 d_eb0]
-+     [ dtc_ek39 dtc_ek38 dtc_ek37 dtc_ek36 dtc_ek35 dtc_ek34 dtc_ek33 dtc_ek32 dtc_ek31
-+      dtc_ek30 dtc_ek29 dtc_ek28 dtc_ek27 dtc_ek26 dtc_ek25 dtc_ek24 dtc_ek23 dtc_ek22 dtc_ek21
-+      dtc_ek20 dtc_ek19 dtc_ek18 dtc_ek17 dtc_ek16 dtc_ek15 dtc_ek14 dtc_ek13 dtc_ek12 dtc_ek11
-+      dtc_ek10 dtc_ek9 dtc_ek8 dtc_ek7 dtc_ek6 dtc_ek5 dtc_ek4 dtc_ek3 dtc_ek2 dtc_ek1 dtc_ek0
-+      dtc_eb39 dtc_eb38 dtc_eb37 dtc_eb36 dtc_eb35 dtc_eb34 dtc_eb33 dtc_eb32 dtc_eb31 dtc_eb30
-+      dtc_eb29 dtc_eb28 dtc_eb27 dtc_eb26 dtc_eb25 dtc_eb24 dtc_eb23 dtc_eb22 dtc_eb21 dtc_eb20
-+      dtc_eb19 dtc_eb18 dtc_eb17 dtc_eb16 dtc_eb15 dtc_eb14 dtc_eb13 dtc_eb12 dtc_eb11 dtc_eb10
-+      dtc_eb9 dtc_eb8 dtc_eb7 dtc_eb6 dtc_eb5 dtc_eb4 dtc_eb3 dtc_eb2 dtc_eb1 dtc_eb0] logic_out
++     [ ek_n39 ek_n38 ek_n37 ek_n36 ek_n35 ek_n34 ek_n33 ek_n32 ek_n31
++      ek_n30 ek_n29 ek_n28 ek_n27 ek_n26 ek_n25 ek_n24 ek_n23 ek_n22 ek_n21
++      ek_n20 ek_n19 ek_n18 ek_n17 ek_n16 ek_n15 ek_n14 ek_n13 ek_n12 ek_n11
++      ek_n10 ek_n9 ek_n8 ek_n7 ek_n6 ek_n5 ek_n4 ek_n3 ek_n2 ek_n1 ek_n0
++      eb_n39 eb_n38 eb_n37 eb_n36 eb_n35 eb_n34 eb_n33 eb_n32 eb_n31 eb_n30
++      eb_n29 eb_n28 eb_n27 eb_n26 eb_n25 eb_n24 eb_n23 eb_n22 eb_n21 eb_n20
++      eb_n19 eb_n18 eb_n17 eb_n16 eb_n15 eb_n14 eb_n13 eb_n12 eb_n11 eb_n10
++      eb_n9 eb_n8 eb_n7 eb_n6 eb_n5 eb_n4 eb_n3 eb_n2 eb_n1 eb_n0] code_out
 
-xek0  ek0  dtc_ek0  VDDD 0 sg13g2_buf_1
-xek1  ek1  dtc_ek1  VDDD 0 sg13g2_buf_1
-xek2  ek2  dtc_ek2  VDDD 0 sg13g2_buf_1
-xek3  ek3  dtc_ek3  VDDD 0 sg13g2_buf_1
-xek4  ek4  dtc_ek4  VDDD 0 sg13g2_buf_1
-xek5  ek5  dtc_ek5  VDDD 0 sg13g2_buf_1
-xek6  ek6  dtc_ek6  VDDD 0 sg13g2_buf_1
-xek7  ek7  dtc_ek7  VDDD 0 sg13g2_buf_1
-xek8  ek8  dtc_ek8  VDDD 0 sg13g2_buf_1
-xek9  ek9  dtc_ek9  VDDD 0 sg13g2_buf_1
-xek10 ek10 dtc_ek10 VDDD 0 sg13g2_buf_1
-xek11 ek11 dtc_ek11 VDDD 0 sg13g2_buf_1
-xek12 ek12 dtc_ek12 VDDD 0 sg13g2_buf_1
-xek13 ek13 dtc_ek13 VDDD 0 sg13g2_buf_1
-xek14 ek14 dtc_ek14 VDDD 0 sg13g2_buf_1
-xek15 ek15 dtc_ek15 VDDD 0 sg13g2_buf_1
-xek16 ek16 dtc_ek16 VDDD 0 sg13g2_buf_1
-xek17 ek17 dtc_ek17 VDDD 0 sg13g2_buf_1
-xek18 ek18 dtc_ek18 VDDD 0 sg13g2_buf_1
-xek19 ek19 dtc_ek19 VDDD 0 sg13g2_buf_1
-xek20 ek20 dtc_ek20 VDDD 0 sg13g2_buf_1
-xek21 ek21 dtc_ek21 VDDD 0 sg13g2_buf_1
-xek22 ek22 dtc_ek22 VDDD 0 sg13g2_buf_1
-xek23 ek23 dtc_ek23 VDDD 0 sg13g2_buf_1
-xek24 ek24 dtc_ek24 VDDD 0 sg13g2_buf_1
-xek25 ek25 dtc_ek25 VDDD 0 sg13g2_buf_1
-xek26 ek26 dtc_ek26 VDDD 0 sg13g2_buf_1
-xek27 ek27 dtc_ek27 VDDD 0 sg13g2_buf_1
-xek28 ek28 dtc_ek28 VDDD 0 sg13g2_buf_1
-xek29 ek29 dtc_ek29 VDDD 0 sg13g2_buf_1
-xek30 ek30 dtc_ek30 VDDD 0 sg13g2_buf_1
-xek31 ek31 dtc_ek31 VDDD 0 sg13g2_buf_1
-xek32 ek32 dtc_ek32 VDDD 0 sg13g2_buf_1
-xek33 ek33 dtc_ek33 VDDD 0 sg13g2_buf_1
-xek34 ek34 dtc_ek34 VDDD 0 sg13g2_buf_1
-xek35 ek35 dtc_ek35 VDDD 0 sg13g2_buf_1
-xek36 ek36 dtc_ek36 VDDD 0 sg13g2_buf_1
-xek37 ek37 dtc_ek37 VDDD 0 sg13g2_buf_1
-xek38 ek38 dtc_ek38 VDDD 0 sg13g2_buf_1
-xek39 ek39 dtc_ek39 VDDD 0 sg13g2_buf_1
-xeb0  eb0  dtc_eb0  VDDD 0 sg13g2_buf_1
-xeb1  eb1  dtc_eb1  VDDD 0 sg13g2_buf_1
-xeb2  eb2  dtc_eb2  VDDD 0 sg13g2_buf_1
-xeb3  eb3  dtc_eb3  VDDD 0 sg13g2_buf_1
-xeb4  eb4  dtc_eb4  VDDD 0 sg13g2_buf_1
-xeb5  eb5  dtc_eb5  VDDD 0 sg13g2_buf_1
-xeb6  eb6  dtc_eb6  VDDD 0 sg13g2_buf_1
-xeb7  eb7  dtc_eb7  VDDD 0 sg13g2_buf_1
-xeb8  eb8  dtc_eb8  VDDD 0 sg13g2_buf_1
-xeb9  eb9  dtc_eb9  VDDD 0 sg13g2_buf_1
-xeb10 eb10 dtc_eb10 VDDD 0 sg13g2_buf_1
-xeb11 eb11 dtc_eb11 VDDD 0 sg13g2_buf_1
-xeb12 eb12 dtc_eb12 VDDD 0 sg13g2_buf_1
-xeb13 eb13 dtc_eb13 VDDD 0 sg13g2_buf_1
-xeb14 eb14 dtc_eb14 VDDD 0 sg13g2_buf_1
-xeb15 eb15 dtc_eb15 VDDD 0 sg13g2_buf_1
-xeb16 eb16 dtc_eb16 VDDD 0 sg13g2_buf_1
-xeb17 eb17 dtc_eb17 VDDD 0 sg13g2_buf_1
-xeb18 eb18 dtc_eb18 VDDD 0 sg13g2_buf_1
-xeb19 eb19 dtc_eb19 VDDD 0 sg13g2_buf_1
-xeb20 eb20 dtc_eb20 VDDD 0 sg13g2_buf_1
-xeb21 eb21 dtc_eb21 VDDD 0 sg13g2_buf_1
-xeb22 eb22 dtc_eb22 VDDD 0 sg13g2_buf_1
-xeb23 eb23 dtc_eb23 VDDD 0 sg13g2_buf_1
-xeb24 eb24 dtc_eb24 VDDD 0 sg13g2_buf_1
-xeb25 eb25 dtc_eb25 VDDD 0 sg13g2_buf_1
-xeb26 eb26 dtc_eb26 VDDD 0 sg13g2_buf_1
-xeb27 eb27 dtc_eb27 VDDD 0 sg13g2_buf_1
-xeb28 eb28 dtc_eb28 VDDD 0 sg13g2_buf_1
-xeb29 eb29 dtc_eb29 VDDD 0 sg13g2_buf_1
-xeb30 eb30 dtc_eb30 VDDD 0 sg13g2_buf_1
-xeb31 eb31 dtc_eb31 VDDD 0 sg13g2_buf_1
-xeb32 eb32 dtc_eb32 VDDD 0 sg13g2_buf_1
-xeb33 eb33 dtc_eb33 VDDD 0 sg13g2_buf_1
-xeb34 eb34 dtc_eb34 VDDD 0 sg13g2_buf_1
-xeb35 eb35 dtc_eb35 VDDD 0 sg13g2_buf_1
-xeb36 eb36 dtc_eb36 VDDD 0 sg13g2_buf_1
-xeb37 eb37 dtc_eb37 VDDD 0 sg13g2_buf_1
-xeb38 eb38 dtc_eb38 VDDD 0 sg13g2_buf_1
-xeb39 eb39 dtc_eb39 VDDD 0 sg13g2_buf_1
+xek0  ek0  ek_n0  VDDD 0 sg13g2_inv_1
+xek1  ek1  ek_n1  VDDD 0 sg13g2_inv_1
+xek2  ek2  ek_n2  VDDD 0 sg13g2_inv_1
+xek3  ek3  ek_n3  VDDD 0 sg13g2_inv_1
+xek4  ek4  ek_n4  VDDD 0 sg13g2_inv_1
+xek5  ek5  ek_n5  VDDD 0 sg13g2_inv_1
+xek6  ek6  ek_n6  VDDD 0 sg13g2_inv_1
+xek7  ek7  ek_n7  VDDD 0 sg13g2_inv_1
+xek8  ek8  ek_n8  VDDD 0 sg13g2_inv_1
+xek9  ek9  ek_n9  VDDD 0 sg13g2_inv_1
+xek10 ek10 ek_n10 VDDD 0 sg13g2_inv_1
+xek11 ek11 ek_n11 VDDD 0 sg13g2_inv_1
+xek12 ek12 ek_n12 VDDD 0 sg13g2_inv_1
+xek13 ek13 ek_n13 VDDD 0 sg13g2_inv_1
+xek14 ek14 ek_n14 VDDD 0 sg13g2_inv_1
+xek15 ek15 ek_n15 VDDD 0 sg13g2_inv_1
+xek16 ek16 ek_n16 VDDD 0 sg13g2_inv_1
+xek17 ek17 ek_n17 VDDD 0 sg13g2_inv_1
+xek18 ek18 ek_n18 VDDD 0 sg13g2_inv_1
+xek19 ek19 ek_n19 VDDD 0 sg13g2_inv_1
+xek20 ek20 ek_n20 VDDD 0 sg13g2_inv_1
+xek21 ek21 ek_n21 VDDD 0 sg13g2_inv_1
+xek22 ek22 ek_n22 VDDD 0 sg13g2_inv_1
+xek23 ek23 ek_n23 VDDD 0 sg13g2_inv_1
+xek24 ek24 ek_n24 VDDD 0 sg13g2_inv_1
+xek25 ek25 ek_n25 VDDD 0 sg13g2_inv_1
+xek26 ek26 ek_n26 VDDD 0 sg13g2_inv_1
+xek27 ek27 ek_n27 VDDD 0 sg13g2_inv_1
+xek28 ek28 ek_n28 VDDD 0 sg13g2_inv_1
+xek29 ek29 ek_n29 VDDD 0 sg13g2_inv_1
+xek30 ek30 ek_n30 VDDD 0 sg13g2_inv_1
+xek31 ek31 ek_n31 VDDD 0 sg13g2_inv_1
+xek32 ek32 ek_n32 VDDD 0 sg13g2_inv_1
+xek33 ek33 ek_n33 VDDD 0 sg13g2_inv_1
+xek34 ek34 ek_n34 VDDD 0 sg13g2_inv_1
+xek35 ek35 ek_n35 VDDD 0 sg13g2_inv_1
+xek36 ek36 ek_n36 VDDD 0 sg13g2_inv_1
+xek37 ek37 ek_n37 VDDD 0 sg13g2_inv_1
+xek38 ek38 ek_n38 VDDD 0 sg13g2_inv_1
+xek39 ek39 ek_n39 VDDD 0 sg13g2_inv_1
+xeb0  eb0  eb_n0  VDDD 0 sg13g2_inv_1
+xeb1  eb1  eb_n1  VDDD 0 sg13g2_inv_1
+xeb2  eb2  eb_n2  VDDD 0 sg13g2_inv_1
+xeb3  eb3  eb_n3  VDDD 0 sg13g2_inv_1
+xeb4  eb4  eb_n4  VDDD 0 sg13g2_inv_1
+xeb5  eb5  eb_n5  VDDD 0 sg13g2_inv_1
+xeb6  eb6  eb_n6  VDDD 0 sg13g2_inv_1
+xeb7  eb7  eb_n7  VDDD 0 sg13g2_inv_1
+xeb8  eb8  eb_n8  VDDD 0 sg13g2_inv_1
+xeb9  eb9  eb_n9  VDDD 0 sg13g2_inv_1
+xeb10 eb10 eb_n10 VDDD 0 sg13g2_inv_1
+xeb11 eb11 eb_n11 VDDD 0 sg13g2_inv_1
+xeb12 eb12 eb_n12 VDDD 0 sg13g2_inv_1
+xeb13 eb13 eb_n13 VDDD 0 sg13g2_inv_1
+xeb14 eb14 eb_n14 VDDD 0 sg13g2_inv_1
+xeb15 eb15 eb_n15 VDDD 0 sg13g2_inv_1
+xeb16 eb16 eb_n16 VDDD 0 sg13g2_inv_1
+xeb17 eb17 eb_n17 VDDD 0 sg13g2_inv_1
+xeb18 eb18 eb_n18 VDDD 0 sg13g2_inv_1
+xeb19 eb19 eb_n19 VDDD 0 sg13g2_inv_1
+xeb20 eb20 eb_n20 VDDD 0 sg13g2_inv_1
+xeb21 eb21 eb_n21 VDDD 0 sg13g2_inv_1
+xeb22 eb22 eb_n22 VDDD 0 sg13g2_inv_1
+xeb23 eb23 eb_n23 VDDD 0 sg13g2_inv_1
+xeb24 eb24 eb_n24 VDDD 0 sg13g2_inv_1
+xeb25 eb25 eb_n25 VDDD 0 sg13g2_inv_1
+xeb26 eb26 eb_n26 VDDD 0 sg13g2_inv_1
+xeb27 eb27 eb_n27 VDDD 0 sg13g2_inv_1
+xeb28 eb28 eb_n28 VDDD 0 sg13g2_inv_1
+xeb29 eb29 eb_n29 VDDD 0 sg13g2_inv_1
+xeb30 eb30 eb_n30 VDDD 0 sg13g2_inv_1
+xeb31 eb31 eb_n31 VDDD 0 sg13g2_inv_1
+xeb32 eb32 eb_n32 VDDD 0 sg13g2_inv_1
+xeb33 eb33 eb_n33 VDDD 0 sg13g2_inv_1
+xeb34 eb34 eb_n34 VDDD 0 sg13g2_inv_1
+xeb35 eb35 eb_n35 VDDD 0 sg13g2_inv_1
+xeb36 eb36 eb_n36 VDDD 0 sg13g2_inv_1
+xeb37 eb37 eb_n37 VDDD 0 sg13g2_inv_1
+xeb38 eb38 eb_n38 VDDD 0 sg13g2_inv_1
+xeb39 eb39 eb_n39 VDDD 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * DTC and TDC
@@ -194,24 +196,32 @@ alogic [ d_fref d_rst_n d_fref_dly d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8
 +       d_eb17 d_eb16 d_eb15 d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5
 +       d_eb4 d_eb3 d_eb2 d_eb1 d_eb0 d_ck_tdc d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7
 +       d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_lock d_tracking d_saturated
-+       d_ref_ok] loop_model
++       d_ref_ok d_done] loop_model
+
+* The run ends early once the lock window has held, through the flag done.
+
+adone  [d_done] [done] logic_out
 
 * Bridges default to 1 ns delays, so every delay and edge is set here.
 .model logic_in   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model logic_out  dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=@EDGE@ t_fall=@EDGE@
+.model code_out   dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=@EDGE@ t_fall=@EDGE@
 .model loop_model d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1p
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
-* XSPICE sets trtol to 1, and the fit decks use the same.
+* xtrtol keeps trtol at the value of the fit decks. Any larger value moves the
+* DTC delay by more than a TDC step from edge to edge.
 .options method=trap
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(fref) v(fref_dly) v(stop)
+set xtrtol=@TRTOL@
+save v(fref) v(fref_dly) v(stop) v(done)
+stop when v(done) > 0.5
 tran @STEP@ @STOP_TIME@ 0 @MAX_STEP@ uic
 wrdata settle_wave.txt v(fref) v(fref_dly) v(stop)
 .endc

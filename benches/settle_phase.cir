@@ -5,8 +5,8 @@ settle_phase: DTC and TDC transfer for the settling-run fit
 
 * The reference, the DTC codes and the STOP ramps are written by arlinq/fit.py.
 * Drivers and loads are those of the settling run: the reference buffer, kit
-* buffers on EK and EB, a kit buffer on STOP, a kit buffer input standing for
-* the counter on FREF_DLY, and the logic's input buffers on Q.
+* inverters on EK and EB fed the complement, a kit buffer on STOP, a kit buffer
+* input standing for the counter on FREF_DLY, and the logic's input buffers on Q.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -32,86 +32,86 @@ xfref  FREFB fref VDDD 0 sg13g2_buf_4
 
 @CODE_SOURCES@
 
-xek0  ek0  dtc_ek0  VDDD 0 sg13g2_buf_1
-xek1  ek1  dtc_ek1  VDDD 0 sg13g2_buf_1
-xek2  ek2  dtc_ek2  VDDD 0 sg13g2_buf_1
-xek3  ek3  dtc_ek3  VDDD 0 sg13g2_buf_1
-xek4  ek4  dtc_ek4  VDDD 0 sg13g2_buf_1
-xek5  ek5  dtc_ek5  VDDD 0 sg13g2_buf_1
-xek6  ek6  dtc_ek6  VDDD 0 sg13g2_buf_1
-xek7  ek7  dtc_ek7  VDDD 0 sg13g2_buf_1
-xek8  ek8  dtc_ek8  VDDD 0 sg13g2_buf_1
-xek9  ek9  dtc_ek9  VDDD 0 sg13g2_buf_1
-xek10 ek10 dtc_ek10 VDDD 0 sg13g2_buf_1
-xek11 ek11 dtc_ek11 VDDD 0 sg13g2_buf_1
-xek12 ek12 dtc_ek12 VDDD 0 sg13g2_buf_1
-xek13 ek13 dtc_ek13 VDDD 0 sg13g2_buf_1
-xek14 ek14 dtc_ek14 VDDD 0 sg13g2_buf_1
-xek15 ek15 dtc_ek15 VDDD 0 sg13g2_buf_1
-xek16 ek16 dtc_ek16 VDDD 0 sg13g2_buf_1
-xek17 ek17 dtc_ek17 VDDD 0 sg13g2_buf_1
-xek18 ek18 dtc_ek18 VDDD 0 sg13g2_buf_1
-xek19 ek19 dtc_ek19 VDDD 0 sg13g2_buf_1
-xek20 ek20 dtc_ek20 VDDD 0 sg13g2_buf_1
-xek21 ek21 dtc_ek21 VDDD 0 sg13g2_buf_1
-xek22 ek22 dtc_ek22 VDDD 0 sg13g2_buf_1
-xek23 ek23 dtc_ek23 VDDD 0 sg13g2_buf_1
-xek24 ek24 dtc_ek24 VDDD 0 sg13g2_buf_1
-xek25 ek25 dtc_ek25 VDDD 0 sg13g2_buf_1
-xek26 ek26 dtc_ek26 VDDD 0 sg13g2_buf_1
-xek27 ek27 dtc_ek27 VDDD 0 sg13g2_buf_1
-xek28 ek28 dtc_ek28 VDDD 0 sg13g2_buf_1
-xek29 ek29 dtc_ek29 VDDD 0 sg13g2_buf_1
-xek30 ek30 dtc_ek30 VDDD 0 sg13g2_buf_1
-xek31 ek31 dtc_ek31 VDDD 0 sg13g2_buf_1
-xek32 ek32 dtc_ek32 VDDD 0 sg13g2_buf_1
-xek33 ek33 dtc_ek33 VDDD 0 sg13g2_buf_1
-xek34 ek34 dtc_ek34 VDDD 0 sg13g2_buf_1
-xek35 ek35 dtc_ek35 VDDD 0 sg13g2_buf_1
-xek36 ek36 dtc_ek36 VDDD 0 sg13g2_buf_1
-xek37 ek37 dtc_ek37 VDDD 0 sg13g2_buf_1
-xek38 ek38 dtc_ek38 VDDD 0 sg13g2_buf_1
-xek39 ek39 dtc_ek39 VDDD 0 sg13g2_buf_1
-xeb0  eb0  dtc_eb0  VDDD 0 sg13g2_buf_1
-xeb1  eb1  dtc_eb1  VDDD 0 sg13g2_buf_1
-xeb2  eb2  dtc_eb2  VDDD 0 sg13g2_buf_1
-xeb3  eb3  dtc_eb3  VDDD 0 sg13g2_buf_1
-xeb4  eb4  dtc_eb4  VDDD 0 sg13g2_buf_1
-xeb5  eb5  dtc_eb5  VDDD 0 sg13g2_buf_1
-xeb6  eb6  dtc_eb6  VDDD 0 sg13g2_buf_1
-xeb7  eb7  dtc_eb7  VDDD 0 sg13g2_buf_1
-xeb8  eb8  dtc_eb8  VDDD 0 sg13g2_buf_1
-xeb9  eb9  dtc_eb9  VDDD 0 sg13g2_buf_1
-xeb10 eb10 dtc_eb10 VDDD 0 sg13g2_buf_1
-xeb11 eb11 dtc_eb11 VDDD 0 sg13g2_buf_1
-xeb12 eb12 dtc_eb12 VDDD 0 sg13g2_buf_1
-xeb13 eb13 dtc_eb13 VDDD 0 sg13g2_buf_1
-xeb14 eb14 dtc_eb14 VDDD 0 sg13g2_buf_1
-xeb15 eb15 dtc_eb15 VDDD 0 sg13g2_buf_1
-xeb16 eb16 dtc_eb16 VDDD 0 sg13g2_buf_1
-xeb17 eb17 dtc_eb17 VDDD 0 sg13g2_buf_1
-xeb18 eb18 dtc_eb18 VDDD 0 sg13g2_buf_1
-xeb19 eb19 dtc_eb19 VDDD 0 sg13g2_buf_1
-xeb20 eb20 dtc_eb20 VDDD 0 sg13g2_buf_1
-xeb21 eb21 dtc_eb21 VDDD 0 sg13g2_buf_1
-xeb22 eb22 dtc_eb22 VDDD 0 sg13g2_buf_1
-xeb23 eb23 dtc_eb23 VDDD 0 sg13g2_buf_1
-xeb24 eb24 dtc_eb24 VDDD 0 sg13g2_buf_1
-xeb25 eb25 dtc_eb25 VDDD 0 sg13g2_buf_1
-xeb26 eb26 dtc_eb26 VDDD 0 sg13g2_buf_1
-xeb27 eb27 dtc_eb27 VDDD 0 sg13g2_buf_1
-xeb28 eb28 dtc_eb28 VDDD 0 sg13g2_buf_1
-xeb29 eb29 dtc_eb29 VDDD 0 sg13g2_buf_1
-xeb30 eb30 dtc_eb30 VDDD 0 sg13g2_buf_1
-xeb31 eb31 dtc_eb31 VDDD 0 sg13g2_buf_1
-xeb32 eb32 dtc_eb32 VDDD 0 sg13g2_buf_1
-xeb33 eb33 dtc_eb33 VDDD 0 sg13g2_buf_1
-xeb34 eb34 dtc_eb34 VDDD 0 sg13g2_buf_1
-xeb35 eb35 dtc_eb35 VDDD 0 sg13g2_buf_1
-xeb36 eb36 dtc_eb36 VDDD 0 sg13g2_buf_1
-xeb37 eb37 dtc_eb37 VDDD 0 sg13g2_buf_1
-xeb38 eb38 dtc_eb38 VDDD 0 sg13g2_buf_1
-xeb39 eb39 dtc_eb39 VDDD 0 sg13g2_buf_1
+xek0  ek0  ek_n0  VDDD 0 sg13g2_inv_1
+xek1  ek1  ek_n1  VDDD 0 sg13g2_inv_1
+xek2  ek2  ek_n2  VDDD 0 sg13g2_inv_1
+xek3  ek3  ek_n3  VDDD 0 sg13g2_inv_1
+xek4  ek4  ek_n4  VDDD 0 sg13g2_inv_1
+xek5  ek5  ek_n5  VDDD 0 sg13g2_inv_1
+xek6  ek6  ek_n6  VDDD 0 sg13g2_inv_1
+xek7  ek7  ek_n7  VDDD 0 sg13g2_inv_1
+xek8  ek8  ek_n8  VDDD 0 sg13g2_inv_1
+xek9  ek9  ek_n9  VDDD 0 sg13g2_inv_1
+xek10 ek10 ek_n10 VDDD 0 sg13g2_inv_1
+xek11 ek11 ek_n11 VDDD 0 sg13g2_inv_1
+xek12 ek12 ek_n12 VDDD 0 sg13g2_inv_1
+xek13 ek13 ek_n13 VDDD 0 sg13g2_inv_1
+xek14 ek14 ek_n14 VDDD 0 sg13g2_inv_1
+xek15 ek15 ek_n15 VDDD 0 sg13g2_inv_1
+xek16 ek16 ek_n16 VDDD 0 sg13g2_inv_1
+xek17 ek17 ek_n17 VDDD 0 sg13g2_inv_1
+xek18 ek18 ek_n18 VDDD 0 sg13g2_inv_1
+xek19 ek19 ek_n19 VDDD 0 sg13g2_inv_1
+xek20 ek20 ek_n20 VDDD 0 sg13g2_inv_1
+xek21 ek21 ek_n21 VDDD 0 sg13g2_inv_1
+xek22 ek22 ek_n22 VDDD 0 sg13g2_inv_1
+xek23 ek23 ek_n23 VDDD 0 sg13g2_inv_1
+xek24 ek24 ek_n24 VDDD 0 sg13g2_inv_1
+xek25 ek25 ek_n25 VDDD 0 sg13g2_inv_1
+xek26 ek26 ek_n26 VDDD 0 sg13g2_inv_1
+xek27 ek27 ek_n27 VDDD 0 sg13g2_inv_1
+xek28 ek28 ek_n28 VDDD 0 sg13g2_inv_1
+xek29 ek29 ek_n29 VDDD 0 sg13g2_inv_1
+xek30 ek30 ek_n30 VDDD 0 sg13g2_inv_1
+xek31 ek31 ek_n31 VDDD 0 sg13g2_inv_1
+xek32 ek32 ek_n32 VDDD 0 sg13g2_inv_1
+xek33 ek33 ek_n33 VDDD 0 sg13g2_inv_1
+xek34 ek34 ek_n34 VDDD 0 sg13g2_inv_1
+xek35 ek35 ek_n35 VDDD 0 sg13g2_inv_1
+xek36 ek36 ek_n36 VDDD 0 sg13g2_inv_1
+xek37 ek37 ek_n37 VDDD 0 sg13g2_inv_1
+xek38 ek38 ek_n38 VDDD 0 sg13g2_inv_1
+xek39 ek39 ek_n39 VDDD 0 sg13g2_inv_1
+xeb0  eb0  eb_n0  VDDD 0 sg13g2_inv_1
+xeb1  eb1  eb_n1  VDDD 0 sg13g2_inv_1
+xeb2  eb2  eb_n2  VDDD 0 sg13g2_inv_1
+xeb3  eb3  eb_n3  VDDD 0 sg13g2_inv_1
+xeb4  eb4  eb_n4  VDDD 0 sg13g2_inv_1
+xeb5  eb5  eb_n5  VDDD 0 sg13g2_inv_1
+xeb6  eb6  eb_n6  VDDD 0 sg13g2_inv_1
+xeb7  eb7  eb_n7  VDDD 0 sg13g2_inv_1
+xeb8  eb8  eb_n8  VDDD 0 sg13g2_inv_1
+xeb9  eb9  eb_n9  VDDD 0 sg13g2_inv_1
+xeb10 eb10 eb_n10 VDDD 0 sg13g2_inv_1
+xeb11 eb11 eb_n11 VDDD 0 sg13g2_inv_1
+xeb12 eb12 eb_n12 VDDD 0 sg13g2_inv_1
+xeb13 eb13 eb_n13 VDDD 0 sg13g2_inv_1
+xeb14 eb14 eb_n14 VDDD 0 sg13g2_inv_1
+xeb15 eb15 eb_n15 VDDD 0 sg13g2_inv_1
+xeb16 eb16 eb_n16 VDDD 0 sg13g2_inv_1
+xeb17 eb17 eb_n17 VDDD 0 sg13g2_inv_1
+xeb18 eb18 eb_n18 VDDD 0 sg13g2_inv_1
+xeb19 eb19 eb_n19 VDDD 0 sg13g2_inv_1
+xeb20 eb20 eb_n20 VDDD 0 sg13g2_inv_1
+xeb21 eb21 eb_n21 VDDD 0 sg13g2_inv_1
+xeb22 eb22 eb_n22 VDDD 0 sg13g2_inv_1
+xeb23 eb23 eb_n23 VDDD 0 sg13g2_inv_1
+xeb24 eb24 eb_n24 VDDD 0 sg13g2_inv_1
+xeb25 eb25 eb_n25 VDDD 0 sg13g2_inv_1
+xeb26 eb26 eb_n26 VDDD 0 sg13g2_inv_1
+xeb27 eb27 eb_n27 VDDD 0 sg13g2_inv_1
+xeb28 eb28 eb_n28 VDDD 0 sg13g2_inv_1
+xeb29 eb29 eb_n29 VDDD 0 sg13g2_inv_1
+xeb30 eb30 eb_n30 VDDD 0 sg13g2_inv_1
+xeb31 eb31 eb_n31 VDDD 0 sg13g2_inv_1
+xeb32 eb32 eb_n32 VDDD 0 sg13g2_inv_1
+xeb33 eb33 eb_n33 VDDD 0 sg13g2_inv_1
+xeb34 eb34 eb_n34 VDDD 0 sg13g2_inv_1
+xeb35 eb35 eb_n35 VDDD 0 sg13g2_inv_1
+xeb36 eb36 eb_n36 VDDD 0 sg13g2_inv_1
+xeb37 eb37 eb_n37 VDDD 0 sg13g2_inv_1
+xeb38 eb38 eb_n38 VDDD 0 sg13g2_inv_1
+xeb39 eb39 eb_n39 VDDD 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * DTC and TDC
@@ -154,9 +154,9 @@ xlq15  tdc_pin15 q15 VDDD 0 sg13g2_buf_1
 * Run
 * ------------------------------------------------------------------------------
 
-* trtol is 1, as XSPICE sets it in the settling run. At the default of 7 the
-* DTC delay wanders by several picoseconds from edge to edge.
-.options method=trap trtol=1
+* trtol is that of the settling run, where XSPICE sets it. At the default of 7
+* the DTC delay wanders by several picoseconds from edge to edge.
+.options method=trap trtol=@TRTOL@
 
 .control
 set wr_singlescale

@@ -53,8 +53,8 @@ xlq15  tdc_pin15 q15 VDDD 0 sg13g2_buf_1
 * Run
 * ------------------------------------------------------------------------------
 
-* trtol is 1, as XSPICE sets it in the settling run.
-.options method=trap trtol=1
+* trtol is that of the settling run, where XSPICE sets it.
+.options method=trap trtol=@TRTOL@
 
 .control
 set wr_singlescale

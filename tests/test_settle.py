@@ -11,6 +11,7 @@ from arlinq.measure import MeasurementError, Waveforms
 PS = 1e-12
 NS = 1e-9
 TARGET = 2 * 25.125 * 125e6
+FINE_CODES = np.array([0, 64, 128, 192, 255])
 
 
 # ------------------------------------------------------------------------------
@@ -18,7 +19,7 @@ TARGET = 2 * 25.125 * 125e6
 # ------------------------------------------------------------------------------
 
 def test_fine_fit_recovers_line():
-    codes = np.array(fit.FINE_SWEEP)
+    codes = FINE_CODES
     bow = 0.02e6 * np.array([2.0, -1.0, -2.0, -1.0, 2.0])
     result = fit.fine_fit(codes, 6.21e9 + 0.41e6 * codes + bow)
     assert result.lsb == pytest.approx(0.41e6, rel=1e-3)
@@ -27,13 +28,13 @@ def test_fine_fit_recovers_line():
 
 
 @pytest.mark.parametrize("frequencies", [
-    6.3e9 - 0.41e6 * np.array(fit.FINE_SWEEP),            # falling bank
+    6.3e9 - 0.41e6 * FINE_CODES,                          # falling bank
     [6.20e9, 6.23e9, 6.22e9, 6.26e9, 6.30e9],              # not monotonic
     [6.20e9, 6.23e9, np.nan, 6.26e9, 6.30e9],
 ])
 def test_fine_fit_refuses_bad_bank(frequencies):
     with pytest.raises(MeasurementError):
-        fit.fine_fit(fit.FINE_SWEEP, frequencies)
+        fit.fine_fit(FINE_CODES, frequencies)
 
 
 def test_fine_fit_needs_two_codes():
@@ -56,7 +57,7 @@ def tdc_levels(intervals, offset, lsb):
 
 
 def test_tdc_fit_recovers_lsb_and_offset():
-    intervals = np.linspace(fit.TDC_FROM, fit.TDC_TO, 37)
+    intervals = np.linspace(-40 * PS, 240 * PS, 37)
     result = fit.tdc_fit(intervals, tdc_levels(intervals, 30 * PS, 4 * PS))
     assert result.lsb == pytest.approx(4 * PS, rel=0.03)
     assert result.offset == pytest.approx(30 * PS, abs=2 * PS)
@@ -87,6 +88,15 @@ def test_span_bracket_in_either_order():
         fit.span_bracket(intervals, np.minimum(levels, 15))
     with pytest.raises(MeasurementError):
         fit.span_bracket(intervals, levels[::-1])
+
+
+def test_span_bracket_passes_over_stop_before_start():
+    intervals = np.array([-40.0, 12.0, 64.0, 115.0, 167.0, 219.0, 270.0, 321.0]) * PS
+    levels = np.array([16, 16, 0, 0, 0, 6, 16, 16])
+    assert fit.span_bracket(intervals, levels) == (167.0 * PS, 270.0 * PS)
+    assert fit.span_bracket(intervals[::-1], levels[::-1]) == (167.0 * PS, 270.0 * PS)
+    with pytest.raises(MeasurementError):
+        fit.span_bracket(intervals[:5], levels[:5])
 
 
 def test_popcount_of_thermometer():
@@ -200,6 +210,15 @@ def test_code_sources_one_hot_and_enables():
     assert lines["veb4"].endswith("pwl(0 0 4000.000p 0 4050.000p {vdd})")
     assert lines["veb0"].endswith("pwl(0 {vdd})")
     assert lines["veb6"].endswith("pwl(0 0)")
+
+
+def test_code_sources_inverted():
+    text = fit.code_sources([3, 5], [0.0, 4 * NS], inverted=True)
+    lines = dict(line.split(" ", 1) for line in text.splitlines())
+    assert lines["vek3"] == "ek_n3 0 pwl(0 0 4000.000p 0 4050.000p {vdd})"
+    assert lines["vek5"] == "ek_n5 0 pwl(0 {vdd} 4000.000p {vdd} 4050.000p 0)"
+    assert lines["veb0"] == "eb_n0 0 pwl(0 0)"
+    assert lines["veb6"] == "eb_n6 0 pwl(0 {vdd})"
 
 
 def test_render_refuses_unfilled_field(tmp_path):

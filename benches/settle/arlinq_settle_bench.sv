@@ -26,21 +26,30 @@ module arlinq_settle_bench #(
 
     // start
     parameter real LOCK_DELAY_PS  = 600.0,   // FREF to the locked CKFB edge at DTC code D_OFFSET
-    parameter real LEAD_UI        = 0.14,
+    parameter real LEAD_UI        = 0.15,
     parameter real SLEW_PS        = 2000.0,
     parameter real T_REF_PS       = 8000.0,
-    parameter int  START_CYCLES   = 3
+    parameter int  START_CYCLES   = 3,
+
+    // stop
+    parameter real WINDOW_UI      = 0.05,
+    parameter int  HOLD_CYCLES    = 64
 ) (
     input  logic [18:0] in_vec,
     output logic [19:0] out_vec_0,
     output logic [19:0] out_vec_1,
     output logic [19:0] out_vec_2,
     output logic [19:0] out_vec_3,
-    output logic [17:0] out_vec_4
+    output logic [18:0] out_vec_4
 );
 
     wire fref  = in_vec[18];
     wire rst_n = in_vec[17];
+
+    logic [17:0] core_vec_4;
+    logic        done = 1'b0;
+
+    assign out_vec_4 = {core_vec_4, done};
 
     arlinq_settle_cosim #(
         .FCW            (FCW),
@@ -64,7 +73,7 @@ module arlinq_settle_bench #(
         .out_vec_1 (out_vec_1),
         .out_vec_2 (out_vec_2),
         .out_vec_3 (out_vec_3),
-        .out_vec_4 (out_vec_4)
+        .out_vec_4 (core_vec_4)
     );
 
     // ------------------------------------------------------------------------
@@ -77,6 +86,7 @@ module arlinq_settle_bench #(
     real    ckfb_last   = 0.0;
     real    ckfb_period = 0.0;
     real    fref_last   = 0.0;
+    int     held        = 0;
 
     initial begin
         edge_file  = $fopen("settle_ckfb.txt", "w");
@@ -92,8 +102,12 @@ module arlinq_settle_bench #(
 
     always @(posedge fref) fref_last = $realtime;
 
-    // one line a logic clock, just after its registers update
-    always @(negedge fref) begin
+    // One line a logic clock, just after its registers update. The deck stops
+    // the transient when done rises, once the logic's own phase error has held
+    // the lock window for HOLD_CYCLES with no saturated reading. The lock verdict
+    // is taken afterwards from the record and the edges.
+    always @(negedge fref) begin : record
+        real error_ui;
         #1;
         $fwrite(cycle_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
                 $realtime, rst_n, core.loop.running, core.loop.phase_error, core.loop.tdc_ones,
@@ -102,6 +116,15 @@ module arlinq_settle_bench #(
                 core.loop.lock);
         $fflush(cycle_file);
         $fflush(edge_file);
+
+        error_ui = $itor(core.loop.phase_error) / 65536.0;
+        if (rst_n && core.loop.running) begin
+            if (error_ui <= WINDOW_UI && error_ui >= -WINDOW_UI && !core.loop.tdc_saturated)
+                held = held + 1;
+            else
+                held = 0;
+        end
+        if (held >= HOLD_CYCLES) done = 1'b1;
     end
 
     // ------------------------------------------------------------------------

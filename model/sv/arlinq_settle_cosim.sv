@@ -16,6 +16,9 @@
 //   output   out_vec_4[17:0]    18  ck_tdc band[4:0] fine[7:0] lock tracking
 //                                   tdc_saturated ref_ok
 //
+// The settling-run top arlinq_settle_bench widens out_vec_4 to 19 bits and
+// appends its stop flag done as the last node.
+//
 // The Icarus and Verilator shims of d_cosim pack each port into one 32-bit
 // word, so no port may be wider than 32 bits. Every output vector is kept
 // between 17 and 32 bits because vlnggen groups ports by word size and keeps

@@ -15,6 +15,8 @@ With xtrtol = 7 the settling run needed 2.3 times fewer Newton iterations for th
 
 At trtol = 7 the FREF to FREF_DLY delay moved by several picoseconds from one edge to the next and the TDC reading was not monotonic in the interval, which is more than one LSB of error (run/settle/explore/acc, a against b). The TDC's own testbench found the same sensitivity on its delay lines.
 
+A middle setting does not help either. In the settling run, xtrtol = 3 needed 1.44 times fewer Newton iterations than trtol = 1 from 20 to 44 ns (4342 against 6259), but it moved the FREF_DLY rising edges by 2.1 to 5.6 ps over the first eight reference edges, with the same DTC codes (run/settle/explore/cost, x3 against base). That is more than one TDC LSB (3.8 ps at tt). Looser node tolerances (vntol = 0.1 mV, abstol = 0.1 nA) saved only 4 % of the iterations (tolB).
+
 ## 3 Fix
 
-All decks that time the DTC, the TDC or the loop run at trtol = 1 with a 200 ps step limit. The TDC's own testbench uses reltol = 1e-4 as well. That setting made the operating point of the DTC and TDC deck fail (run/settle/explore/acc, c), and it was not tried in the settling run because of its cost, so the settling run keeps the default reltol of 1e-3. The cost of trtol = 1 is recorded in the note on the settling run's CPU time.
+All decks that time the DTC, the TDC or the loop run at trtol = 1 with a 200 ps step limit. The settling run sets xtrtol to the same value that the fit decks use (PHASE_TRTOL in arlinq/fit.py), so that the two cannot drift apart. The TDC's own testbench uses reltol = 1e-4 as well. That setting made the operating point of the DTC and TDC deck fail (run/settle/explore/acc, c), and it was not tried in the settling run because of its cost, so the settling run keeps the default reltol of 1e-3. The cost of trtol = 1 is recorded in the note on the settling run's CPU time.
