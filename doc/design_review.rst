@@ -31,9 +31,10 @@ and says whether it exists yet.
      - An early/late flop in the counter samples CKFB at FREF_DLY and signs
        every saturated reading. The DTC offset places FREF_DLY half a TDC span
        ahead of the edge.
-     - Behavioural loop cases 0.2 and 0.45 UI early and late (exists); settle
-       run from a lead (exists); logic-bench cases at G of 10, 13 and 23 (to
-       come).
+     - Behavioural loop cases 0.2 and 0.45 UI early and late (exists); lock
+       row, the settling run from a lead at every corner, and cycles row, the
+       ten-cycle run on transistors (exist); logic-bench cases at G of 10, 13
+       and 23 (to come).
    * - DR-2
      - Started at the gear shift with a step of 2^-9, G needs 30 us to come
        within 2 %, and the lock flag passes with G 11 % off.

@@ -23,27 +23,74 @@ dco (+ coil) -- CKV --> div2 --I--> phase_buf: CK000 CK180 CKFB
 
 ## 1 Results
 
-The first loop is built, and its lock on transistors is not signed off yet. Every block is a
-schematic cell of transistors with estimated wire loads, and no layout has been
-drawn. The block figures below come from each block's own bench, run with
-`python -m arlinq.ngspice benches/BLOCK.cir --corner CORNER` (schematic
-transistors), in the run folders `run/BLOCK/` of the block designs, which are
-not committed. The same benches run inside the `blocks` bench of
-`signoff run signoff/arlinq.toml`. The TDC, divider and phase buffer figures
-are left out until a sign-off run reports them.
+Every block is a schematic cell of transistors with estimated wire loads, and no
+layout has been drawn. The figures below come from one `signoff run
+signoff/arlinq.toml` made by `.ci/run` in a clean clone of commit 097c320, with
+each run's folder under `build/signoff/arlinq/spec/` (not committed). Every
+figure is from schematic transistors unless the table says otherwise.
 
-| Figure | tt | slow | fast | Limit | Source |
-|---|---|---|---|---|---|
-| Lowest band (GHz) | 5.625 | 5.482 | 5.755 | at most 6.1 | DCO bench, schematic |
-| Highest band (GHz) | 6.964 | 6.865 | 7.028 | at least 6.4 | DCO bench, schematic |
-| Least band overlap (%) | 49.4 | 41.5 | 55.6 | at least 30 | DCO bench, schematic |
-| Largest DCO device voltage (V) | 1.22 | 1.16 | 1.28 | at most 1.5 | DCO bench, schematic |
-| Mean fine LSB (MHz) | 0.409 | 0.391 | 0.425 | 0.35 to 0.5 | DCO bench, schematic |
-| DTC step (ps) | 34.3 | 48.2 | 24.4 | 9 to 30 (design budget) | DTC bench, schematic |
-| DTC range margin (ps) | 974 | 1505 | 601 | at least 0 | DTC bench, schematic |
-| Counter at 3.5 GHz | counts | counts | counts | counts | counter bench, schematic |
-| Bias current (uA) | 49.8 | 52.5 | 51.1 | | bias bench, schematic |
-| DCO power (mW) | 5.55 | 5.30 | 6.22 | 8 (budget) | DCO bench, band 0 |
+The block figures are printed by the `blocks` bench (folder `blocks/CORNER`).
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Lowest band (GHz) | 5.625 | 5.482 | 5.755 | at most 6.1 |
+| Highest band (GHz) | 6.964 | 6.865 | 7.028 | at least 6.4 |
+| Least band overlap (%) | 49.4 | 41.5 | 55.6 | at least 30 |
+| Largest DCO device voltage (V) | 1.22 | 1.16 | 1.28 | at most 1.5 |
+| DCO start-up loop gain | 3.26 | 2.54 | 4.12 | at least 2.5 (design budget) |
+| Mean fine LSB (MHz) | 0.409 | 0.391 | 0.425 | 0.35 to 0.5 (design budget) |
+| DCO power, band 0 (mW) | 5.55 | 5.30 | 6.22 | 8 (design budget) |
+| DTC step (ps) | 34.3 | 48.2 | 24.4 | 9 to 30 (design budget) |
+| DTC gain G at FCW 25.125 | 9.34 | 6.63 | 13.09 | |
+| DTC range margin (ps) | 974 | 1505 | 601 | at least 0 |
+| TDC LSB (ps) | 4.04 | 5.43 | 3.03 | at most 6 (design budget) |
+| TDC span (DTC steps) | 1.89 | 1.80 | 1.98 | at least 1.2 |
+| TDC offset (ps) | 88.2 | 122.2 | 66.7 | |
+| Counter stop-gate delay (ps) | 90.6 | 131.2 | 65.7 | |
+| Counter at 3.5 GHz | counts | counts | counts | counts |
+| Bias current (uA) | 49.8 | 52.5 | 51.1 | |
+
+The TDC's START passes through a replica of the counter's stop gate, so the TDC
+offset follows the gate delay over the corners and the lock point stays more
+than half a DTC step after FREF_DLY. The DTC step misses its design budget at
+slow (48 ps against 30 ps), so G is 6.6 there.
+
+The divider bench (folder `divider/CORNER_sample_N`, 30 fixed-seed mismatch
+samples a corner) gives the worst lanes below.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Quadrature error (degrees) | 3.05 | 4.52 | 2.49 | at most 3 |
+| Duty-cycle error (%) | 1.81 | 2.38 | 1.40 | at most 3 |
+| Samples over the quadrature limit | 1 | 14 | 0 | 0 |
+| div2 power, sample 1 (mW) | 5.76 | 4.51 | 6.69 | 8 (design budget) |
+| Power of one phase buffer, sample 1 (mW) | 3.47 | 2.45 | 4.32 | 3 (design budget) |
+
+The loop closes on transistors at every corner in the settling run, and at
+typical and slow in the ten-cycle run. The settling run (folder `settle/CORNER`)
+keeps the DTC, the TDC and the kit cells at the logic's pins as transistors and
+runs the logic by d_cosim, with the DCO, divider, CKFB buffer and counter as a
+behavioural model fitted at the corner. It starts in the tracking gear with a
+lead and ends 72 cycles after the phase error enters the lock window. The
+ten-cycle run (folder `cycles/CORNER`) has every block as transistors and the
+logic by d_cosim, and starts in lock with a phase error. Its power is the mean
+supply power over the last eight reference cycles.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Settling run: locked | 1 | 1 | 1 | 1 |
+| Settling run: start lead (UI) | 0.142 | 0.135 | 0.146 | at least 0.1 |
+| Settling run: lock time (ns) | 120 | 104 | 128 | |
+| Settling run: final phase error (UI) | 0.012 | 0.014 | 0.020 | within 0.05 |
+| Settling run: lock point after FREF_DLY (ps) | 52.6 | 56.4 | 40.4 | above half a DTC step |
+| Ten-cycle run: locked | 1 | 1 | not run to its end | 1 |
+| Ten-cycle run: count errors | 0 | 0 | | 0 |
+| Ten-cycle run: phase error, first to last cycle (UI) | 0.144 to -0.002 | 0.071 to 0.006 | | |
+| Ten-cycle run: supply power (mW) | 33.7 | 25.5 | | at most 90 at tt |
+
+At fast the ten-cycle run stopped at 0.50 ns of its loop run with a time step
+too small on a fine-code pin, so the row that holds it at every corner stands in
+`signoff/pending`.
 
 The behavioural closed loop (RTL logic with behavioural blocks at typical,
 `vvp -n build/logic/arlinq_loop_tb.vvp`) passes its 12 cases. It locks from a
@@ -51,22 +98,14 @@ The behavioural closed loop (RTL logic with behavioural blocks at typical,
 of up to 0.45 UI in 4.1 to 4.7 us with G within 1.2 %. At FCW 25.0025 with a
 10 % drift of the DTC step, G stays within 0.94 %.
 
-The DTC step misses its design budget at slow (48 ps against 30 ps), so G is
-6.6 there. This rests on the delay of two gated inverters at the slow corner and
-is described in the design notes.
+Every row not met yet is listed in `signoff/pending` with its reason, and every
+bench prints its CPU time as `cpu_seconds`. The loop runs cost the CPU time
+below a reference cycle, which sets their run lengths.
 
-Lock on transistors is not signed off yet. The settling run (DTC and TDC as
-transistors, logic by d_cosim, behavioural DCO, divider and counter fitted at
-the corner) and the ten-cycle run (every block as transistors) are built. In
-`signoff run` the settling run is longer than its 45-minute limit, and the
-ten-cycle run stops in its placement pre-run with a transient operating-point
-failure, so the rows lock_tt, cycles_tt and power stand in `signoff/pending`. A ten-cycle run at
-typical made outside sign-off (run folder `run/cycles/cycles-tt`, not committed,
-read from its cycle record) sampled counts that advance by 9 or 10 a cycle, as
-FCW 25.125 requires, and raised the fine code from its preset 95 while the
-phase error was positive. That run took more than 40 minutes for its closed-loop
-part. Every row not met yet is listed in `signoff/pending` with its reason, and
-every bench prints its CPU time as `cpu_seconds`.
+| Run | Deck | CPU per reference cycle (s) | Bench CPU at tt (min) |
+|---|---|---|---|
+| settle | DTC, TDC and pin cells as transistors, about 1,470 devices | 31 | 58 |
+| cycles | every block as transistors | 203 | 53 |
 
 ## 2 Use
 
