@@ -219,22 +219,7 @@ def verdict(count_errors, correction):
 
 def read_record(path):
     """The logic's cycle record, one row a logic clock, as arrays by column name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: the logic wrote no cycle record")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != RECORD:
-        raise MeasurementError(f"{path}: the header is not {' '.join(RECORD)}")
-    rows = lines[1:]
-    if not rows:
-        raise MeasurementError(f"{path}: no logic clocks recorded")
-    if any(len(row) != len(RECORD) for row in rows):
-        raise MeasurementError(f"{path}: a row does not have {len(RECORD)} columns")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasurementError(f"{path}: a value is not a number (an unknown logic level?)") from None
-    return {name: table[:, index] for index, name in enumerate(RECORD)}
+    return measure.read_columns(path, RECORD)
 
 
 def clock_rows(record, first_fall, clocks):

@@ -115,6 +115,29 @@ def read_wrdata(path, single_scale=False):
     return Waveforms(time, np.ascontiguousarray(values), names)
 
 
+def read_columns(path, columns):
+    """A table that the logic writes, one row a logic clock, as arrays by column name.
+
+    The first line must name exactly the given columns. Lines that start with # are skipped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: the logic wrote no cycle record")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0]) != tuple(columns):
+        raise MeasurementError(f"{path}: the header is not {' '.join(columns)}")
+    rows = lines[1:]
+    if not rows:
+        raise MeasurementError(f"{path}: no logic clocks recorded")
+    if any(len(row) != len(columns) for row in rows):
+        raise MeasurementError(f"{path}: a row does not have {len(columns)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path}: a value is not a number (an unknown logic level?)") from None
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
 # ------------------------------------------------------------------------------
 # Edges, periods and frequency
 # ------------------------------------------------------------------------------

@@ -51,22 +51,7 @@ COLUMNS = ("time_ps", "rst_n", "running", "phase_error", "tdc_ones", "early", "c
 
 def read_cycles(path):
     """The logic's record, one row a logic clock, as arrays by column name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: the logic wrote no cycle record")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise MeasurementError(f"{path}: the header is not {' '.join(COLUMNS)}")
-    rows = lines[1:]
-    if not rows:
-        raise MeasurementError(f"{path}: no cycles recorded")
-    if any(len(row) != len(COLUMNS) for row in rows):
-        raise MeasurementError(f"{path}: a row does not have {len(COLUMNS)} columns")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasurementError(f"{path}: a value is not a number (an unknown logic level?)") from None
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    return measure.read_columns(path, COLUMNS)
 
 
 def read_edges(path):

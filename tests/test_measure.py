@@ -484,3 +484,15 @@ def test_dtc_refuses_flat_or_short_input():
         measure.dtc_transfer([50 * PS], 320 * PS)
     with pytest.raises(MeasurementError):
         measure.dtc_transfer(12 * PS * np.arange(40), 0.0)
+
+
+def test_read_columns_by_name(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("# corner tt\ntime_ps code\n100 3\n8100 4\n")
+    record = measure.read_columns(path, ("time_ps", "code"))
+    np.testing.assert_array_equal(record["code"], [3, 4])
+    with pytest.raises(MeasurementError, match="header"):
+        measure.read_columns(path, ("code", "time_ps"))
+    path.write_text("time_ps code\n100 x\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        measure.read_columns(path, ("time_ps", "code"))
