@@ -459,7 +459,7 @@ def pre_run(folder, corner, presets, vdd, nodeset):
 
 
 def place(folder, corner, presets, vdd, nodeset):
-    """Pre-runs, with the fine preset moved while the DCO misses 6.28125 GHz by over a code."""
+    """Pre-runs, with the fine preset moved while the DCO misses 6.28125 GHz by more than FINE_LIMIT codes."""
     for attempt in range(1, FINE_TRIES + 2):
         placement = pre_run(Path(folder) / f"pre-{attempt}", corner, presets, vdd, nodeset)
         if abs(placement.frequency_codes) <= FINE_LIMIT or attempt > FINE_TRIES:
