@@ -6,7 +6,7 @@ In the sign-off run of the first loop the blocks bench stopped at slow with "the
 
 ## 2 Cause
 
-The range was set by hand from the full scale seen at tt. At slow the offset and the LSB are both larger, so the full scale moves out by tens of picoseconds, and the stop-gate replica later added about 35 ps more to the offset at slow. A fixed range that covers every corner with margin would need many more conversions at 2 ps.
+The range was set by hand from the full scale seen at tt. At slow the offset and the LSB are both larger, so the full scale moves out by tens of picoseconds, and the stop-gate replica later raised the offset at slow from about 41 ps (single conversions) to 122 ps. A fixed range that covers every corner with margin would need many more conversions at 2 ps.
 
 ## 3 Fix
 
