@@ -8,8 +8,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, noise
 from .measure import MeasurementError
+from .model import analog as model_analog
+from .model import loop as model_loop
 
 BENCHES = ("tdc", "dco", "dtc", "counter", "bias")
 TABLE_BENCHES = ("tdc", "dco", "dtc")
@@ -54,6 +56,24 @@ def derived(values):
     return {"tdc_span_steps": span / step}
 
 
+def model_figures(folder, values, corner=None):
+    """Loop model rows from the tables of this corner's DCO, DTC, TDC and counter benches,
+    and the noise estimates with the jitter at the DCO codes of lock."""
+    parameters = model_analog.parameters_from_blocks(folder)
+    computed = model_loop.figures(parameters)
+    band = model_loop.preset_band(parameters, model_loop.FCW_SPUR)
+    fine = model_loop.nearest_fine(parameters, band, model_loop.FCW_SPUR)
+    estimates = noise.noise_figures(Path(folder) / "noise", parameters, corner, band, fine, model_loop.FCW_SPUR)
+    twice = sorted(set(computed) & set(estimates))
+    if twice:
+        raise MeasurementError(f"the loop model and the noise estimate both give {', '.join(twice)}")
+    computed.update(estimates)
+    twice = sorted(set(values) & set(computed))
+    if twice:
+        raise MeasurementError(f"the model gives {', '.join(twice)}, which a block bench printed")
+    return computed
+
+
 def main():
     # The block decks run at the lowest priority. In a sign-off run they share
     # the cores with the settling and ten-cycle runs, which set its length, and
@@ -65,7 +85,8 @@ def main():
     try:
         values = measure(folder, corner)
         values.update(derived(values))
-    except (ngspice.SimulationError, MeasurementError) as error:
+        values.update(model_figures(folder, values, corner))
+    except (ngspice.SimulationError, MeasurementError, ValueError) as error:
         print(f"Error: {error}")
         return 1
     values["cpu_seconds"] = ngspice.child_seconds()

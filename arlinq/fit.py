@@ -24,6 +24,7 @@ TDC_CENTRE   = 8.5       # TDC levels at which the loop settles, floor bias incl
 
 FINE_SWEEP   = (0, FINE_MID, 255)
 DTC_SWEEP    = (0, 20, 39)
+DTC_MARGIN   = 1         # codes either side of those the loop can use
 TDC_COARSE   = 10
 TDC_FINE     = 16
 TDC_FROM     = -40e-12
@@ -145,6 +146,37 @@ def dtc_fit(codes, delays):
     return DtcFit(line.intercept, line.slope, float(np.max(np.abs(line.residual)) / line.slope))
 
 
+def dtc_codes(gain, fcw=FCW, offset=D_OFFSET, margin=DTC_MARGIN):
+    """DTC codes that the loop can use at fcw with gain G, with margin codes either side.
+
+    The reference phase takes every multiple of the FCW fraction's last set bit, and the code
+    of phase p is round((1 - p) G) + offset, as the logic rounds it.
+    """
+    if not (np.isfinite(gain) and gain > 0):
+        raise MeasurementError(f"G = {gain} is no DTC gain")
+    fraction = int(round(fcw * 65536)) & 0xFFFF
+    spacing = fraction & -fraction if fraction else 1 << 16
+    phases = np.arange(0, 1 << 16, spacing) / 65536.0
+    codes = np.floor((1.0 - phases) * gain + 0.5).astype(int) + offset
+    if codes.max() > DTC_STAGES - 1:
+        raise MeasurementError(f"G = {gain:.2f} needs DTC code {codes.max()}, beyond {DTC_STAGES - 1}")
+    return np.arange(max(codes.min() - margin, 0), min(codes.max() + margin, DTC_STAGES - 1) + 1)
+
+
+def code_delays(codes, delays, line):
+    """Delay of every DTC code, measured where converted and from the fitted line elsewhere."""
+    codes = measure._finite(codes, "DTC codes", 1)
+    delays = measure._finite(delays, "DTC delays", 1)
+    if codes.size != delays.size:
+        raise MeasurementError(f"{codes.size} DTC codes against {delays.size} delays")
+    whole = np.all(codes == np.round(codes)) and np.all((codes >= 0) & (codes < DTC_STAGES))
+    if not whole or np.unique(codes).size != codes.size:
+        raise MeasurementError(f"DTC codes must be distinct whole numbers from 0 to {DTC_STAGES - 1}")
+    table = line.t0 + line.step * np.arange(DTC_STAGES)
+    table[codes.astype(int)] = delays
+    return table
+
+
 class TdcFit(NamedTuple):
     lsb: float         # s per level
     offset: float      # s, interval at which level 1 starts
@@ -170,6 +202,34 @@ def tdc_fit(intervals, levels, full_scale=TDC_LEVELS):
     if line.slope <= 0:
         raise MeasurementError("the TDC reading does not grow with the interval")
     return TdcFit(line.slope, line.intercept, int(np.count_nonzero(inside)))
+
+
+def tdc_thresholds(intervals, levels, full_scale=TDC_LEVELS):
+    """Interval at which each level from 1 to full_scale is first read.
+
+    Each threshold lies midway between the longest interval read below its level and the
+    shortest read at or above it. Levels that the sweep steps over share one bracket, and
+    their thresholds are spread evenly across it.
+    """
+    intervals = measure._finite(intervals, "TDC intervals", 2)
+    levels = measure._finite(levels, "TDC levels", 2)
+    if intervals.size != levels.size:
+        raise MeasurementError(f"{intervals.size} TDC intervals against {levels.size} readings")
+    if np.any(levels != np.round(levels)) or np.any((levels < 0) | (levels > full_scale)):
+        raise MeasurementError(f"TDC readings must be whole levels from 0 to {full_scale}")
+    order = np.argsort(intervals, kind="stable")
+    intervals, levels = intervals[order], levels[order]
+    if np.any(np.diff(levels) < 0):
+        raise MeasurementError("the TDC reading falls as the interval grows")
+    if levels[0] > 0 or levels[-1] < full_scale:
+        raise MeasurementError("the TDC sweep does not run from an empty to a full reading")
+
+    thresholds = np.empty(full_scale)
+    for step in np.flatnonzero(np.diff(levels) > 0):
+        low, high = int(levels[step]), int(levels[step + 1])
+        share = (np.arange(low, high) - low + 0.5) / (high - low)
+        thresholds[low:high] = intervals[step] + share * (intervals[step + 1] - intervals[step])
+    return thresholds
 
 
 def span_bracket(intervals, levels, full_scale=TDC_LEVELS):
@@ -680,49 +740,85 @@ def tdc_deck(folder, corner, intervals):
 class PhaseFit(NamedTuple):
     dtc: DtcFit
     tdc: TdcFit
-    stop_path: float   # s, STOP driver input crossing to STOP
+    stop_path: float                 # s, STOP driver input crossing to STOP
+    dtc_delays: np.ndarray = None    # s, FREF to FREF_DLY of every code, converted or from the line
+    dtc_converted: np.ndarray = None # codes converted by the decks
+    tdc_thresholds: np.ndarray = None
 
 
-def phase_path(folder, corner, vdd):
-    """DTC transfer and STOP driver delay from one run, beside the TDC transfer in two sweeps."""
-    threshold = vdd / 2
-    hysteresis = 0.1 * vdd
+def _rising(waves, name, vdd):
+    return measure.edges(waves.time, waves.vector(name), vdd / 2, "rising", 0.1 * vdd)
 
-    def rising(waves, name):
-        return measure.edges(waves.time, waves.vector(name), threshold, "rising", hysteresis)
 
-    # DTC, with STOP late so that the TDC runs its full cycle
+def dtc_readings(waves, codes, vdd):
+    """FREF to FREF_DLY delay of each code of a DTC deck, in the order converted."""
+    delays = measure.edge_delays(_rising(waves, "v(fref)", vdd), _rising(waves, "v(fref_dly)", vdd))
+    if delays.size != len(codes):
+        raise MeasurementError(f"{delays.size} FREF_DLY edges for {len(codes)} DTC codes")
+    return delays
+
+
+def tdc_readings(waves, points, vdd):
+    """START to STOP interval and level of each point of a TDC deck."""
+    start = _rising(waves, "v(start)", vdd)[1:]
+    stop = _rising(waves, "v(stop)", vdd)
+    if start.size != points or stop.size != points:
+        raise MeasurementError(f"{start.size} START and {stop.size} STOP edges for {points} TDC points")
+    bits = np.array([np.interp(start + 3e-9, waves.time, waves.vector(f"v(q{bit})")) for bit in range(TDC_LEVELS)])
+    return stop - start, popcount(bits, vdd / 2)
+
+
+def tdc_span(coarse, coarse_levels, fine, fine_levels):
+    """Readings of the coarse sweep and the fine sweep that lie across the span the coarse one found."""
+    low, high = span_bracket(coarse, coarse_levels)
+    intervals = np.concatenate((coarse, fine))
+    levels = np.concatenate((coarse_levels, fine_levels))
+    inside = (intervals >= low) & (intervals <= high)
+    return intervals[inside], levels[inside]
+
+
+def phase_path(folder, corner, vdd, for_model=False):
+    """DTC transfer and STOP driver delay, beside the TDC transfer in two sweeps.
+
+    With for_model set, a second DTC deck converts every code that the loop can use, and the
+    TDC thresholds of every level are found, for the sampled model. Without it the delay table
+    holds the three sweep codes and the line, and the thresholds are None.
+    """
+    def convert(name, codes):
+        waves, _ = phase_deck(Path(folder) / name, corner, codes, [1.5e-9] * len(codes), vdd)
+        return waves, dtc_readings(waves, codes, vdd)
+
+    # DTC, with STOP late so that the TDC runs its full cycle. The line comes from the sweep
+    # codes alone, and G from the line gives the codes that the loop can use, which the second
+    # deck converts one a reference edge in rising order.
     def dtc_path():
-        waves, _ = phase_deck(Path(folder) / "dtc", corner, DTC_SWEEP, [1.5e-9] * len(DTC_SWEEP), vdd)
-        reference = rising(waves, "v(fref)")
-        delays = measure.edge_delays(reference, rising(waves, "v(fref_dly)"))
-        if delays.size != len(DTC_SWEEP):
-            raise MeasurementError(f"{delays.size} FREF_DLY edges for {len(DTC_SWEEP)} DTC codes")
-        stop_path = float(np.mean(measure.edge_delays(rising(waves, "v(stop_in)"), rising(waves, "v(stop)"))))
-        return dtc_fit(DTC_SWEEP, delays), stop_path
+        waves, delays = convert("dtc", DTC_SWEEP)
+        stop_path = float(np.mean(measure.edge_delays(_rising(waves, "v(stop_in)", vdd),
+                                                      _rising(waves, "v(stop)", vdd))))
+        line = dtc_fit(DTC_SWEEP, delays)
+        codes, found = list(DTC_SWEEP), delays
+        wanted = []
+        if for_model:
+            wanted = [int(code) for code in dtc_codes(ckfb_period() / line.step) if code not in DTC_SWEEP]
+        if wanted:
+            _, more = convert("dtc-codes", wanted)
+            codes, found = codes + wanted, np.concatenate((delays, more))
+        return line, stop_path, code_delays(codes, found, line), np.sort(codes)
 
     # TDC, coarse then across the span found
     def sweep(name, targets):
         waves = tdc_deck(Path(folder) / name, corner, targets)
-        start = rising(waves, "v(start)")[1:]
-        stop = rising(waves, "v(stop)")
-        if start.size != targets.size or stop.size != targets.size:
-            raise MeasurementError(f"{start.size} START and {stop.size} STOP edges for {targets.size} TDC points")
-        bits = np.array([np.interp(start + 3e-9, waves.time, waves.vector(f"v(q{bit})"))
-                         for bit in range(TDC_LEVELS)])
-        return stop - start, popcount(bits, threshold)
+        return tdc_readings(waves, targets.size, vdd)
 
     def tdc_path():
         coarse, coarse_levels = sweep("tdc-coarse", np.linspace(TDC_FROM, TDC_TO, TDC_COARSE))
         low, high = span_bracket(coarse, coarse_levels)
         fine, fine_levels = sweep("tdc-fine", np.linspace(low, high, TDC_FINE))
-        intervals = np.concatenate((coarse, fine))
-        levels = np.concatenate((coarse_levels, fine_levels))
-        inside = (intervals >= low) & (intervals <= high)
-        return tdc_fit(intervals[inside], levels[inside])
+        intervals, levels = tdc_span(coarse, coarse_levels, fine, fine_levels)
+        return tdc_fit(intervals, levels), tdc_thresholds(intervals, levels) if for_model else None
 
-    (dtc, stop_path), tdc = ngspice.side_by_side(dtc_path, tdc_path)
-    return PhaseFit(dtc, tdc, stop_path)
+    (dtc, stop_path, delays, converted), (tdc, thresholds) = ngspice.side_by_side(dtc_path, tdc_path)
+    return PhaseFit(dtc, tdc, stop_path, delays, converted, thresholds)
 
 
 # ------------------------------------------------------------------------------
@@ -768,7 +864,7 @@ def measure_corner(folder, corner=None, fcw=FCW):
         return band, bands, fine, local, clock_path(folder / "clock", corner, band, code, vdd)
 
     (band, bands, fine, local, clock), phase = ngspice.side_by_side(clock_chain,
-                                                                    lambda: phase_path(folder, corner, vdd))
+                                                                    lambda: phase_path(folder, corner, vdd, True))
     words = presets(fine, phase.dtc, phase.tdc, fcw)
     step = band_step(bands) if len(bands) > 1 else 0.0
     return Fit(band, bands, step, fine, clock, phase, words, local)

@@ -15,6 +15,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import fit, measure, ngspice
+from .model import agreement
 from .measure import MeasurementError
 
 CYCLE_LIMIT  = 110        # slowest pull-in from 0.15 UI either way, then the hold and STOP_MARGIN
@@ -307,12 +308,29 @@ def run(folder, corner, fitted, cycles=CYCLE_LIMIT, lead=LEAD_UI):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = fit.vdd_of(corner)
     image = compile_model(folder, model_parameters(fitted, lead), gate_include(folder, stop_timing(fitted)))
 
     before = ngspice.child_seconds()
     reversals, largest = run_cosim(deck(folder, image, cycles), folder, corner)
     loop_seconds = ngspice.child_seconds() - before
+
+    figures, simulated = outcome(folder, fitted, fit.vdd_of(corner), cycles, lead)
+    figures.update({
+        "cpu_seconds_per_cycle":    loop_seconds / simulated,
+        "settle_loop_cpu_seconds":  loop_seconds,
+        "settle_cosim_reversals":   reversals,
+        "settle_cosim_reversal_ps": largest * 1e12,
+    })
+    return figures
+
+
+def outcome(folder, fitted, vdd, cycles=CYCLE_LIMIT, lead=LEAD_UI):
+    """Figures of a finished closed-loop run from its records, and the reference cycles simulated.
+
+    The model is run from the same presets and start error for the agreement figures, which
+    are left out when the run has no final in-window run.
+    """
+    folder = Path(folder)
 
     # cycles that the logic ran
     record = read_cycles(folder / "settle_cycles.txt")
@@ -332,7 +350,6 @@ def run(folder, corner, fitted, cycles=CYCLE_LIMIT, lead=LEAD_UI):
 
     result = settling(logic_error, edge_error, saturated)
     lock_flags = np.flatnonzero(record["lock"][running] == 1)
-    simulated = reference.size
     figures = {
         "locked":                      int(result.locked),
         "lock_time_ns":                ((measured[result.lock_index] - measured[0]) * 1e9
@@ -340,20 +357,32 @@ def run(folder, corner, fitted, cycles=CYCLE_LIMIT, lead=LEAD_UI):
         "final_phase_error_ui":        logic_error[-1],
         "cycles_run":                  ran,
         "settle_cycle_limit":          cycles,
-        "cpu_seconds_per_cycle":       loop_seconds / simulated,
-        "settle_loop_cpu_seconds":     loop_seconds,
-        "settle_reference_cycles":     simulated,
+        "settle_reference_cycles":     reference.size,
         "settle_start_lead_ui":        result.lead,
         "settle_final_edge_error_ui":  result.edge_error[-1],
         "settle_detector_mismatch_ui": result.mismatch,
         "settle_logic_lock_ns":        ((measured[lock_flags[0]] - measured[0]) * 1e9
                                         if lock_flags.size else math.nan),
-        "settle_cosim_reversals":      reversals,
-        "settle_cosim_reversal_ps":    largest * 1e12,
         "settle_final_g":              record["g_value"][running][-1] / 1024,
         "settle_final_fine":           record["fine"][running][-1],
     }
-    return figures
+
+    # The model runs from the same start. The code set at the clock before the first running
+    # one converts the edge that this clock reads, so it counts among the codes in use.
+    # A model that cannot be built leaves the agreement figures out, so their row fails on its
+    # own and the lock verdict of the run still stands.
+    if result.lock_index >= 0:
+        converting = record["dtc_code"][np.flatnonzero(running)[0] - 1:]
+        try:
+            found, _ = agreement.from_fit(fitted, model_parameters(fitted, lead), stop_timing(fitted).margin,
+                                          result.edge_error, result.lock_index, converting, LOCK_CYCLES)
+        except (MeasurementError, ValueError) as error:
+            print(f"note: no agreement figures, the model could not run: {error}")
+        else:
+            figures.update(found)
+    else:
+        figures.update({"agreement_pct": math.nan, "agreement_floor_pct": math.nan, "agreement_cycles": 0})
+    return figures, reference.size
 
 
 def fitted_figures(fitted):

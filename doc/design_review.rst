@@ -179,9 +179,12 @@ whether it exists yet.
      - The INL fundamental over the codes in use is held at 4.5 ps or less, the
        loop gain is calibrated to within 20 %, and an IIR pole at 12 MHz is
        available. The model's spur at slow decides whether the delay element
-       changes before it is drawn.
-     - DTC bench figure of the INL fundamental with a project row, and the spur
-       row (to come).
+       changes before it is drawn. The model gives -60.5 dBc at slow with the
+       schematic DTC, and -47.3 dBc with a sinusoidal INL of 9 ps over the
+       codes in use added (-60.6 dBc at 4.5 ps), on the block tables of the
+       sign-off run of commit 511f674, so the delay element stays as drawn.
+     - Spur row of the model at every corner (exists, schematic DTC); DTC
+       bench figure of the INL fundamental with a project row (to come).
    * - R3-4
      - The behavioural counter of the settling run passes the first CKFB edge
        after FREF_DLY with one constant delay, while the transistor stop gate
@@ -215,9 +218,12 @@ whether it exists yet.
      - The behavioural loop testbench runs at G 26.5, a G that no corner has.
        With the slow corner's figures the G error reaches 2.43 % at FCW 25.4.
      - moderate
-     - The model and the logic bench run at each corner's fitted figures with
-       FCW_F swept from 0.05 to 0.45, and the G update is decimated if needed.
-     - g_error row and logic-bench cases (to come).
+     - The model runs at each corner's measured figures with FCW_F swept from
+       0.05 to 0.45. The G update sums the correlation over four cycles, and
+       the gear shifts after 32 reversals of these updates, because the
+       single-cycle update shifted the gear with G up to 10.7 % off.
+     - g_error and g_error_fraction rows of the model at every corner (exist);
+       logic-bench cases (to come).
    * - R3-8
      - The DCO bench is loaded by 15 fF in place of the divider and its buffers.
      - moderate

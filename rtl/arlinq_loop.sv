@@ -14,10 +14,11 @@ module arlinq_loop #(
     parameter int INTEGRAL_LIMIT = 1 << 26,  // 0.25 of the reference, 2^-28
     parameter int LOCK_WINDOW    = 3277,   // 0.05 UI, 2^-16
     parameter int LOCK_CYCLES    = 64,
-    parameter int GEAR_REVERSALS = 64,
+    parameter int GEAR_REVERSALS = 32,     // of G updates, G_BLOCK cycles each
     parameter int GEAR_RUN_CLEAR = 16,
     parameter int G_STEP_COARSE  = 32,     // 2^-5, G is 6.10
     parameter int G_STEP_FINE    = 2,      // 2^-9
+    parameter int G_BLOCK        = 4,      // cycles a G update, 2 to 16
     parameter int NEAR_INTEGER   = 2048,   // 1/32, FCW is 5.16
     parameter logic [15:0] LFSR_SEED = 16'hACE1
 ) (
@@ -106,6 +107,8 @@ module arlinq_loop #(
     logic [6:0]         reversals;
     logic [4:0]         run_length;
     logic [6:0]         lock_count;
+    logic signed [5:0]  correlation;
+    logic [3:0]         block_count;
 
     wire [15:0] fcw_fraction = fcw[15:0];
     wire [4:0]  fcw_integer  = fcw[20:16];
@@ -240,6 +243,14 @@ module arlinq_loop #(
     wire signed [1:0] reference_sign = (phr_now < 16'h8000) ? 2'sd1 :
                                        (phr_now > 16'h8000) ? -2'sd1 : 2'sd0;
 
+    // The correlation is summed over G_BLOCK cycles and G moves by its sign.
+    // A single-cycle sign follows the PHR_F pattern whenever the phase error
+    // keeps one sign (pull-in, or a G error inside the TDC range), so its
+    // reversals came before G had settled and shifted the gear early.
+    wire lms_block = running && ref_ok && !lms_frozen && !near_low && !near_high;
+    wire block_end = (block_count == 4'(G_BLOCK - 1));
+    wire signed [5:0] correlation_sum = correlation + 6'(error_sign * reference_sign);
+
     logic signed [1:0] update;
     always_comb begin
         update = 2'sd0;
@@ -247,8 +258,8 @@ module arlinq_loop #(
             if (near_low || near_high) begin
                 if (wrap_event && error_previous_valid)
                     update = near_low ? sign_of(error_jump) : -sign_of(error_jump);
-            end else begin
-                update = 2'(error_sign * reference_sign);
+            end else if (block_end) begin
+                update = sign_of({{19{correlation_sum[5]}}, correlation_sum});
             end
         end
     end
@@ -298,6 +309,8 @@ module arlinq_loop #(
             lock_count           <= '0;
             lock                 <= 1'b0;
             tdc_saturated        <= 1'b0;
+            correlation          <= '0;
+            block_count          <= '0;
         end else begin
 
             // start-up
@@ -330,6 +343,11 @@ module arlinq_loop #(
             end else begin
                 g_value <= g_next;
                 g_recip <= recip_next;
+            end
+
+            if (lms_block) begin
+                correlation <= block_end ? 6'sd0 : correlation_sum;
+                block_count <= block_end ? 4'd0 : block_count + 4'd1;
             end
 
             // filter and modulator

@@ -119,6 +119,85 @@ def test_tdc_fit_refuses_bad_readings():
         fit.tdc_fit(intervals[:-1], levels)
 
 
+def test_dtc_codes_at_an_eighth_fraction():
+    # G 9.26 at FCW 25.125 gives codes 2 to 10, as the settling run at tt used them
+    assert fit.dtc_codes(9.26453).tolist() == list(range(1, 12))
+    assert fit.dtc_codes(12.9919).tolist() == list(range(2, 16))
+    assert fit.dtc_codes(9.26453, margin=0).tolist() == list(range(2, 11))
+
+
+def test_dtc_codes_at_an_integer_and_a_half():
+    assert fit.dtc_codes(10.0, fcw=25.0).tolist() == [10, 11, 12]
+    assert fit.dtc_codes(10.0, fcw=25.5, margin=0).tolist() == [6, 7, 8, 9, 10, 11]
+
+
+def test_dtc_codes_margin_stops_at_the_ends():
+    assert fit.dtc_codes(37.6).tolist()[-1] == fit.DTC_STAGES - 1
+    assert fit.dtc_codes(0.3, offset=0).tolist() == [0, 1]
+
+
+def test_dtc_codes_refuse_a_gain_beyond_the_line():
+    for gain in (0.0, -3.0, np.nan, 39.0):
+        with pytest.raises(MeasurementError):
+            fit.dtc_codes(gain)
+
+
+def test_code_delays_fill_from_the_line():
+    line = fit.DtcFit(300 * PS, 30 * PS, 0.0)
+    table = fit.code_delays([0, 20, 39, 5], np.array([301.0, 899.0, 1471.0, 452.0]) * PS, line)
+    assert table.size == fit.DTC_STAGES
+    assert table[[0, 20, 39, 5]] == pytest.approx(np.array([301.0, 899.0, 1471.0, 452.0]) * PS)
+    assert table[6] == pytest.approx(480 * PS)
+    for codes in ([0, 0, 1, 2], [0, 40, 1, 2], [0.5, 1, 2, 3], [0, 1, 2]):
+        with pytest.raises(MeasurementError):
+            fit.code_delays(codes, np.ones(4) * 100 * PS, line)
+
+
+def test_tdc_thresholds_midway_and_shared():
+    intervals = np.array([0.0, 10.0, 20.0, 30.0, 40.0]) * PS
+    levels = np.array([0, 1, 3, 15, 16])
+    thresholds = fit.tdc_thresholds(intervals, levels)
+    assert thresholds.size == 16
+    assert thresholds[0] == pytest.approx(5 * PS)
+    assert thresholds[1:3] == pytest.approx(np.array([12.5, 17.5]) * PS)
+    assert thresholds[3:15] == pytest.approx((20 + (np.arange(12) + 0.5) / 12 * 10) * PS)
+    assert thresholds[15] == pytest.approx(35 * PS)
+    assert np.all(np.diff(thresholds) > 0)
+    shuffled = np.array([3, 0, 4, 1, 2])
+    assert fit.tdc_thresholds(intervals[shuffled], levels[shuffled]) == pytest.approx(thresholds)
+
+
+def test_tdc_thresholds_of_an_ideal_converter():
+    lsb, offset = 4 * PS, 80 * PS
+    intervals = np.linspace(60, 160, 101) * PS
+    levels = np.clip(np.floor((intervals - offset) / lsb + 1e-9) + 1, 0, 16)
+    thresholds = fit.tdc_thresholds(intervals, levels)
+    assert thresholds == pytest.approx(offset + lsb * np.arange(16) - 0.5 * PS, abs=1e-16)
+
+
+def test_tdc_thresholds_refuse_bad_sweeps():
+    intervals = np.array([0.0, 10.0, 20.0, 30.0]) * PS
+    for levels in ([0, 8, 4, 16], [1, 4, 8, 16], [0, 4, 8, 15], [0, 4, 8, 17], [0, 4.5, 8, 16]):
+        with pytest.raises(MeasurementError):
+            fit.tdc_thresholds(intervals, np.array(levels))
+    with pytest.raises(MeasurementError):
+        fit.tdc_thresholds(intervals[:3], np.array([0, 8, 16, 16]))
+
+
+def test_tdc_span_passes_over_early_stops():
+    def levels_of(intervals):
+        return np.clip(np.floor((intervals - 62 * PS) / (5 * PS)) + 1, 0, 16)
+
+    coarse = np.array([-40.0, 0.0, 40.0, 80.0, 120.0, 160.0]) * PS
+    coarse_levels = np.concatenate(([16], levels_of(coarse[1:])))
+    fine = np.linspace(40, 160, 13) * PS
+    intervals, levels = fit.tdc_span(coarse, coarse_levels, fine, levels_of(fine))
+    assert intervals.min() == pytest.approx(40 * PS) and intervals.max() == pytest.approx(160 * PS)
+    assert intervals.size == 17 and np.all(levels == levels_of(intervals))
+    thresholds = fit.tdc_thresholds(intervals, levels)
+    assert thresholds.size == 16 and np.all(np.diff(thresholds) >= 0)
+
+
 def test_span_bracket_in_either_order():
     intervals = np.linspace(fit.TDC_FROM, fit.TDC_TO, fit.TDC_COARSE)
     levels = tdc_levels(intervals, 30 * PS, 4 * PS)
@@ -438,7 +517,7 @@ def test_measure_corner_joins_the_side_by_side_fits(monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "dco_frequencies",
                         lambda folder, corner, codes: [6.2469e9 + 0.4e6 * fine for _, fine in codes])
     monkeypatch.setattr(fit, "clock_path", clock_path)
-    monkeypatch.setattr(fit, "phase_path", lambda folder, corner, vdd: phase)
+    monkeypatch.setattr(fit, "phase_path", lambda folder, corner, vdd, for_model: phase if for_model else None)
     fitted = fit.measure_corner(tmp_path, {"vdd": 1.2})
     assert asked == [(15, 86)]
     assert fitted.presets["FINE"] == 86

@@ -1,0 +1,303 @@
+# ==============================================================================
+# analog.py : DCO, divider, counter, DTC and TDC at the reference rate
+# ==============================================================================
+
+import dataclasses
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from .. import dco, dtc, measure, ngspice, tdc
+from ..measure import MeasurementError
+
+REFERENCE_HZ  = 125e6
+DIVIDER_DELAY = 45e-12       # CKV rise to CKFB edge, as in the behavioural divider
+DTC_STAGES    = dtc.STAGES
+TDC_LEVELS    = tdc.CODES
+TDC_MID       = 8
+COUNT_MODULUS = measure.JOHNSON_MODULUS
+
+COUNTER_LOG   = "counter.log"
+STOP_FIGURE   = "counter_stop_delay_ps"
+STOP_CHECK    = "counter_stop_ok"
+BLOCKS        = ("dco", "dtc", "tdc", "counter")
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def _table(value, what, size=None):
+    array = np.array(value, dtype=float)
+    if array.ndim != 1 or (size is not None and array.size != size):
+        raise MeasurementError(f"{what}: {array.size} values, {size} expected")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{what}: not finite at index {int(np.flatnonzero(~np.isfinite(array))[0])}")
+    array.flags.writeable = False
+    return array
+
+
+@dataclasses.dataclass(frozen=True)
+class AnalogParameters:
+    """Measured tables of the analog blocks at one corner, in Hz and seconds."""
+
+    band_low:         np.ndarray     # CKV at FINE 0, by band
+    band_high:        np.ndarray     # CKV at FINE 255, by band
+    fine_codes:       np.ndarray     # codes measured in fine_band, 0 first and 255 last
+    fine_frequencies: np.ndarray
+    fine_band:        int
+    dtc_delays:       np.ndarray     # FREF to FREF_DLY, codes 0 to 39
+    tdc_thresholds:   np.ndarray     # START to STOP at which level k + 1 is reached
+    stop_delay:       float          # CKFB rise to CK_TDC
+    divider_delay:    float = DIVIDER_DELAY
+    reference_hz:     float = REFERENCE_HZ
+    boundary:         float = 0.0    # a CKFB rise this far before FREF_DLY is still the watched one
+    aperture:         float = 0.0    # EARLY reads 1 when the watched rise leads FREF_DLY by this or more
+
+    def __post_init__(self):
+        def put(name, value):
+            object.__setattr__(self, name, value)
+
+        put("band_low", _table(self.band_low, "band table at FINE 0", dco.BANDS))
+        put("band_high", _table(self.band_high, "band table at FINE 255", dco.BANDS))
+        put("fine_codes", _table(self.fine_codes, "fine step codes"))
+        put("fine_frequencies", _table(self.fine_frequencies, "fine step frequencies", self.fine_codes.size))
+        put("dtc_delays", _table(self.dtc_delays, "DTC delays", DTC_STAGES))
+        put("tdc_thresholds", _table(self.tdc_thresholds, "TDC thresholds", TDC_LEVELS))
+        for name in ("stop_delay", "divider_delay", "reference_hz", "boundary", "aperture"):
+            value = float(getattr(self, name))
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+            put(name, value)
+
+        codes = self.fine_codes
+        if codes.size < 2 or codes[0] != 0 or codes[-1] != dco.FINE_TOP or np.any(np.diff(codes) <= 0):
+            raise MeasurementError(f"fine step codes {codes.tolist()} do not rise from 0 to {dco.FINE_TOP}")
+        if not self.fine_frequencies[-1] > self.fine_frequencies[0]:
+            raise MeasurementError("the fine step frequency at FINE 255 is not above that at FINE 0")
+        if np.any(self.band_high <= self.band_low):
+            raise MeasurementError(f"band {int(np.flatnonzero(self.band_high <= self.band_low)[0])} "
+                                   "does not rise from FINE 0 to FINE 255")
+        if not 0 <= self.fine_band < dco.BANDS:
+            raise MeasurementError(f"fine step band {self.fine_band} is not a band")
+        if np.any(self.dtc_delays <= 0):
+            raise MeasurementError("a DTC delay is not positive")
+        if np.any(np.diff(self.tdc_thresholds) < 0) or self.tdc_thresholds[0] <= 0:
+            raise MeasurementError("the TDC thresholds are not positive and rising")
+        if self.stop_delay < 0 or self.divider_delay < 0 or self.reference_hz <= 0:
+            raise MeasurementError("stop delay, divider delay and reference must not be negative")
+        if self.boundary > 0:
+            raise MeasurementError(f"the stop-gate boundary ({self.boundary:.3g} s) must not be positive")
+
+    def frequency(self, band, fine):
+        """CKV frequency at a band and fine code. Every band takes the fine shape of the
+        measured band, scaled to its own range, so the local slopes of the steps are kept."""
+        band, fine = int(band), int(fine)
+        if not (0 <= band < dco.BANDS and 0 <= fine <= dco.FINE_TOP):
+            raise ValueError(f"band {band} or fine code {fine} out of range")
+        measured = self.fine_frequencies
+        shape = (np.interp(fine, self.fine_codes, measured) - measured[0]) / (measured[-1] - measured[0])
+        return float(self.band_low[band] + (self.band_high[band] - self.band_low[band]) * shape)
+
+    @property
+    def dtc_step(self):
+        return (self.dtc_delays[-1] - self.dtc_delays[0]) / (DTC_STAGES - 1)
+
+    @property
+    def tdc_lsb(self):
+        return (self.tdc_thresholds[-1] - self.tdc_thresholds[0]) / (TDC_LEVELS - 1)
+
+    @property
+    def tdc_centre(self):
+        """START to STOP interval at the middle of the reading that the logic takes as zero."""
+        return (self.tdc_thresholds[TDC_MID - 1] + self.tdc_thresholds[TDC_MID]) / 2
+
+    @property
+    def fine_lsb(self):
+        """Mean fine step over the whole range of the measured band."""
+        return (self.fine_frequencies[-1] - self.fine_frequencies[0]) / dco.FINE_TOP
+
+
+# ------------------------------------------------------------------------------
+# Intake from a blocks bench folder
+# ------------------------------------------------------------------------------
+
+def dco_tables(folder):
+    """Band table and single fine steps of a finished DCO bench folder, as arrays."""
+    folder = Path(folder)
+    codes = dco.read_codes(folder / dco.CODES_FILE)
+    sweep, band, fine = codes["sweep"], codes["band"], codes["fine"]
+    if not np.all(np.isin(sweep, (dco.BAND_SWEEP, dco.FINE_SWEEP))):
+        raise MeasurementError(f"{dco.CODES_FILE}: sweep must be {dco.BAND_SWEEP} or {dco.FINE_SWEEP}")
+
+    frequency = np.empty(sweep.size)
+    for transient in np.unique(codes["transient"]).astype(int):
+        waves = measure.read_wrdata(folder / dco.WAVE_FILE.format(transient))
+        for row in np.flatnonzero(codes["transient"] == transient):
+            frequency[row] = dco.measure_segment(waves, codes["start"][row], codes["stop"][row],
+                                                 int(codes["periods"][row])).frequency
+
+    low, high = np.empty(dco.BANDS), np.empty(dco.BANDS)
+    for number in range(dco.BANDS):
+        on_band = (sweep == dco.BAND_SWEEP) & (band == number)
+        low[number] = frequency[dco._one(on_band & (fine == 0), f"band {number} at FINE 0")]
+        high[number] = frequency[dco._one(on_band & (fine == dco.FINE_TOP), f"band {number} at FINE {dco.FINE_TOP}")]
+
+    rows = [dco._one((sweep == dco.FINE_SWEEP) & (fine == code), f"the fine step code {code}") for code in dco.STEP_CODES]
+    used = sorted(set(band[rows].astype(int)))
+    if len(used) != 1:
+        raise MeasurementError(f"the fine steps ran in bands {used}, not in one band")
+    steps = frequency[rows]
+    if not np.all(np.isfinite(low)) or not np.all(np.isfinite(high)) or not np.all(np.isfinite(steps)):
+        raise MeasurementError(f"{folder}: a DCO segment holds too few periods (a failed run)")
+    return low, high, np.array(dco.STEP_CODES, dtype=float), steps, used[0]
+
+
+def dtc_delays(folder):
+    """Delay of every DTC code, from the DTC bench's own figures."""
+    values = dtc.figures(folder)
+    return np.array([values[f"dtc_delay_ps_{code}"] for code in range(DTC_STAGES)]) * 1e-12
+
+
+def tdc_thresholds(folder):
+    """START to STOP delay at which each TDC level from 1 to 16 is reached."""
+    folder = Path(folder)
+    settings = tdc.read_settings(folder / tdc.SWEEP)
+    waveforms = measure.read_wrdata(folder / tdc.WAVEFORMS)
+    found = tdc.conversions(waveforms, settings)
+    fit = tdc.transfer(found.delays, found.codes)
+    if not fit.monotonic:
+        raise MeasurementError(f"{folder}: the TDC transfer is not monotonic")
+    return fit.edges
+
+
+def counter_stop_delay(folder):
+    """The stop-gate delay printed by the counter bench, or None when its log has none."""
+    path = Path(folder) / COUNTER_LOG
+    if not path.is_file():
+        return None
+    values = ngspice.figures(path.read_text(errors="replace"))
+    if STOP_FIGURE not in values:
+        return None
+    if values.get(STOP_CHECK, 1.0) != 1.0:
+        raise MeasurementError(f"{path}: the stop gate failed its own check ({STOP_CHECK} = {values[STOP_CHECK]:g})")
+    delay = values[STOP_FIGURE] * 1e-12
+    if not (math.isfinite(delay) and delay >= 0):
+        raise MeasurementError(f"{path}: {STOP_FIGURE} = {values[STOP_FIGURE]} is no delay")
+    return delay
+
+
+def parameters_from_blocks(folder, stop_delay=None, divider_delay=DIVIDER_DELAY, reference_hz=REFERENCE_HZ,
+                           boundary=0.0, aperture=0.0):
+    """Parameters from a finished blocks bench folder with subfolders dco, dtc, tdc and counter.
+
+    The stop-gate delay comes from the counter bench's log. The stop_delay argument (seconds)
+    is used only when that log prints no figure.
+    """
+    folder = Path(folder)
+    missing = [name for name in BLOCKS if not (folder / name).is_dir()]
+    if missing:
+        raise MeasurementError(f"{folder}: no {', '.join(missing)} bench folder")
+
+    low, high, codes, steps, band = dco_tables(folder / "dco")
+    printed = counter_stop_delay(folder / "counter")
+    if printed is None and stop_delay is None:
+        raise MeasurementError(f"{folder / 'counter' / COUNTER_LOG}: no {STOP_FIGURE}, and no stop delay was given")
+    return AnalogParameters(
+        band_low=low, band_high=high, fine_codes=codes, fine_frequencies=steps, fine_band=band,
+        dtc_delays=dtc_delays(folder / "dtc"), tdc_thresholds=tdc_thresholds(folder / "tdc"),
+        stop_delay=printed if printed is not None else stop_delay, divider_delay=divider_delay,
+        reference_hz=reference_hz, boundary=boundary, aperture=aperture)
+
+
+# ------------------------------------------------------------------------------
+# One reference cycle
+# ------------------------------------------------------------------------------
+
+class Conversion(NamedTuple):
+    count:             int     # Johnson state at CKR, 8 bits
+    tdc_q:             int     # thermometer code, 16 bits
+    early:             int
+    edge_error:        float   # UI of CKV/2, positive when the DCO lags
+    feedback_cycles:   int     # CKFB phase at the FREF rise, whole cycles
+    feedback_fraction: float   # and its fraction
+
+
+def thermometer(level):
+    return (1 << level) - 1
+
+
+class AnalogPart:
+    """DCO, divide-by-two, counter, DTC and TDC, stepped from one logic clock (FREF fall) to
+    the next. The codes given to cycle() are those the logic sets at the current clock.
+
+    The DCO phase is kept as whole CKV cycles and a fraction from start_phase at the first
+    clock. CKFB rises one divider delay after the phase passes an even whole number, and the
+    Johnson count is that number of rises modulo 16.
+    """
+
+    def __init__(self, parameters: AnalogParameters, start_phase=0.0):
+        if not (math.isfinite(start_phase) and start_phase >= 0):
+            raise ValueError(f"start phase {start_phase} must be a finite number of CKV cycles, not negative")
+        self.parameters = parameters
+        self.cycles = int(math.floor(start_phase))
+        self.fraction = float(start_phase - self.cycles)
+
+    def _feedback(self, frequency, elapsed):
+        """CKFB phase (whole, fraction) at elapsed seconds after the current logic clock."""
+        parity = self.cycles % 2
+        local = parity + self.fraction + frequency * (elapsed - self.parameters.divider_delay)
+        half = math.floor(local / 2)
+        return (self.cycles - parity) // 2 + half, local / 2 - half
+
+    def cycle(self, dtc_code, band, fine):
+        """Run from this logic clock to the next and convert the FREF rise between them.
+
+        The DCO takes band and fine at once, and the DTC converts that rise with dtc_code.
+        Returns the Conversion that the logic reads at its next clock. Note that edge_error
+        still holds the DTC rounding residue, which the logic adds back, so lock is better
+        judged from the CKFB phase against the accumulated FCW.
+        """
+        parameters = self.parameters
+        code = int(dtc_code)
+        if not 0 <= code < DTC_STAGES:
+            raise ValueError(f"DTC code {code} is outside 0 to {DTC_STAGES - 1}")
+        frequency = parameters.frequency(band, fine)
+        period = 2.0 / frequency
+        reference_period = 1.0 / parameters.reference_hz
+        rise = reference_period / 2
+        delayed = rise + parameters.dtc_delays[code]
+        if delayed + 2 * period + parameters.stop_delay >= reference_period:
+            raise ValueError("the conversion runs into the next logic clock")
+
+        # CKFB at FREF_DLY
+        whole, fraction = self._feedback(frequency, delayed)
+        high = fraction < 0.5
+        count = measure.johnson_state((whole + (0 if high else 1)) % COUNT_MODULUS)
+
+        # watched rise and EARLY, as the behavioural counter decides them
+        before = -fraction * period
+        after = (1.0 - fraction) * period if fraction > 0 else 0.0
+        judged = before if (high and fraction > 0) else after
+        watched = before if (fraction == 0 or (high and before >= parameters.boundary)) else after
+        early = int(judged >= parameters.aperture)
+
+        # TDC
+        interval = max(watched + parameters.stop_delay, 0.0)
+        level = int(np.searchsorted(parameters.tdc_thresholds, interval, side="right"))
+
+        # CKFB rise nearest its lock position
+        lock = parameters.tdc_centre - parameters.stop_delay
+        offset = after / period - lock / period
+        edge_error = offset - math.floor(offset + 0.5)
+
+        feedback_cycles, feedback_fraction = self._feedback(frequency, rise)
+
+        # advance to the next logic clock
+        self.fraction += frequency * reference_period
+        step = math.floor(self.fraction)
+        self.cycles += step
+        self.fraction -= step
+        return Conversion(count, thermometer(level), early, edge_error, feedback_cycles, feedback_fraction)

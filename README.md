@@ -133,12 +133,102 @@ slope turns over there, which is the likely cause (pending row
 settle-detector-gain). It locked 248 ns
 after its start, within its 110 logic clocks.
 
+The settling bench then runs the loop model from the run's own start, built
+from its own fit (the behavioural DCO, the delay of every DTC code the loop can
+use from a second DTC deck, all 16 TDC thresholds, and the stop gate's delay at
+the lock lead), and prints `agreement_pct`, the largest difference of the two
+phase trajectories up to 16 cycles past the first cycle of the final in-window
+run, in percent of the run's first phase error, beside the floor of one TDC LSB.
+Computed from the loop records and fits of the sign-off run of commit 511f674,
+with the logic of that commit, it reads 11.0, 12.7 and 40.4 % at tt, slow and
+fast (floors 8.6, 14.3 and 6.9 %) against 20 %. At fast the run starts with the
+watched CKFB rise within 15 ps of FREF_DLY, where the transistor stop gate takes
+50 to 131 ps against the model's constant 52.8 ps (note on the settling run
+model agreement).
+
 The behavioural closed loop (RTL logic with behavioural blocks at typical,
 `vvp -n build/logic/arlinq_loop_tb.vvp`) passes its 12 cases. It locks from a
 0.15 UI lead in 0.63 us, and from G started 30 % high or low with a lead or lag
-of up to 0.45 UI in 4.1 to 4.7 us with G within 1.2 %. At FCW 25.0025 with a
-10 % drift of the DTC step, G stays within 0.94 %. A run in which no case ran
+of up to 0.45 UI in 9.6 to 12.9 us with G within 1.2 %. At FCW 25.0025 with a
+10 % drift of the DTC step, G stays within 1.07 %. A run in which no case ran
 fails, and the project row loop_cases holds the count of 12.
+
+The sampled loop model (`arlinq/model`) steps the loop once a reference cycle.
+Its logic part is a cycle-exact copy of `rtl/arlinq_loop.sv`, compared with the
+RTL register by register in Icarus on eleven cases (`tests/test_model_logic.py`).
+Its analog part takes the band table and fine steps of the DCO bench, the delay
+of every DTC code, the threshold of every TDC level and the counter's stop-gate
+delay from the block tables of the same corner, so the DTC INL and the local
+fine slope are in. The TDC gain and DCO gain calibrations are not in the logic
+yet, so their results are set from the measured TDC LSB and the fine LSB of the
+preset band, in the word widths of the logic's ports. Bandwidth and peaking come
+from the closed-loop transfer of the sampled type-II loop (tracking gear, 1.5
+cycles of latency) at the loop gain left at the fine code of lock. The spur is
+that of the CKFB phase at FCW 25.125 over 8192 cycles of a noiseless run in lock
+with the modulator's dither, after 4096 cycles to settle, with the schematic
+DTC's transfer. Lock time and G error start from the preset band at mid-scale
+fine code with G 30 % high and low, and give the worse. The blocks bench prints
+these figures. The table below gives them from the model, with the block-summed G
+update described below, run on the block tables of the sign-off run of commit
+511f674 (`.venv/bin/python -m arlinq.model.loop FOLDER` on each
+`blocks/CORNER` folder).
+
+| Figure (model) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Bandwidth (MHz) | 1.73 | 1.76 | 2.01 | 1.6 to 2.4 at tt, 1.2 to 3.6 |
+| Peaking (dB) | 1.05 | 1.04 | 0.93 | at most 2 |
+| Loop gain over nominal | 0.905 | 0.923 | 1.063 | |
+| Spur at 15.6 MHz, lane clock (dBc) | -65.7 | -60.5 | -80.3 | at most -40 |
+| Spur at 15.6 MHz, DCO (dBc) | -59.7 | -54.5 | -74.3 | |
+| Lock time (us) | 5.74 | 4.52 | 7.34 | at most 15 |
+| G error at lock (%) | 0.13 | 0.89 | 0.14 | at most 2 |
+| Worst G error at lock, FCW_F 0.05 to 0.45 (%) | 0.69 | 1.88 | 0.80 | at most 2 (project row) |
+
+ngspice has no periodic noise analysis and its devices are silent in transient,
+so the phase noise and the jitter are estimates from simulated sensitivities and
+device noise (note on DCO phase noise and loop jitter). The DCO's impulse
+sensitivity comes from 24 charge kicks of 4 fC into the tank and the tail in one
+transient at the codes of lock, and the noise of the cross-coupled pair, the
+clamps, the tail and the coil loss from .noise at 32 bias points of the cycle.
+The DTC and reference path jitter comes from the kT/C and driver noise of each
+switching node over its ramp at the largest code in use. TDC quantisation comes
+from the measured thresholds. The sources reach the lane clock through the
+closed loop (detector side) or its complement (DCO and fine-bank modulator), and
+the jitter is integrated from 10 kHz to 62.5 MHz at FCW 25.125. The table below
+gives the estimates from the noise decks run at each corner with the block tables
+of the sign-off run of commit 511f674 (run folders `run/h-noise/CORNER`, not
+committed). The coarse-bank switches, the varactor bias resistors, the bias cell,
+the divider and CKFB path, the TDC's own devices and the reference source ahead
+of the FREF pin are not in the estimate yet.
+
+| Figure (estimate, model) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Integrated jitter, lane clock (ps rms) | 0.375 | 0.445 | 0.359 | at most 1.5 at slow |
+| TDC quantisation share (ps) | 0.241 | 0.330 | 0.197 | 0.45 (design budget) |
+| DTC and reference share (ps) | 0.057 | 0.093 | 0.039 | 0.30 (design budget) |
+| DCO device share (ps) | 0.191 | 0.202 | 0.164 | 0.30 (design budget) |
+| Fine-bank modulator share (ps) | 0.206 | 0.198 | 0.248 | 0.30 (design budget) |
+| DCO phase noise at 1 MHz (dBc/Hz) | -106.4 | -105.8 | -106.9 | |
+| DCO phase noise at 10 MHz (dBc/Hz) | -127.9 | -127.3 | -128.4 | |
+| Clamp share of the white DCO noise (%) | 4.0 | 3.6 | 4.3 | |
+
+The phase noise of the lane clock by source at slow is plotted in
+`doc/plots/phase_noise.png`, which `doc/plots/phase_noise.py` made from the
+noise tables of that corner (`PYTHONPATH=. .venv/bin/python
+doc/plots/phase_noise.py FOLDER slow --label TEXT`).
+
+The lock transient at tt (phase error, G error and fine code from both G starts)
+is plotted in `doc/plots/lock_transient.png`, which `doc/plots/lock_transient.py`
+made from the model on the block tables at tt of the sign-off run of commit
+511f674 (`PYTHONPATH=. .venv/bin/python doc/plots/lock_transient.py FOLDER
+--label TEXT`).
+
+The G update sums the correlation of the phase error's sign with that of
+(0.5 - PHR_F) over four cycles, and the gear shifts after 32 reversals of these
+block updates. With a single-cycle update the model declared lock at FCW_F 0.25
+to 0.45 with G up to 10.7 % off, because the update followed the PHR_F pattern
+while the phase error kept one sign during pull-in, and its reversals shifted the
+gear early (note on the G error at lock).
 
 Every row not met yet is listed in `signoff/pending` with its reason. Every
 bench prints its CPU time as `cpu_seconds`. The divider deck writes the CPU time
@@ -194,7 +284,8 @@ The sources are arranged as shown below.
 | `spice/` | the loop composed from the cells |
 | `benches/` | ngspice bench decks, and the divider deck's step pacer in Verilog-A, compiled into `build/osdi/` by the Makefile with OpenVAF |
 | `arlinq/` | bench commands and measurement code (Python) |
+| `arlinq/model/` | sampled loop model: logic part, analog part, loop transfer, spur and rows |
 | `rtl/` | loop logic (SystemVerilog) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, and plots with the scripts that make them |

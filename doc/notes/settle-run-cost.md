@@ -68,6 +68,7 @@ The table below lists what was tried to bring the cost down. The iteration count
 | oscillator runs without the counter, TDC and sampler loads | 28 s against 111 s a run | yes |
 | fit decks side by side in three threads | fit wall time 609 s against 1172 s at tt, same waveforms | yes |
 | CKFB buffer driven by two sines at the divider's swing (section 4) | clock path 210 s of CPU against about 340 s, but delays moved by up to 6.8 ps | no |
+| Gear integration in the closed loop in place of the trapezoidal rule (the deck holds no tank) | 35963 Newton iterations and 640 CPU s against 26799 and 510 s over the first 104 ns at tt, with 2938 rejected time points against 2004, and FREF_DLY edges 0.6 to 2.8 ps later (run/h-gear, trap and gear, both from the loop deck of the sign-off run of commit 511f674, side by side on an idle machine) | no |
 
 ## 4 Clock Path on Sine Drive
 
