@@ -182,7 +182,7 @@ whether it exists yet.
        changes before it is drawn. The model gives -60.5 dBc at slow with the
        schematic DTC, and -47.3 dBc with a sinusoidal INL of 9 ps over the
        codes in use added (-60.6 dBc at 4.5 ps), on the block tables of the
-       sign-off run of commit 511f674, so the delay element stays as drawn.
+       sign-off run of commit 511f674, so the delay element is kept.
      - Spur row of the model at every corner (exists, schematic DTC); DTC
        bench figure of the INL fundamental with a project row (to come).
    * - R3-4
@@ -250,7 +250,9 @@ whether it exists yet.
      - Frequency pushing against tail current and supply is measured with and
        without the clamp, the clamp is in the DCO noise estimate, and the fine
        preset keeps away from major carries.
-     - Blocks figures of pushing and the jitter row (to come).
+     - Jitter row with the clamp devices in the DCO noise estimate (exists,
+       the clamps give 3.6 to 4.3 % of the white DCO noise); blocks figures of
+       pushing (to come).
    * - R3-12
      - The TDC and DTC have no mismatch run, although the vernier LSB and the
        DTC INL depend on matching.
@@ -302,7 +304,8 @@ whether it exists yet.
        run, the run's phase error comes from its edges, the model's phase is
        unquantised and uses every DTC code in use and the fitted TDC thresholds,
        and the quantisation floor is printed.
-     - agreement row (to come).
+     - agreement row at every corner (exists; met at tt and slow and missed at
+       fast in the sign-off run of commit 991dede, pending).
    * - R3-18
      - The plan still carried the near-integer freeze that R2-1 replaced.
      - serious

@@ -103,17 +103,18 @@ the fitted LSB and edge errors within one TDC LSB of the loop model (note on the
 ten-cycle run verdict). Its power is the mean supply power over the last eight
 reference cycles.
 
-The figures below come from the sign-off run of commit 511f674, made by
+The figures below come from the sign-off run of commit 991dede, made by
 `.ci/run` in a clean clone (folders `settle/CORNER` and `cycles/CORNER` under
-`build/signoff/arlinq/spec/`, not committed). The ten-cycle figures equal those
-of one run of the bench at each corner at commit 46c7c90 to the last digit.
+`build/signoff/arlinq/spec/`, not committed). The ten-cycle figures are those
+of the sign-off run of commit 511f674 to the digits shown, before the G update
+was summed over four cycles.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Settling run: locked | 1 | 1 | 1 | 1 |
-| Settling run: start lead, measured (UI) | 0.147 | 0.119 | 0.135 | at least 0.1 |
-| Settling run: lock time (ns) | 152 | 160 | 248 | |
-| Settling run: final edge error (UI) | 0.006 | 0.006 | 0.009 | within 0.05 |
+| Settling run: start lead, measured (UI) | 0.147 | 0.120 | 0.136 | at least 0.1 |
+| Settling run: lock time (ns) | 152 | 144 | 240 | |
+| Settling run: final edge error (UI) | 0.005 | 0.006 | 0.006 | within 0.05 |
 | Settling run: skip boundary of the stop gate (ps) | -17.3 | -12.7 | -14.2 | |
 | Settling run: EARLY aperture (ps) | -11.2 | 0.4 | -11.9 | |
 | Settling run: fine slope at the preset (MHz) | 0.402 | 0.386 | 0.414 | |
@@ -126,12 +127,12 @@ of one run of the bench at each corner at commit 46c7c90 to the last digit.
 | Ten-cycle run: edge error against the loop model (UI) | 0.0077 | 0.0083 | -0.0026 | within one TDC LSB |
 | Ten-cycle run: supply power (mW) | 33.6 | 25.4 | 40.7 | at most 90 at tt |
 
-At fast the settling run hunted by up to 0.08 UI for its first 25 cycles before
-it held the window, because the stop gate's delay falls faster than the lead
-grows between the skip boundary and a lead of about +5 ps, so the detector's
-slope turns over there, which is the likely cause (pending row
-settle-detector-gain). It locked 248 ns
-after its start, within its 110 logic clocks.
+In the sign-off run of commit 511f674 the settling run at fast hunted by up to
+0.08 UI for its first 25 cycles before it held the window, because the stop
+gate's delay falls faster than the lead grows between the skip boundary and a
+lead of about +5 ps, so the detector's slope turns over there, which is the
+likely cause (pending row settle-detector-gain). In the run of commit 991dede it
+locked 240 ns after its start, within its 110 logic clocks.
 
 The settling bench then runs the loop model from the run's own start, built
 from its own fit (the behavioural DCO, the delay of every DTC code the loop can
@@ -139,9 +140,10 @@ use from a second DTC deck, all 16 TDC thresholds, and the stop gate's delay at
 the lock lead), and prints `agreement_pct`, the largest difference of the two
 phase trajectories up to 16 cycles past the first cycle of the final in-window
 run, in percent of the run's first phase error, beside the floor of one TDC LSB.
-Computed from the loop records and fits of the sign-off run of commit 511f674,
-with the logic of that commit, it reads 11.0, 12.7 and 40.4 % at tt, slow and
-fast (floors 8.6, 14.3 and 6.9 %) against 20 %. At fast the run starts with the
+In the sign-off run of commit 991dede it reads 10.9, 13.4 and 37.0 % at tt,
+slow and fast (floors 8.6, 14.3 and 6.8 %, over 36, 35 and 47 cycles) against
+20 %. Computed offline from the records of the run of commit 511f674 it read
+11.0, 12.7 and 40.4 %. At fast the run starts with the
 watched CKFB rise within 15 ps of FREF_DLY, where the transistor stop gate takes
 50 to 131 ps against the model's constant 52.8 ps (note on the settling run
 model agreement).
@@ -168,10 +170,10 @@ that of the CKFB phase at FCW 25.125 over 8192 cycles of a noiseless run in lock
 with the modulator's dither, after 4096 cycles to settle, with the schematic
 DTC's transfer. Lock time and G error start from the preset band at mid-scale
 fine code with G 30 % high and low, and give the worse. The blocks bench prints
-these figures. The table below gives them from the model, with the block-summed G
-update described below, run on the block tables of the sign-off run of commit
-511f674 (`.venv/bin/python -m arlinq.model.loop FOLDER` on each
-`blocks/CORNER` folder).
+these figures. The table below gives them from the sign-off run of commit
+991dede (folders `blocks/CORNER`). The model gave the same figures on the block
+tables of the run of commit 511f674 (`.venv/bin/python -m arlinq.model.loop
+FOLDER`), since no block deck changed.
 
 | Figure (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -195,9 +197,8 @@ switching node over its ramp at the largest code in use. TDC quantisation comes
 from the measured thresholds. The sources reach the lane clock through the
 closed loop (detector side) or its complement (DCO and fine-bank modulator), and
 the jitter is integrated from 10 kHz to 62.5 MHz at FCW 25.125. The table below
-gives the estimates from the noise decks run at each corner with the block tables
-of the sign-off run of commit 511f674 (run folders `run/h-noise/CORNER`, not
-committed). The coarse-bank switches, the varactor bias resistors, the bias cell,
+gives the estimates from the sign-off run of commit 991dede (folders
+`blocks/CORNER/noise`). The coarse-bank switches, the varactor bias resistors, the bias cell,
 the divider and CKFB path, the TDC's own devices and the reference source ahead
 of the FREF pin are not in the estimate yet.
 
@@ -234,29 +235,30 @@ Every row not met yet is listed in `signoff/pending` with its reason. Every
 bench prints its CPU time as `cpu_seconds`. The divider deck writes the CPU time
 of its own ngspice process through `arlinq.cpu`, which its last control line
 runs, and its post script prints it. The table below gives the CPU minutes a
-corner of each bench in the sign-off run of commit 511f674, against the budgets
+corner of each bench in the sign-off run of commit 991dede, against the budgets
 of the architecture. Every run of that sign-off was started at once, and the
 blocks bench ran its decks at the lowest priority.
 
 | Bench | tt | slow | fast | Budget a corner |
 |---|---|---|---|---|
-| blocks, five decks side by side (CPU min) | 44.3 | 41.4 | 47.3 | 30 |
-| divider, 30 samples (CPU min) | 39.4 | 37.5 | 39.6 | 15 |
-| divider, one sample (CPU s) | 76 to 89 | 73 to 77 | 78 to 80 | 30 |
-| settle (CPU min) | 76.5 | 74.7 | 87.8 | 50 |
-| settle, fit in three threads (CPU min) | 20.3 | 19.5 | 21.0 | |
-| settle, loop (CPU s a reference cycle) | 37.5 | 34.5 | 39.0 | |
-| cycles (CPU min) | 71.3 | 66.6 | 69.2 | 45 |
-| cycles, loop (CPU s a reference cycle) | 245 | 231 | 237 | |
+| blocks, five decks side by side, noise decks and model (CPU min) | 45.9 | 43.2 | 49.7 | 30 |
+| divider, 30 samples (CPU min) | 36.0 | 34.1 | 36.1 | 15 |
+| divider, one sample (CPU s) | 69 to 80 | 66 to 70 | 70 to 75 | 30 |
+| settle (CPU min) | 80.9 | 77.1 | 97.5 | 50 |
+| settle, fit in three threads (CPU min) | 26.4 | 23.8 | 29.8 | |
+| settle, loop (CPU s a reference cycle) | 36.4 | 34.0 | 39.4 | |
+| cycles (CPU min) | 69.5 | 64.6 | 68.4 | 45 |
+| cycles, loop (CPU s a reference cycle) | 244 | 229 | 242 | |
 
 No bench meets its budget yet. The levers tried on each deck, with their checks
 against the previous figures, are in the notes on TDC, DTC, DCO, counter,
 divider, settling and ten-cycle run time, and the limit stays in
 `signoff/pending` after three recorded rounds of them. The sign-off run took
-108 minutes of wall time on 8 cores (stages: set-up 6 s, build 51 s, tests
-228 s, sign-off 6211 s), under the hard limit of 120 but well over the cap of
-60. The three settling runs set its length. The ten-cycle run now holds three
-placement runs and runs to its end at fast, which the run before did not.
+106 minutes of wall time on 8 cores (stages: set-up 3 s, build 41 s, tests
+206 s, sign-off 6088 s), under the hard limit of 120 but well over the cap of
+60. The three settling runs set its length. Against the run of commit 511f674
+the settling fit grew by 5 to 9 CPU minutes a corner with the second DTC deck
+for the agreement, and the blocks bench by about 3 with the noise decks.
 
 ## 2 Use
 

@@ -42,7 +42,7 @@ arlinq/model/noise.py takes the sources to the lane clock (CKV/2). The sources a
 
 ## 2 Results
 
-The figures of each corner are given below (run/h-noise/slow, tt and fast, with the tables of run/h-model/blocks-slow, -tt and -fast). All are estimates.
+The figures of each corner are given below (run/h-noise/slow, tt and fast, with the tables of run/h-model/blocks-slow, -tt and -fast). All are estimates. The blocks bench of the sign-off run of commit 991dede printed the same figures at every corner.
 
 | Figure | slow | tt | fast |
 |---|---|---|---|

@@ -66,6 +66,17 @@ The agreement was computed from the loop records of the last sign-off run (run/h
 
 The row (at most 20 %) is met at tt and slow and missed at fast.
 
+The sign-off run of commit 991dede, the first with the block-summed G update in the logic, ran the whole settling bench with this code at every corner (folders settle/CORNER of that run). The table below gives its figures.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| settle_start_lead_ui | 0.1470 | 0.1196 | 0.1363 |
+| lock_time_ns | 152 | 144 | 240 |
+| agreement_pct | 10.9 | 13.4 | 37.0 |
+| agreement_floor_pct | 8.6 | 14.3 | 6.8 |
+| agreement_cycles | 36 | 35 | 47 |
+| settle_fit_cpu_seconds | 1583 | 1429 | 1789 |
+
 ## 4 Failure at Fast
 
 The miss at fast comes from the stop gate. The model holds the stop delay at its value at the lock lead (52.8 ps at fast). From a lead of 0.135 UI the run starts with the watched CKFB rise within about 15 ps of FREF_DLY, where the transistor gate is slow, and the run's delay from that rise to STOP was 50 to 131 ps over the first 20 cycles. The run's TDC then read up to 14 levels from one cycle to the next while the phase error from the edges stayed near -0.135 UI, and its logic corrected the phase more slowly than the model's.
