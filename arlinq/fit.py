@@ -183,18 +183,24 @@ class TdcFit(NamedTuple):
     points: int        # unsaturated readings used
 
 
-def tdc_fit(intervals, levels, full_scale=TDC_LEVELS):
-    """LSB and offset of level = clamp(floor((interval - offset) / LSB), 0, full_scale).
-
-    Only unsaturated readings are used. A reading at level n spans n to n + 1 LSB past the
-    offset, so the interval is regressed on n + 1/2.
-    """
+def tdc_readings_checked(intervals, levels, full_scale=TDC_LEVELS):
+    """Intervals and whole levels of a TDC sweep as arrays, refused when garbled."""
     intervals = measure._finite(intervals, "TDC intervals", 2)
     levels = measure._finite(levels, "TDC levels", 2)
     if intervals.size != levels.size:
         raise MeasurementError(f"{intervals.size} TDC intervals against {levels.size} readings")
     if np.any(levels != np.round(levels)) or np.any((levels < 0) | (levels > full_scale)):
         raise MeasurementError(f"TDC readings must be whole levels from 0 to {full_scale}")
+    return intervals, levels
+
+
+def tdc_fit(intervals, levels, full_scale=TDC_LEVELS):
+    """LSB and offset of level = clamp(floor((interval - offset) / LSB), 0, full_scale).
+
+    Only unsaturated readings are used. A reading at level n spans n to n + 1 LSB past the
+    offset, so the interval is regressed on n + 1/2.
+    """
+    intervals, levels = tdc_readings_checked(intervals, levels, full_scale)
     inside = (levels > 0) & (levels < full_scale)
     if np.count_nonzero(inside) < 4 or np.unique(levels[inside]).size < 3:
         raise MeasurementError(f"only {np.count_nonzero(inside)} unsaturated TDC readings, too few for a fit")
@@ -211,12 +217,7 @@ def tdc_thresholds(intervals, levels, full_scale=TDC_LEVELS):
     shortest read at or above it. Levels that the sweep steps over share one bracket, and
     their thresholds are spread evenly across it.
     """
-    intervals = measure._finite(intervals, "TDC intervals", 2)
-    levels = measure._finite(levels, "TDC levels", 2)
-    if intervals.size != levels.size:
-        raise MeasurementError(f"{intervals.size} TDC intervals against {levels.size} readings")
-    if np.any(levels != np.round(levels)) or np.any((levels < 0) | (levels > full_scale)):
-        raise MeasurementError(f"TDC readings must be whole levels from 0 to {full_scale}")
+    intervals, levels = tdc_readings_checked(intervals, levels, full_scale)
     order = np.argsort(intervals, kind="stable")
     intervals, levels = intervals[order], levels[order]
     if np.any(np.diff(levels) < 0):

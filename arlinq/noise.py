@@ -11,6 +11,7 @@ import numpy as np
 
 from . import measure, ngspice
 from .measure import MeasurementError
+from .model import loop as model_loop
 from .model import noise as model_noise
 
 ISF_BODY        = ngspice.ROOT / "benches" / "dco_isf.cir"
@@ -444,16 +445,10 @@ def node_jitter(slope, supply, current, white, flicker, temperature):
     return variance, flicker * (ramp / current) ** 2
 
 
-def dtc_codes_in_use(parameters, fcw, d_offset=1):
-    period = 1.0 / (fcw * parameters.reference_hz)
-    top = min(d_offset + int(math.ceil(period / parameters.dtc_step)), 39)
-    return list(range(d_offset, top + 1))
-
-
 def dtc_noise(folder, parameters, corner, fcw, simulate=True):
     """Edge jitter of the FREF buffer and DTC, mean over the codes in use at fcw."""
     folder = Path(folder)
-    codes = dtc_codes_in_use(parameters, fcw)
+    codes = [int(code) for code in model_loop.codes_in_use(parameters, fcw)]
     top = max(codes)
     vectors = " ".join(_vector(name) for name in dtc_vectors(top))
     body = fill(DTC_BODY, {"CODE": top, "STOP": f"{DTC_FIRST + DTC_SPAN:.6e}", "STEP": f"{DTC_STEP:.3e}",

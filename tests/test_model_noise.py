@@ -141,7 +141,7 @@ def test_the_figures_use_the_loop_gain_of_the_model():
     values = noise.figures(parameters, FCW, 128, 30.0, 0.0, 1e-25, 0.0)
     gain = loop.loop_gain(parameters, FCW, 128)[0]
     sources = noise.Sources(noise.tdc_quantisation(parameters, FCW), 1e-25, 0.0, 30.0, 0.0,
-                            noise.fine_step(parameters, loop.preset_band(parameters, FCW), 128),
+                            loop.local_fine_step(parameters, loop.preset_band(parameters, FCW), 128),
                             parameters.frequency(loop.preset_band(parameters, FCW), 128))
     found = noise.jitter(sources, ALPHA, RHO, LATENCY, gain, REFERENCE)
     assert values["jitter_ps"] == pytest.approx(found["total"] * 1e12, rel=1e-12)

@@ -52,6 +52,26 @@ def nearest_fine(parameters, band, fcw):
     return int(codes[np.argmin([abs(parameters.frequency(band, code) - target) for code in codes])])
 
 
+def local_fine_step(parameters, band, fine):
+    """CKV step of one fine code around a code, from the chord over SLOPE_CODES either side."""
+    low = max(int(round(fine)) - SLOPE_CODES, 0)
+    high = min(int(round(fine)) + SLOPE_CODES, analog.dco.FINE_TOP)
+    return (parameters.frequency(band, high) - parameters.frequency(band, low)) / (high - low)
+
+
+def tracking_gains():
+    """Proportional and integral gains of the logic's tracking gear, as fractions."""
+    defaults = LogicSettings(fcw=0, band_preset=0, fine_preset=0, g_preset=0, gear_preset=False,
+                             dco_norm=0, tdc_norm=0)
+    return defaults.alpha_track / 4096, defaults.rho_track / 4096
+
+
+def codes_in_use(parameters, fcw, d_offset=1):
+    """DTC codes that one CKV/2 period spans from the offset code, by the end-point step."""
+    period = 1.0 / (fcw * parameters.reference_hz)
+    return np.arange(d_offset, min(d_offset + int(math.ceil(period / parameters.dtc_step)) + 1, analog.DTC_STAGES))
+
+
 def band_lsb(parameters, band):
     """CKV step of one fine code in a band, as the DCO gain calibration measures it."""
     return (parameters.band_high[band] - parameters.band_low[band]) / analog.dco.FINE_TOP
@@ -60,8 +80,7 @@ def band_lsb(parameters, band):
 def true_g(parameters, fcw, d_offset=1):
     """DTC steps in one CKV/2 period, from the slope of the delays over the codes in use."""
     period = 1.0 / (fcw * parameters.reference_hz)
-    step = parameters.dtc_step
-    used = np.arange(d_offset, min(d_offset + int(math.ceil(period / step)) + 1, analog.DTC_STAGES))
+    used = codes_in_use(parameters, fcw, d_offset)
     if used.size < 2:
         raise MeasurementError("fewer than two DTC codes are in use")
     slope = np.polyfit(used, parameters.dtc_delays[used], 1)[0]
@@ -171,9 +190,7 @@ def spur(parameters, fcw=FCW_SPUR):
 def loop_gain(parameters, fcw, fine):
     """Actual over calibrated gain of the DCO and the TDC at the fine code of lock."""
     band = preset_band(parameters, fcw)
-    low = max(int(round(fine)) - SLOPE_CODES, 0)
-    high = min(int(round(fine)) + SLOPE_CODES, analog.dco.FINE_TOP)
-    local = (parameters.frequency(band, high) - parameters.frequency(band, low)) / (high - low)
+    local = local_fine_step(parameters, band, fine)
     calibrated = DCO_NORM_SCALE * parameters.reference_hz / dco_norm(parameters, band)
     dco_ratio = local / calibrated
 
@@ -184,10 +201,7 @@ def loop_gain(parameters, fcw, fine):
 
 def figures(parameters, fcw=FCW_SPUR):
     """Every model figure of one corner."""
-    defaults = LogicSettings(fcw=0, band_preset=0, fine_preset=0, g_preset=0, gear_preset=False,
-                             dco_norm=0, tdc_norm=0)
-    alpha = defaults.alpha_track / 4096
-    rho = defaults.rho_track / 4096
+    alpha, rho = tracking_gains()
 
     lane, dco_side, trace = spur(parameters, fcw)
     fine = float(np.mean(trace.fine[SETTLE_CYCLES:]))

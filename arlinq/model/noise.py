@@ -9,7 +9,6 @@ import numpy as np
 
 from ..measure import MeasurementError
 from . import analog, loop, transfer
-from .logic import LogicSettings
 
 BAND_LOW     = 10e3
 BAND_HIGH    = 62.5e6
@@ -42,12 +41,6 @@ class Sources(NamedTuple):
 # Loop
 # ------------------------------------------------------------------------------
 
-def tracking_gains():
-    defaults = LogicSettings(fcw=0, band_preset=0, fine_preset=0, g_preset=0, gear_preset=False,
-                             dco_norm=0, tdc_norm=0)
-    return defaults.alpha_track / 4096, defaults.rho_track / 4096
-
-
 def closed_loop(frequencies, alpha, rho, latency, gain, reference_hz):
     """H at the frequencies, refused for a loop that is not stable."""
     if not transfer.stable(alpha, rho, latency, gain):
@@ -77,13 +70,6 @@ def tdc_quantisation(parameters, fcw, d_offset=1):
         raise MeasurementError("the residue of the codes in use runs past the TDC range")
     error = intervals - (parameters.tdc_centre + (levels - analog.TDC_MID) * lsb)
     return float(np.var(error))
-
-
-def fine_step(parameters, band, fine):
-    """CKV step of one fine code around the code of lock."""
-    low = max(int(round(fine)) - loop.SLOPE_CODES, 0)
-    high = min(int(round(fine)) + loop.SLOPE_CODES, analog.dco.FINE_TOP)
-    return (parameters.frequency(band, high) - parameters.frequency(band, low)) / (high - low)
 
 
 def spectra(sources, frequencies, reference_hz):
@@ -136,10 +122,10 @@ def figures(parameters, fcw, fine, dco_white, dco_flicker, dtc_white, dtc_flicke
     """Jitter of the lane clock at one corner, in all and by source (ps)."""
     band = loop.preset_band(parameters, fcw)
     gain = loop.loop_gain(parameters, fcw, fine)[0]
-    alpha, rho = tracking_gains()
+    alpha, rho = loop.tracking_gains()
     sources = Sources(tdc_variance=tdc_quantisation(parameters, fcw), dtc_variance=dtc_white,
                       dtc_flicker=dtc_flicker, dco_white=dco_white, dco_flicker=dco_flicker,
-                      dsm_step=fine_step(parameters, band, fine), ckv_hz=parameters.frequency(band, fine))
+                      dsm_step=loop.local_fine_step(parameters, band, fine), ckv_hz=parameters.frequency(band, fine))
     found = jitter(sources, alpha, rho, loop.LATENCY, gain, parameters.reference_hz)
     values = {"jitter_ps": found["total"] * 1e12}
     for name in SOURCES:

@@ -40,8 +40,8 @@ def main(argv=None):
         tdc_variance=model_noise.tdc_quantisation(parameters, FCW), dtc_variance=dtc_white, dtc_flicker=dtc_flicker,
         dco_white=sum(value[0] for value in dco_sources.values()),
         dco_flicker=sum(value[1] for value in dco_sources.values()),
-        dsm_step=model_noise.fine_step(parameters, band, fine), ckv_hz=parameters.frequency(band, fine))
-    alpha, rho = model_noise.tracking_gains()
+        dsm_step=loop.local_fine_step(parameters, band, fine), ckv_hz=parameters.frequency(band, fine))
+    alpha, rho = loop.tracking_gains()
     gain = loop.loop_gain(parameters, FCW, fine)[0]
     frequencies = model_noise.grid()
     spectra = model_noise.lane_phase_noise(sources, alpha, rho, loop.LATENCY, gain, parameters.reference_hz,
