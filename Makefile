@@ -11,7 +11,7 @@ BUILT   := $(CELLS:%=build/cells/%.spice)
 DEVICES := step_pacer clock_pacer
 OSDI    := $(DEVICES:%=build/osdi/%.osdi)
 
-.PHONY: all netlists devices venv test loop clean
+.PHONY: all netlists devices venv test loop sweeps clean
 
 all: netlists devices logic-cosim build/logic/arlinq_loop_tb.vvp
 
@@ -60,6 +60,15 @@ test: venv logic-sim
 loop: all venv
 	signoff sim signoff/arlinq.toml settle --corner tt
 	signoff sim signoff/arlinq.toml cycles --corner tt
+
+# ------------------------------------------------------------------------------
+# Full block sweeps (outside CI), each against the short characterisation
+# ------------------------------------------------------------------------------
+
+CORNER ?= tt
+
+sweeps: all venv
+	$(PYTHON) -m arlinq.sweeps $(CORNER)
 
 clean:
 	rm -rf build run

@@ -1,55 +1,60 @@
 # ==============================================================================
-# blocks.py : block benches at one corner, for sign-off
+# blocks.py : block characterisation at one corner, for sign-off
 # ==============================================================================
 
 import functools
-import importlib
 import os
 import sys
 from pathlib import Path
 
-from . import ngspice, noise
+from . import counter, dco, dtc, ngspice, noise, tdc
 from .measure import MeasurementError
 from .model import analog as model_analog
 from .model import loop as model_loop
 
-BENCHES = ("tdc", "dco", "dtc", "counter", "bias")
-TABLE_BENCHES = ("tdc", "dco", "dtc")
 LOWEST_PRIORITY = 19
+BIAS_DECK       = ngspice.ROOT / "benches" / "bias.cir"
 
 
-def bench_figures(name, folder, corner=None):
-    """Run one block deck and return its figures, those of its tables computed in Python."""
+def clock_chain(folder, corner):
+    """The DCO as the loop loads it, then the counter at its preset codes."""
+    loaded = dco.characterise(Path(folder) / "dco-divider", corner, load="divider")
+    return loaded, counter.characterise(Path(folder) / "counter", corner, band=loaded.band, fine=loaded.preset)
+
+
+def characterise(folder, corner=None):
+    """Every block's short characterisation, each in its own folder, side by side."""
     folder = Path(folder)
-    printed = ngspice.run_bench(ngspice.ROOT / "benches" / f"{name}.cir", folder, corner)
-    if name not in TABLE_BENCHES:
-        return printed
-    computed = importlib.import_module(f"arlinq.{name}").figures(folder)
-    twice = sorted(set(printed) & set(computed))
-    if twice:
-        raise MeasurementError(f"{name}: the deck prints {', '.join(twice)}, which its tables give")
-    return {**printed, **computed}
+    (loaded, count), bank, delay, quantiser, bias = ngspice.side_by_side(
+        functools.partial(clock_chain, folder, corner),
+        functools.partial(dco.characterise, folder / "dco", corner, every_band=True),
+        functools.partial(dtc.characterise, folder / "dtc", corner),
+        functools.partial(tdc.characterise, folder / "tdc", corner),
+        functools.partial(ngspice.run_bench, BIAS_DECK, folder / "bias", corner))
+    return {"dco": dco.figures(bank), "counter": counter.figures(count), "dtc": dtc.figures(delay),
+            "tdc": tdc.figures(quantiser), "bias": bias,
+            "loaded": {"dco_loaded_band": loaded.band, "dco_loaded_preset": loaded.preset,
+                       "dco_loaded_slope_mhz": loaded.slope / 1e6,
+                       "dco_loaded_startup_gain": loaded.startup_gain}}
 
 
-def measure(folder, corner=None):
-    """Run every block bench in its own folder, side by side, and gather the figures."""
-    runs = ngspice.side_by_side(*(functools.partial(bench_figures, name, Path(folder) / name, corner)
-                                  for name in BENCHES))
+def gather(groups):
+    """One figure set from the groups, refused when two of them print the same name."""
     found = {}
-    for name, figures in zip(BENCHES, runs):
+    for name, figures in groups.items():
         twice = sorted(set(found) & set(figures))
         if twice:
-            raise MeasurementError(f"{name}: {', '.join(twice)} printed by another block bench as well")
+            raise MeasurementError(f"{name}: {', '.join(twice)} printed by another block as well")
         found.update(figures)
     return found
 
 
 def derived(values):
-    """Figures that combine two benches of the same corner."""
+    """Figures that combine two blocks of the same corner."""
     needed = ("tdc_span_ps", "dtc_step_ps")
     absent = [name for name in needed if name not in values]
     if absent:
-        raise MeasurementError(f"the block benches printed no {', '.join(absent)}")
+        raise MeasurementError(f"the block characterisation gave no {', '.join(absent)}")
     span, step = values["tdc_span_ps"], values["dtc_step_ps"]
     if not (span > 0 and step > 0):
         raise MeasurementError(f"TDC span {span} ps and DTC step {step} ps must both be positive")
@@ -57,8 +62,8 @@ def derived(values):
 
 
 def model_figures(folder, values, corner=None):
-    """Loop model rows from the tables of this corner's DCO, DTC, TDC and counter benches,
-    and the noise estimates with the jitter at the DCO codes of lock."""
+    """Loop model rows from this corner's DCO, DTC, TDC and counter tables, and the noise
+    estimates with the jitter at the DCO codes of lock."""
     parameters = model_analog.parameters_from_blocks(folder)
     computed = model_loop.figures(parameters)
     band = model_loop.preset_band(parameters, model_loop.FCW_SPUR)
@@ -70,7 +75,7 @@ def model_figures(folder, values, corner=None):
     computed.update(estimates)
     twice = sorted(set(values) & set(computed))
     if twice:
-        raise MeasurementError(f"the model gives {', '.join(twice)}, which a block bench printed")
+        raise MeasurementError(f"the model gives {', '.join(twice)}, which a block printed")
     return computed
 
 
@@ -83,7 +88,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ngspice.ROOT / "run" / "blocks"))
     corner = None if os.environ.get("SIGNOFF_HEADER") else ngspice.corners()[sys.argv[1] if len(sys.argv) > 1 else "tt"]
     try:
-        values = measure(folder, corner)
+        values = gather(characterise(folder, corner))
         values.update(derived(values))
         values.update(model_figures(folder, values, corner))
     except (ngspice.SimulationError, MeasurementError, ValueError) as error:

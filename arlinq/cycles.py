@@ -15,7 +15,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import fit, measure, ngspice
+from . import dco, dtc, fit, measure, ngspice, tables, tdc
 from .measure import MeasurementError
 
 CYCLES        = 10         # closed-loop reference cycles judged
@@ -185,30 +185,10 @@ def wrap(value):
     return (np.asarray(value, dtype=float) + 0.5) % 1.0 - 0.5
 
 
-def mean_power(time, current, supply, start, stop):
-    """Mean power delivered by a supply source over [start, stop], from its branch current.
-
-    ngspice gives a source that delivers power a negative current.
-    """
-    time = measure._finite(time, "time", 2)
-    current = measure._finite(current, "supply current", 2)
-    if time.size != current.size:
-        raise MeasurementError(f"{time.size} time points against {current.size} currents")
-    if not start < stop or start < time[0] or stop > time[-1]:
-        raise MeasurementError(f"the power window {start:.4g} to {stop:.4g} s lies outside the run")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, current)
-    power = -supply * np.trapezoid(values, grid) / (stop - start)
-    if not power > 0:
-        raise MeasurementError(f"the supply delivers no power ({power:.4g} W)")
-    return float(power)
-
-
 def start_levels(words):
     """Logic output levels at the operating point: band and fine presets, DTC code 0."""
     band, fine = int(words["BAND"]), int(words["FINE"])
-    if not 0 <= band < fit.BANDS or not 0 <= fine < fit.FINE_CODES:
+    if not 0 <= band < dco.BANDS or not 0 <= fine < fit.FINE_CODES:
         raise MeasurementError(f"band {band} or fine code {fine} is outside its bank")
     levels = {f"band{bit}": band >> bit & 1 for bit in range(5)}
     levels.update({f"fine{bit}": fine >> bit & 1 for bit in range(8)})
@@ -464,57 +444,25 @@ class Presets(NamedTuple):
     band: int
     bands: dict
     fine: fit.FineFit
-    phase: fit.PhaseFit
+    phase: tables.PhaseFit
     words: dict
 
 
-def frequency_runs(codes, stop=fit.DCO_STOP):
-    """Control lines for one transient a (band, fine) pair, each written to run<N>.txt."""
-    lines = ["save v(tankp) v(tankn)"]
-    for index, (band, fine) in enumerate(codes):
-        lines += [f"alter vband{bit} dc = {'$&supply' if band >> bit & 1 else 0}" for bit in range(5)]
-        lines += [f"alter vfine{bit} dc = {'$&supply' if fine >> bit & 1 else 0}" for bit in range(8)]
-        lines.append(f"tran {STEP} {fit._seconds(stop)} 0 {MAX_STEP}")
-        lines.append(f"wrdata run{index}.txt v(tankp) v(tankn)")
-        lines.append("destroy all")
-    return "\n".join(lines)
-
-
-def dco_frequencies(folder, corner, codes):
-    """Tank frequency of each (band, fine) pair with the divider load, from one ngspice run."""
-    body = fit.render("cycles_dco.cir", folder, {"SWING": TANK_SWING, "RUNS": frequency_runs(codes)})
-    ngspice.run_bench(body, folder, corner)
-    return [fit.tank_frequency(measure.read_wrdata(Path(folder) / f"run{index}.txt")) for index in range(len(codes))]
-
-
-def choose_band(folder, corner, target):
-    """Band whose mid-scale frequency lies closest to target, by the settling run's search."""
-    measured = {}
-    for attempt in range(1, fit.BANDS + 1):
-        wanted = fit.next_bands(measured, target)
-        if not wanted:
-            return fit.pick_band(measured, target), measured
-        found = dco_frequencies(Path(folder) / f"band-{attempt}", corner, [(band, fit.FINE_MID) for band in wanted])
-        measured.update(zip(wanted, found))
-    raise MeasurementError("the band search did not converge")
-
-
 def measure_presets(folder, corner, vdd):
-    """Band, fine code, G and TDC normalisation from transistor runs at this corner.
+    """Band, fine code, G and TDC normalisation from the block tables at this corner.
 
-    The DCO runs and the phase path share no deck, so they run side by side.
+    The DCO is characterised with the divider load that it has in this run. The DCO, the DTC
+    and the TDC share no deck, so they run side by side.
     """
     folder = Path(folder)
-    target = 2.0 * fit.FCW * fit.F_REF
-
-    def dco_chain():
-        band, bands = choose_band(folder / "band", corner, target)
-        codes = [(band, code) for code in fit.FINE_SWEEP]
-        return band, bands, fit.fine_fit(fit.FINE_SWEEP, dco_frequencies(folder / "fine", corner, codes))
-
-    (band, bands, fine), phase = ngspice.side_by_side(dco_chain, lambda: fit.phase_path(folder / "phase", corner, vdd))
-    words = {**fit.presets(fine, phase.dtc, phase.tdc), "BAND": band}
-    return Presets(band, bands, fine, phase, words)
+    bank, delays, quantiser = ngspice.side_by_side(
+        lambda: dco.characterise(folder / "dco", corner, load="divider"),
+        lambda: dtc.characterise(folder / "dtc", corner),
+        lambda: tdc.characterise(folder / "tdc", corner))
+    phase = tables.phase_fit(delays, quantiser, dtc.buffer_delay(folder / "dtc"))
+    fine, _, bands = tables.dco_fit(bank)
+    words = {**fit.presets(fine, phase.dtc, phase.tdc), "BAND": bank.band}
+    return Presets(bank.band, bands, fine, phase, words)
 
 
 def compile_logic(folder, words):
@@ -832,7 +780,7 @@ def loop_figures(folder, presets, placement, vdd):
     checks = verdict(count_errors, correction, error[0], response.gain / presets.fine.lsb, trajectory, quantum)
 
     # power over the last cycles
-    power = mean_power(waves.time, waves.vector("i(vdd)"), vdd, reference[-1 - POWER_CYCLES], reference[-1])
+    power = measure.mean_power(waves.time, waves.vector("i(vdd)"), vdd, reference[-1 - POWER_CYCLES], reference[-1])
 
     clean = record["saturated"][loop] == 0
     logic_error = record["phase_error"][loop] / 65536.0

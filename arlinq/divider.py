@@ -7,7 +7,6 @@ import sys
 import numpy as np
 
 from . import cpu, measure
-from .cycles import mean_power
 from .measure import MeasurementError
 
 TABLE      = "divider_lanes.txt"
@@ -110,7 +109,7 @@ def figures(waveforms, cycles=CYCLES):
     found["duty_error_pct"] = measure.worst(duty)
 
     for name, column in (("div2_power_mw", DIVIDER), ("phase_buf_power_mw", BUFFER)):
-        found[name] = 1e3 * mean_power(time, waveforms.vector(_column(column)), vdd, start, stop)
+        found[name] = 1e3 * measure.mean_power(time, waveforms.vector(_column(column)), vdd, start, stop)
     return found
 
 

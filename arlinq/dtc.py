@@ -1,27 +1,37 @@
 # ==============================================================================
-# dtc.py : DTC transfer and supply power from the bench tables
+# dtc.py : DTC characterisation, delay table and full sweep
 # ==============================================================================
 
+import argparse
+import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from . import measure
-from .cycles import mean_power
+from . import measure, ngspice
 from .measure import MeasurementError
 
-WAVES      = "dtc_wave.txt"
-STAGES     = 40
-MID_CODE   = 20
-F_REF      = 125e6
-FCW        = 25.125
-HYSTERESIS = 0.1        # of VDD
-LINE_SLACK = 0.2        # lines, how far a monitor may sit from a whole count
-POWER_LEAD = 0.5e-9     # the power window opens this long before a FREF edge
-WARM_EDGES = 1          # FREF edges not measured after the operating point
+DECK        = ngspice.ROOT / "benches" / "dtc.cir"
+SWEEP_DECK  = ngspice.ROOT / "benches" / "dtc_sweep.cir"
+WAVES       = "dtc_wave.txt"
+TABLE       = "dtc_table.txt"
+STAGES      = 40
+LINE_CODES  = 20        # codes 0 to 19 set the line
+TOP_CODE    = STAGES - 1
+WARM_CODE   = TOP_CODE
+ORDER       = (TOP_CODE, *range(LINE_CODES - 1, -1, -1))
+SWEEP_ORDER = tuple(range(STAGES))
+F_REF       = 125e6
+FCW         = 25.125
+HYSTERESIS  = 0.1       # of VDD
+LINE_SLACK  = 0.2       # lines, how far a monitor may sit from a whole count
+POWER_LEAD  = 0.5e-9    # the power window opens this long before a FREF edge
+WARM_EDGES  = 1         # FREF edges not measured after the operating point
 
-REFERENCE = "v(fref)"
+INPUT     = "v(fref)"
+REFERENCE = "v(frefb)"
 DELAYED   = "v(fref_dly)"
 CODE      = "v(code)"
 KEY       = "v(key)"
@@ -32,6 +42,17 @@ CURRENT   = "i(vdd)"
 def ckv2_period(fcw=FCW, reference=F_REF):
     """The CKV/2 period at a frequency control word."""
     return 1.0 / (reference * fcw)
+
+
+class DtcTable(NamedTuple):
+    codes: np.ndarray       # converted codes, rising
+    delays: np.ndarray      # s, FREF pin crossing to FREF_DLY crossing, each code
+    t0: float               # s, line through codes 0 to 19, at code 0
+    step: float             # s a code, the same line
+    inl: float              # steps, largest distance of codes 0 to 19 from the line
+    top_delay: float        # s, code 39
+    range_margin: float     # s, range less 328 ps and one step
+    power: float            # W, DTC supply over the walk down from code 19
 
 
 # ------------------------------------------------------------------------------
@@ -84,64 +105,22 @@ def edge_codes(time, code, key, at):
     return codes
 
 
-def code_delays(codes, delays):
-    """The delay of every code from 0 up, from the first edge that converts it."""
-    codes = np.asarray(codes, dtype=int)
-    delays = measure._finite(delays, "delays")
-    if codes.size != delays.size:
-        raise MeasurementError(f"{codes.size} codes for {delays.size} delays")
-    table = np.empty(STAGES)
-    for value in range(STAGES):
-        where = np.flatnonzero(codes == value)
-        if where.size == 0:
-            raise MeasurementError(f"no FREF edge converts code {value}")
-        table[value] = delays[where[0]]
-    return table
+class Conversions(NamedTuple):
+    codes: np.ndarray       # in the order converted
+    delays: np.ndarray      # s
+    reference: np.ndarray   # s, FREF pin edges
+    waves: measure.Waveforms
+    vdd: float
 
 
-# ------------------------------------------------------------------------------
-# Supply power
-# ------------------------------------------------------------------------------
-
-def supply_power(time, current, vdd, reference, codes):
-    """Supply power over one whole reference period in which the mid code is held."""
-    held = np.flatnonzero((codes[:-1] == MID_CODE) & (codes[1:] == MID_CODE))
-    if held.size == 0:
-        raise MeasurementError(f"code {MID_CODE} is not held for two FREF edges, so no period shows its power")
-    first = int(held[0])
-    start, stop = reference[first] - POWER_LEAD, reference[first + 1] - POWER_LEAD
-    return mean_power(time, current, vdd, start, stop)
-
-
-# ------------------------------------------------------------------------------
-# Figures
-# ------------------------------------------------------------------------------
-
-def transfer_figures(delays, power):
-    """Figures of a DTC from the delay of every code and its supply power."""
-    result = measure.dtc_transfer(delays, ckv2_period())
-    values = {
-        "dtc_step_ps":         result.step * 1e12,
-        "dtc_t0_ps":           delays[0] * 1e12,
-        "dtc_range_ps":        result.range * 1e12,
-        "dtc_range_margin_ps": result.margin * 1e12,
-        "dtc_g":               result.gain,
-        "dtc_inl_max_steps":   measure.worst(result.inl),
-        "dtc_dnl_max_steps":   measure.worst(result.dnl),
-        "dtc_monotonic":       float(measure.worst(result.dnl, "low") > -1.0),
-        "dtc_power_mw":        power * 1e3,
-    }
-    values.update({f"dtc_delay_ps_{code}": delay * 1e12 for code, delay in enumerate(delays)})
-    return values
-
-
-def figures(folder):
-    """Every DTC figure from the waveforms that benches/dtc.cir wrote in folder."""
-    waves = measure.read_wrdata(Path(folder) / WAVES)
+def conversions(folder, order):
+    """Codes and delays of the measured edges of a DTC deck, which must convert order."""
+    path = Path(folder) / WAVES
+    waves = measure.read_wrdata(path)
     supply = waves.vector(SUPPLY)
     vdd = float(np.mean(supply))
     if not vdd > 0 or np.ptp(supply) > 1e-3 * vdd:
-        raise MeasurementError(f"the supply column is not a steady positive level ({vdd:.4g} V)")
+        raise MeasurementError(f"{path}: the supply column is not a steady positive level ({vdd:.4g} V)")
 
     # edges and their codes
     def rising(name):
@@ -154,11 +133,210 @@ def figures(folder):
     # The first edge after the operating point is late by a few picoseconds, so
     # it is paired and checked but not measured.
     if reference.size <= WARM_EDGES:
-        raise MeasurementError(f"{reference.size} FREF edges, all before the first measured one")
+        raise MeasurementError(f"{path}: {reference.size} FREF edges, all before the first measured one")
+    if codes[0] != WARM_CODE:
+        raise MeasurementError(f"{path}: the warm-up edge converts code {codes[0]}, not {WARM_CODE}")
     reference, delays, codes = reference[WARM_EDGES:], delays[WARM_EDGES:], codes[WARM_EDGES:]
+    if codes.size != len(order) or np.any(codes != np.asarray(order)):
+        wrong = next((index for index, (got, wanted) in enumerate(zip(codes, order)) if got != wanted),
+                     min(codes.size, len(order)))
+        raise MeasurementError(f"{path}: {codes.size} measured edges convert "
+                               f"{' '.join(map(str, codes[:wrong + 1]))}, where the deck sets "
+                               f"{' '.join(map(str, order[:wrong + 1]))}")
+    return Conversions(codes, delays, reference, waves, vdd)
 
-    power = supply_power(waves.time, waves.vector(CURRENT), vdd, reference, codes)
-    return transfer_figures(code_delays(codes, delays), power)
+
+def buffer_delay(folder):
+    """Mean delay of the reference buffer, from its input crossing to the DTC's FREF pin crossing.
+
+    The loop runs time FREF at the buffer input, so their DTC delay is this one longer.
+    """
+    path = Path(folder) / WAVES
+    waves = measure.read_wrdata(path)
+    vdd = float(np.mean(waves.vector(SUPPLY)))
+    if not vdd > 0:
+        raise MeasurementError(f"{path}: no supply level")
+    source, pin = (measure.edges(waves.time, waves.vector(name), vdd / 2, "rising", HYSTERESIS * vdd)
+                   for name in (INPUT, REFERENCE))
+    if source.size == 0 or source.size != pin.size:
+        raise MeasurementError(f"{path}: {source.size} FREF edges at the buffer input against {pin.size} at the DTC")
+    delays = pin - source
+    if np.any(delays <= 0) or np.any(delays >= np.min(np.diff(source), initial=np.inf)):
+        raise MeasurementError(f"{path}: a buffer input edge is not followed by its own DTC input edge")
+    return float(np.mean(delays))
+
+
+# ------------------------------------------------------------------------------
+# Supply power
+# ------------------------------------------------------------------------------
+
+def walk_power(found):
+    """Supply power over the whole periods from the edge of code 19 to that of code 0."""
+    start = np.flatnonzero(found.codes == LINE_CODES - 1)
+    stop = np.flatnonzero(found.codes == 0)
+    if start.size == 0 or stop.size == 0 or not start[0] < stop[-1]:
+        raise MeasurementError(f"the deck does not walk down from code {LINE_CODES - 1} to code 0")
+    window = found.reference[[start[0], stop[-1]]] - POWER_LEAD
+    return measure.mean_power(found.waves.time, found.waves.vector(CURRENT), found.vdd, *window)
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def make_table(codes, delays, power):
+    """A DtcTable from the delay of each converted code and the supply power.
+
+    Codes 0 to 19 and code 39 must be among those converted, each once.
+    """
+    codes = measure._finite(codes, "DTC codes", 1)
+    delays = measure._finite(delays, "DTC delays", 1)
+    if codes.size != delays.size:
+        raise MeasurementError(f"{codes.size} DTC codes against {delays.size} delays")
+    if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes >= STAGES)):
+        raise MeasurementError(f"DTC codes must be whole numbers from 0 to {STAGES - 1}")
+    codes = codes.astype(int)
+    if np.unique(codes).size != codes.size:
+        raise MeasurementError("a DTC code is converted twice")
+    missing = sorted((set(range(LINE_CODES)) | {TOP_CODE}) - set(codes.tolist()))
+    if missing:
+        raise MeasurementError(f"no delay for DTC code {', '.join(map(str, missing))}")
+    if not (np.isfinite(power) and power > 0):
+        raise MeasurementError(f"{power} W is no supply power")
+    if np.any(delays <= 0):
+        raise MeasurementError("a DTC delay is not positive")
+    order = np.argsort(codes)
+    codes, delays = codes[order], delays[order]
+
+    # line through codes 0 to 19
+    line = codes < LINE_CODES
+    step, t0 = np.polyfit(codes[line], delays[line], 1)
+    if not step > 0:
+        raise MeasurementError("the DTC delay does not grow with the code")
+    inl = float(np.max(np.abs(delays[line] - (t0 + step * codes[line]))) / step)
+
+    top = float(delays[codes == TOP_CODE][0])
+    span = top - float(delays[codes == 0][0])
+    margin = span - measure.DTC_RANGE_TARGET - step
+    return DtcTable(codes, delays, float(t0), float(step), inl, top, float(margin), float(power))
+
+
+def code_delays(table, stages=STAGES):
+    """Delay of every code up to stages, measured where converted and from the line elsewhere."""
+    if int(np.max(table.codes)) >= stages:
+        raise MeasurementError(f"code {int(np.max(table.codes))} is converted, but the DTC has {stages} stages")
+    delays = table.t0 + table.step * np.arange(stages)
+    delays[table.codes] = table.delays
+    return delays
+
+
+def write_table(folder, table):
+    path = Path(folder) / TABLE
+    lines = [f"power_w {table.power:.12e}", "code delay_s"]
+    lines += [f"{code:d} {delay:.12e}" for code, delay in zip(table.codes, table.delays)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_table(folder):
+    """The DtcTable that characterise wrote in folder."""
+    path = Path(folder) / TABLE
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise MeasurementError(f"{path}: not a text file") from None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) < 3 or len(rows[0]) != 2 or rows[0][0] != "power_w" or rows[1] != ["code", "delay_s"]:
+        raise MeasurementError(f"{path}: not a DTC table (a power_w line, then a code delay_s header)")
+    if any(len(row) != 2 for row in rows[2:]):
+        raise MeasurementError(f"{path}: a row does not hold one code and one delay")
+    try:
+        power = float(rows[0][1])
+        values = np.array(rows[2:], dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path}: a value is not a number") from None
+    try:
+        return make_table(values[:, 0], values[:, 1], power)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Characterisation and figures
+# ------------------------------------------------------------------------------
+
+def measured(folder):
+    """The DtcTable of a finished benches/dtc.cir run in folder, from its waveforms."""
+    found = conversions(folder, ORDER)
+    return make_table(found.codes, found.delays, walk_power(found))
+
+
+def characterise(folder, corner=None):
+    """Run the short DTC deck in folder, write its table there and return it."""
+    folder = Path(folder)
+    ngspice.run_bench(DECK, folder, corner)
+    table = measured(folder)
+    write_table(folder, table)
+    return table
+
+
+def figures(table):
+    """DTC figures of a DtcTable."""
+    if not isinstance(table, DtcTable):
+        raise MeasurementError(f"DTC figures need a DtcTable, not {type(table).__name__}")
+    line = table.codes < LINE_CODES
+    dnl = np.diff(table.delays[line]) / table.step - 1.0
+    values = {
+        "dtc_step_ps":         table.step * 1e12,
+        "dtc_t0_ps":           table.t0 * 1e12,
+        "dtc_range_ps":        float(table.top_delay - table.delays[0]) * 1e12,
+        "dtc_range_margin_ps": table.range_margin * 1e12,
+        "dtc_g":               ckv2_period() / table.step,
+        "dtc_inl_max_steps":   table.inl,
+        "dtc_dnl_max_steps":   measure.worst(dnl),
+        "dtc_monotonic":       float(np.all(np.diff(table.delays) > 0)),
+        "dtc_power_mw":        table.power * 1e3,
+    }
+    values.update({f"dtc_delay_ps_{code}": float(delay) * 1e12 for code, delay in zip(table.codes, table.delays)})
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Full sweep
+# ------------------------------------------------------------------------------
+
+def sweep_delays(folder):
+    """Delay of every code, from a finished benches/dtc_sweep.cir run in folder."""
+    found = conversions(folder, SWEEP_ORDER)
+    return found.delays
+
+
+def sweep_figures(table, delays):
+    """Difference of the full sweep from the short characterisation, and the sweep's own transfer."""
+    delays = measure._finite(delays, "swept DTC delays", 2)
+    if delays.size <= int(np.max(table.codes)):
+        raise MeasurementError(f"the sweep gives {delays.size} codes, the table holds code {int(np.max(table.codes))}")
+    difference = delays[table.codes] - table.delays
+    span = delays[-1] - delays[0]
+    return {
+        "dtc_sweep_delay_diff_ps": measure.worst(difference) * 1e12,
+        "dtc_sweep_step_ps":       span / (delays.size - 1) * 1e12,
+        "dtc_sweep_range_ps":      span * 1e12,
+    }
+
+
+def sweep(folder, corner=None):
+    """Run the short characterisation and the all-code deck side by side, in subfolders."""
+    folder = Path(folder)
+
+    def every():
+        ngspice.run_bench(SWEEP_DECK, folder / "sweep", corner)
+        return sweep_delays(folder / "sweep")
+
+    table, delays = ngspice.side_by_side(lambda: characterise(folder / "short", corner), every)
+    return sweep_figures(table, delays)
 
 
 # ------------------------------------------------------------------------------
@@ -166,7 +344,27 @@ def figures(folder):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    return measure.print_run_figures(figures, "DTC figures of a finished benches/dtc.cir run folder.", argv)
+    parser = argparse.ArgumentParser(description="DTC figures of a finished benches/dtc.cir run folder, "
+                                                 "or a full sweep run at a corner.")
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--sweep", metavar="CORNER", help="run the full sweep at this corner in folder")
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("Error: no run folder given and SIGNOFF_DIR is not set")
+        return 1
+    try:
+        if arguments.sweep:
+            values = sweep(folder, ngspice.corners()[arguments.sweep])
+            values["cpu_seconds"] = ngspice.child_seconds()
+        else:
+            values = figures(measured(folder))
+    except (MeasurementError, ngspice.SimulationError, KeyError) as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -392,6 +392,26 @@ def correction_sign(error, code, lag=1, baseline=None, deadband=0.0):
 # Worst case
 # ------------------------------------------------------------------------------
 
+def mean_power(time, current, supply, start, stop):
+    """Mean power delivered by a supply source over [start, stop], from its branch current.
+
+    ngspice gives a source that delivers power a negative current.
+    """
+    time = _finite(time, "time", 2)
+    current = _finite(current, "supply current", 2)
+    if time.size != current.size:
+        raise MeasurementError(f"{time.size} time points against {current.size} currents")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"the power window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    power = -supply * np.trapezoid(values, grid) / (stop - start)
+    if not power > 0:
+        raise MeasurementError(f"the supply delivers no power ({power:.4g} W)")
+    return float(power)
+
+
 def worst(values, sense="magnitude"):
     """The worst of several values: largest magnitude, lowest or highest."""
     # NaN is refused because max() and min() treat it differently by position, which makes the

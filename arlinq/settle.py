@@ -14,7 +14,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import fit, measure, ngspice
+from . import counter, fit, measure, ngspice, tables
 from .model import agreement
 from .measure import MeasurementError
 
@@ -146,7 +146,7 @@ def lock_lead(table, interval, span=fit.ckfb_period() / 2):
     about +10 ps, below the mid-scale interval, so the root found is the one on the rising side.
     """
     def excess(lead):
-        return lead + float(fit.table_delay(table, lead)) - interval
+        return lead + float(counter.table_delay(table, lead)) - interval
 
     low, high = -span, span
     if not excess(low) < 0 < excess(high):
@@ -441,7 +441,7 @@ def main(argv=None):
     print("note: the DCO, divider, CKFB buffer and counter are behavioural models fitted at this corner.")
     try:
         start, began = ngspice.child_seconds(), time.monotonic()
-        fitted = fit.measure_corner(folder / "fit", corner)
+        fitted = tables.measure_corner(folder / "fit", corner)
         fit_seconds = ngspice.child_seconds() - start
         figures = fitted_figures(fitted)
         figures["settle_fit_cpu_seconds"] = fit_seconds

@@ -1,143 +1,144 @@
-dtc testbench: code steps in one transient, transfer and supply power
+dtc testbench: codes 0 to 19 and 39, one a reference edge, with the loop's drivers and loads
 * ==============================================================================
-* dtc.cir : DTC transfer and supply power bench
+* dtc.cir : DTC short characterisation, codes 0 to 19 and 39
 * ==============================================================================
 
-* The truncation and relative tolerances are tightened because with trtol = 1
-* alone the delays differed by about 1 ps from a run with a 2 ps step limit.
-.options method=trap trtol=1 reltol=1e-4
+* The truncation and relative tolerances are those of the earlier all-code
+* testbench, on which a tenfold looser truncation bound moved code 39 by 4.4 ps.
+* KLU and the 1 ns step limit move no delay by more than 0.06 ps.
+.options method=trap trtol=1 reltol=1e-4 klu
 
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
 
-.param tref     = 8n
-.param tfirst   = 4.5n
-.param tedge    = 100p
-.param rcontrol = 5k
+.param tref   = 8n
+.param tfirst = 4.5n
+.param tedge  = 50p
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
 
+* VDD feeds the DTC alone, and VDDD the kit cells that stand for the logic's
+* pins, the reference buffer and the counter input, as in the loop runs.
 VDD    vdd   0  {vdd}
-VDRIVE vdrv  0  {vdd}
+VDDD   VDDD  0  {vdd}
 
-VREF   fsrc  0  pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref})
-XDRIVE fref  fsrc  vdrv 0  sg13g2_buf_4
+VREF   fref_source 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref})
+RREF   fref_source fref 50
+XFREF  frefb fref VDDD 0 sg13g2_buf_4
 
 * ------------------------------------------------------------------------------
 * Code lines
 * ------------------------------------------------------------------------------
 
-* A flop output seen through its own resistance. The logic runs on the FREF
-* falling edge, so each line changes at the fall that precedes the edge it sets
-* and holds until the fall given by last. Edge 0 carries code 39 and is not
-* measured. It arrives about 3 ps late, because the floating nodes UP1 and FEED
-* of each stage hold their leakage levels at the operating point, and only a
-* conversion and its reset bring them to the levels that later edges find.
-* Edge k then carries code k - 1 up to code 20, which is held for edges 21 and
-* 22 so that one whole reference period at a mid code draws no code-line
-* change, and code k - 2 after that.
-.subckt dtc_line OUT VSS first=0 last=99
-.param ton  = {tfirst - tref/2 + first*tref}
-.param toff = {tfirst - tref/2 + (last+1)*tref}
-Vset  drive VSS  pwl(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
-Rout  drive OUT  {rcontrol}
-.ends
-
-* the same, high also for edge 0
-.subckt dtc_line_warm OUT VSS first=2 last=99
-.param twarm = {tfirst - tref/2}
+* Each line is a kit inverter fed the complement, as the settling run drives
+* EK and EB. It is high for reference edges first to last (and again to until),
+* and changes at the FREF fall ahead of each, as the logic does.
+.subckt dtc_drive LINE VDDD VSS first=0 last=0 again=999 until=999
 .param ton   = {tfirst - tref/2 + first*tref}
 .param toff  = {tfirst - tref/2 + (last+1)*tref}
-Vset  drive VSS  pwl(0 0 {twarm} 0 {twarm+tedge} {vdd} {twarm+tref} {vdd} {twarm+tref+tedge} 0
-+                    {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
-Rout  drive OUT  {rcontrol}
+.param ton2  = {tfirst - tref/2 + again*tref}
+.param toff2 = {tfirst - tref/2 + (until+1)*tref}
+Vset  low VSS  pwl(0 {vdd} {ton} {vdd} {ton+tedge} 0 {toff} 0 {toff+tedge} {vdd}
++                  {ton2} {vdd} {ton2+tedge} 0 {toff2} 0 {toff2+tedge} {vdd})
+Xline LINE low VDDD VSS sg13g2_inv_1
 .ends
 
-XK39 ek39 0 dtc_line_warm first=41 last=41
-XK38 ek38 0 dtc_line      first=40 last=40
-XK37 ek37 0 dtc_line      first=39 last=39
-XK36 ek36 0 dtc_line      first=38 last=38
-XK35 ek35 0 dtc_line      first=37 last=37
-XK34 ek34 0 dtc_line      first=36 last=36
-XK33 ek33 0 dtc_line      first=35 last=35
-XK32 ek32 0 dtc_line      first=34 last=34
-XK31 ek31 0 dtc_line      first=33 last=33
-XK30 ek30 0 dtc_line      first=32 last=32
-XK29 ek29 0 dtc_line      first=31 last=31
-XK28 ek28 0 dtc_line      first=30 last=30
-XK27 ek27 0 dtc_line      first=29 last=29
-XK26 ek26 0 dtc_line      first=28 last=28
-XK25 ek25 0 dtc_line      first=27 last=27
-XK24 ek24 0 dtc_line      first=26 last=26
-XK23 ek23 0 dtc_line      first=25 last=25
-XK22 ek22 0 dtc_line      first=24 last=24
-XK21 ek21 0 dtc_line      first=23 last=23
-XK20 ek20 0 dtc_line      first=21 last=22
-XK19 ek19 0 dtc_line      first=20 last=20
-XK18 ek18 0 dtc_line      first=19 last=19
-XK17 ek17 0 dtc_line      first=18 last=18
-XK16 ek16 0 dtc_line      first=17 last=17
-XK15 ek15 0 dtc_line      first=16 last=16
-XK14 ek14 0 dtc_line      first=15 last=15
-XK13 ek13 0 dtc_line      first=14 last=14
-XK12 ek12 0 dtc_line      first=13 last=13
-XK11 ek11 0 dtc_line      first=12 last=12
-XK10 ek10 0 dtc_line      first=11 last=11
-XK9  ek9  0 dtc_line      first=10 last=10
-XK8  ek8  0 dtc_line      first=9  last=9
-XK7  ek7  0 dtc_line      first=8  last=8
-XK6  ek6  0 dtc_line      first=7  last=7
-XK5  ek5  0 dtc_line      first=6  last=6
-XK4  ek4  0 dtc_line      first=5  last=5
-XK3  ek3  0 dtc_line      first=4  last=4
-XK2  ek2  0 dtc_line      first=3  last=3
-XK1  ek1  0 dtc_line      first=2  last=2
-XK0  ek0  0 dtc_line      first=1  last=1
+* a line that stays low
+.subckt dtc_idle LINE VDDD VSS
+Vset  high VSS {vdd}
+Xline LINE high VDDD VSS sg13g2_inv_1
+.ends
 
-XB39 eb39 0 dtc_line_warm first=41
-XB38 eb38 0 dtc_line_warm first=40
-XB37 eb37 0 dtc_line_warm first=39
-XB36 eb36 0 dtc_line_warm first=38
-XB35 eb35 0 dtc_line_warm first=37
-XB34 eb34 0 dtc_line_warm first=36
-XB33 eb33 0 dtc_line_warm first=35
-XB32 eb32 0 dtc_line_warm first=34
-XB31 eb31 0 dtc_line_warm first=33
-XB30 eb30 0 dtc_line_warm first=32
-XB29 eb29 0 dtc_line_warm first=31
-XB28 eb28 0 dtc_line_warm first=30
-XB27 eb27 0 dtc_line_warm first=29
-XB26 eb26 0 dtc_line_warm first=28
-XB25 eb25 0 dtc_line_warm first=27
-XB24 eb24 0 dtc_line_warm first=26
-XB23 eb23 0 dtc_line_warm first=25
-XB22 eb22 0 dtc_line_warm first=24
-XB21 eb21 0 dtc_line_warm first=23
-XB20 eb20 0 dtc_line_warm first=21
-XB19 eb19 0 dtc_line_warm first=20
-XB18 eb18 0 dtc_line_warm first=19
-XB17 eb17 0 dtc_line_warm first=18
-XB16 eb16 0 dtc_line_warm first=17
-XB15 eb15 0 dtc_line_warm first=16
-XB14 eb14 0 dtc_line_warm first=15
-XB13 eb13 0 dtc_line_warm first=14
-XB12 eb12 0 dtc_line_warm first=13
-XB11 eb11 0 dtc_line_warm first=12
-XB10 eb10 0 dtc_line_warm first=11
-XB9  eb9  0 dtc_line_warm first=10
-XB8  eb8  0 dtc_line_warm first=9
-XB7  eb7  0 dtc_line_warm first=8
-XB6  eb6  0 dtc_line_warm first=7
-XB5  eb5  0 dtc_line_warm first=6
-XB4  eb4  0 dtc_line_warm first=5
-XB3  eb3  0 dtc_line_warm first=4
-XB2  eb2  0 dtc_line_warm first=3
-XB1  eb1  0 dtc_line_warm first=2
-XB0  eb0  0 dtc_line      first=0
+* Edge 0 carries code 39 and is not measured, because the first edge after the
+* operating point converts about 3 ps late. Edge 1 converts code 39 again for
+* the range, and edges 2 to 21 walk down from code 19 to code 0. Each of these
+* codes thus follows a higher code whose edge ran through its own stage, as in
+* the loop, where the code falls by about G/8 a reference period at FCW 25.125
+* and wraps back up once in eight.
+XK39 ek39 VDDD 0 dtc_drive first=0  last=1
+XK38 ek38 VDDD 0 dtc_idle
+XK37 ek37 VDDD 0 dtc_idle
+XK36 ek36 VDDD 0 dtc_idle
+XK35 ek35 VDDD 0 dtc_idle
+XK34 ek34 VDDD 0 dtc_idle
+XK33 ek33 VDDD 0 dtc_idle
+XK32 ek32 VDDD 0 dtc_idle
+XK31 ek31 VDDD 0 dtc_idle
+XK30 ek30 VDDD 0 dtc_idle
+XK29 ek29 VDDD 0 dtc_idle
+XK28 ek28 VDDD 0 dtc_idle
+XK27 ek27 VDDD 0 dtc_idle
+XK26 ek26 VDDD 0 dtc_idle
+XK25 ek25 VDDD 0 dtc_idle
+XK24 ek24 VDDD 0 dtc_idle
+XK23 ek23 VDDD 0 dtc_idle
+XK22 ek22 VDDD 0 dtc_idle
+XK21 ek21 VDDD 0 dtc_idle
+XK20 ek20 VDDD 0 dtc_idle
+XK19 ek19 VDDD 0 dtc_drive first=2  last=2
+XK18 ek18 VDDD 0 dtc_drive first=3  last=3
+XK17 ek17 VDDD 0 dtc_drive first=4  last=4
+XK16 ek16 VDDD 0 dtc_drive first=5  last=5
+XK15 ek15 VDDD 0 dtc_drive first=6  last=6
+XK14 ek14 VDDD 0 dtc_drive first=7  last=7
+XK13 ek13 VDDD 0 dtc_drive first=8  last=8
+XK12 ek12 VDDD 0 dtc_drive first=9  last=9
+XK11 ek11 VDDD 0 dtc_drive first=10 last=10
+XK10 ek10 VDDD 0 dtc_drive first=11 last=11
+XK9  ek9  VDDD 0 dtc_drive first=12 last=12
+XK8  ek8  VDDD 0 dtc_drive first=13 last=13
+XK7  ek7  VDDD 0 dtc_drive first=14 last=14
+XK6  ek6  VDDD 0 dtc_drive first=15 last=15
+XK5  ek5  VDDD 0 dtc_drive first=16 last=16
+XK4  ek4  VDDD 0 dtc_drive first=17 last=17
+XK3  ek3  VDDD 0 dtc_drive first=18 last=18
+XK2  ek2  VDDD 0 dtc_drive first=19 last=19
+XK1  ek1  VDDD 0 dtc_drive first=20 last=20
+XK0  ek0  VDDD 0 dtc_drive first=21 last=21
 
+XB39 eb39 VDDD 0 dtc_drive first=0  last=1
+XB38 eb38 VDDD 0 dtc_drive first=0  last=1
+XB37 eb37 VDDD 0 dtc_drive first=0  last=1
+XB36 eb36 VDDD 0 dtc_drive first=0  last=1
+XB35 eb35 VDDD 0 dtc_drive first=0  last=1
+XB34 eb34 VDDD 0 dtc_drive first=0  last=1
+XB33 eb33 VDDD 0 dtc_drive first=0  last=1
+XB32 eb32 VDDD 0 dtc_drive first=0  last=1
+XB31 eb31 VDDD 0 dtc_drive first=0  last=1
+XB30 eb30 VDDD 0 dtc_drive first=0  last=1
+XB29 eb29 VDDD 0 dtc_drive first=0  last=1
+XB28 eb28 VDDD 0 dtc_drive first=0  last=1
+XB27 eb27 VDDD 0 dtc_drive first=0  last=1
+XB26 eb26 VDDD 0 dtc_drive first=0  last=1
+XB25 eb25 VDDD 0 dtc_drive first=0  last=1
+XB24 eb24 VDDD 0 dtc_drive first=0  last=1
+XB23 eb23 VDDD 0 dtc_drive first=0  last=1
+XB22 eb22 VDDD 0 dtc_drive first=0  last=1
+XB21 eb21 VDDD 0 dtc_drive first=0  last=1
+XB20 eb20 VDDD 0 dtc_drive first=0  last=1
+XB19 eb19 VDDD 0 dtc_drive first=0  last=2
+XB18 eb18 VDDD 0 dtc_drive first=0  last=3
+XB17 eb17 VDDD 0 dtc_drive first=0  last=4
+XB16 eb16 VDDD 0 dtc_drive first=0  last=5
+XB15 eb15 VDDD 0 dtc_drive first=0  last=6
+XB14 eb14 VDDD 0 dtc_drive first=0  last=7
+XB13 eb13 VDDD 0 dtc_drive first=0  last=8
+XB12 eb12 VDDD 0 dtc_drive first=0  last=9
+XB11 eb11 VDDD 0 dtc_drive first=0  last=10
+XB10 eb10 VDDD 0 dtc_drive first=0  last=11
+XB9  eb9  VDDD 0 dtc_drive first=0  last=12
+XB8  eb8  VDDD 0 dtc_drive first=0  last=13
+XB7  eb7  VDDD 0 dtc_drive first=0  last=14
+XB6  eb6  VDDD 0 dtc_drive first=0  last=15
+XB5  eb5  VDDD 0 dtc_drive first=0  last=16
+XB4  eb4  VDDD 0 dtc_drive first=0  last=17
+XB3  eb3  VDDD 0 dtc_drive first=0  last=18
+XB2  eb2  VDDD 0 dtc_drive first=0  last=19
+XB1  eb1  VDDD 0 dtc_drive first=0  last=20
+XB0  eb0  VDDD 0 dtc_drive first=0  last=21
 * ------------------------------------------------------------------------------
 * Code monitor
 * ------------------------------------------------------------------------------
@@ -154,33 +155,63 @@ BKEY  key  0 V = (v(ek0)+v(ek1)+v(ek2)+v(ek3)+v(ek4)+v(ek5)+v(ek6)+v(ek7)+v(ek8)
 + +v(ek30)+v(ek31)+v(ek32)+v(ek33)+v(ek34)+v(ek35)+v(ek36)+v(ek37)+v(ek38)+v(ek39))/v(vdd)
 
 * ------------------------------------------------------------------------------
-* Device and loads
+* Device
 * ------------------------------------------------------------------------------
 
-XDUT fref
+XDUT frefb
 + ek39 ek38 ek37 ek36 ek35 ek34 ek33 ek32 ek31 ek30 ek29 ek28 ek27 ek26 ek25 ek24 ek23 ek22 ek21 ek20
 + ek19 ek18 ek17 ek16 ek15 ek14 ek13 ek12 ek11 ek10 ek9  ek8  ek7  ek6  ek5  ek4  ek3  ek2  ek1  ek0
 + eb39 eb38 eb37 eb36 eb35 eb34 eb33 eb32 eb31 eb30 eb29 eb28 eb27 eb26 eb25 eb24 eb23 eb22 eb21 eb20
 + eb19 eb18 eb17 eb16 eb15 eb14 eb13 eb12 eb11 eb10 eb9  eb8  eb7  eb6  eb5  eb4  eb3  eb2  eb1  eb0
 + fref_dly vdd 0 dtc
 
-* TDC START input and counter input
-XSTART fref_dly 0 cparasitic C=20f
-XCOUNT fref_dly 0 cparasitic C=10f
+* ------------------------------------------------------------------------------
+* FREF_DLY loads
+* ------------------------------------------------------------------------------
 
-.save v(fref) v(fref_dly) v(code) v(key) v(vdd) i(vdd)
+* The TDC and the counter load FREF_DLY through their own front ends: every
+* device whose gate is on START or FREF_DLY, with STOP and CK held low, as they
+* are when FREF_DLY rises in lock. The whole cells would more than double the
+* run time and change no delay ahead of the FREF_DLY edge. These subcircuits
+* must follow the TDC and counter cells when those change. VLOAD feeds them so
+* that VDD carries the DTC alone.
+VLOAD    vload 0 {vdd}
+VSTOP    stop  0 0
+VCK      ck    0 0
+VCKB     ckb   0 {vdd}
+
+* TDC
+XREPLICA fref_dly start_gated vload 0 tdc_replica
+XCAPS    start_gated fref_dly slow0 vload 0 tdc_capture
+XCAPF    stop fref_dly fast0 vload 0 tdc_capture
+XLINE    slow0 fast0 slow1 fast1 vload 0 tdc_stage
+XWSTART  fref_dly    0 cparasitic C=2f
+XWGATED  start_gated 0 cparasitic C=1f
+XWSLOW   slow0       0 cparasitic C=1f
+XWFAST   fast0       0 cparasitic C=1f
+
+* counter: retiming flop, stop gate and the watchdog's edge detector
+XRETIME  fref_dly ck ckr vload 0 counter_retime
+XSTOPG   fref_dly ck ckb passed ck_tdc vload 0 counter_stop
+XLATE    fref_late fref_dly vload 0 sg13g2_dlygate4sd3_1
+XLATEB   fref_late_b fref_late vload 0 sg13g2_inv_1
+XEDGE    edge_b fref_dly fref_late_b vload 0 sg13g2_nand2_1
+XWCOUNT  fref_dly 0 cparasitic C=5f
+XWCKR    ckr      0 cparasitic C=6f
+
+.save v(fref) v(frefb) v(fref_dly) v(code) v(key) v(vdd) i(vdd)
 
 * ------------------------------------------------------------------------------
 * Run and tables
 * ------------------------------------------------------------------------------
 
-* 42 FREF edges, the last 4 ns before the end. The figures are computed from
-* dtc_wave.txt by arlinq/dtc.py.
+* 22 FREF edges, the last 4 ns before the end. arlinq/dtc.py computes every
+* figure from dtc_wave.txt.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 336.5n 0 100p
-wrdata dtc_wave.txt v(fref) v(fref_dly) v(code) v(key) v(vdd) i(vdd)
+tran 10p 176.5n 0 1n
+wrdata dtc_wave.txt v(fref) v(frefb) v(fref_dly) v(code) v(key) v(vdd) i(vdd)
 .endc
 
 .end

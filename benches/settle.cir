@@ -145,12 +145,22 @@ xtdc   FREF_DLY STOP q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 VDD 0
 * ------------------------------------------------------------------------------
 * Counter side
 * ------------------------------------------------------------------------------
-* The behavioural counter reads FREF_DLY at the net, and a kit buffer input
-* stands for the load of its transistor version. CK_TDC comes back through an
-* 8x kit buffer, which stands for the counter's output stage. The TDC STOP
-* input is a heavy load, and a 4x buffer takes 62 ps to drive it at typical.
+* The behavioural counter reads FREF_DLY at the net. The counter's own front
+* end loads the net as in the loop, with CK held low as it is when FREF_DLY
+* rises in lock: a single kit buffer input in its place made every DTC delay
+* about 9 ps early at typical. CK_TDC comes back through an 8x kit buffer,
+* which stands for the counter's output stage. The TDC STOP input is a heavy
+* load, and a 4x buffer takes 62 ps to drive it at typical.
 
-xldly  fref_dly_load FREF_DLY VDDD 0 sg13g2_buf_1
+vckload  ck_load  0 0
+vckbload ckb_load 0 {vdd}
+xlretime FREF_DLY ck_load ckr_load VDD 0 counter_retime
+xlstop   FREF_DLY ck_load ckb_load passed_load ck_tdc_load VDD 0 counter_stop
+xllate   fref_late_load FREF_DLY VDD 0 sg13g2_dlygate4sd3_1
+xllateb  fref_late_b_load fref_late_load VDD 0 sg13g2_inv_1
+xledge   edge_b_load FREF_DLY fref_late_b_load VDD 0 sg13g2_nand2_1
+xlwire   FREF_DLY 0 cparasitic C=5f
+xlwckr   ckr_load 0 cparasitic C=6f
 astop  [d_ck_tdc] [stop_in] logic_out
 xstop  STOP stop_in VDDD 0 sg13g2_buf_8
 

@@ -3,8 +3,9 @@ settle_dco: oscillator, divider, phase buffers and counter for the settling-run 
 * settle_dco.cir : oscillator and clock path runs for the settling-run fit
 * ==============================================================================
 
-* The control section is written by arlinq/fit.py, one transient at the
-* preset codes. The pacer's Icarus image is built by arlinq/fit.py as well.
+* The control section is written by the clock-path fit (arlinq/counter.py),
+* one transient at the preset codes, and the fit builds the pacer's Icarus
+* image as well.
 
 * ------------------------------------------------------------------------------
 * Supplies, enables and bias
@@ -124,6 +125,20 @@ xlc6   count_pin6 count6 VDDD 0 sg13g2_buf_1
 xlc7   count_pin7 count7 VDDD 0 sg13g2_buf_1
 xlearly early_pin EARLY VDDD 0 sg13g2_buf_1
 xlref  ref_ok_pin REF_OK VDDD 0 sg13g2_buf_1
+
+* Probes on CKR and the Johnson taps for the COUNT setup and hold. ngspice
+* cannot save a subcircuit node whose name holds brackets, so unloaded VCVS
+* copy them to top-level nodes.
+
+eckr    ckr_probe    0 xcnt.ckr  0 1
+estate0 state_probe0 0 xcnt.j[0] 0 1
+estate1 state_probe1 0 xcnt.j[1] 0 1
+estate2 state_probe2 0 xcnt.j[2] 0 1
+estate3 state_probe3 0 xcnt.j[3] 0 1
+estate4 state_probe4 0 xcnt.j[4] 0 1
+estate5 state_probe5 0 xcnt.j[5] 0 1
+estate6 state_probe6 0 xcnt.j[6] 0 1
+estate7 state_probe7 0 xcnt.j[7] 0 1
 
 * ------------------------------------------------------------------------------
 * TDC stop port

@@ -314,7 +314,148 @@ whether it exists yet.
      - Behavioural loop drift case (exists); lock-step logic-bench case (to
        come).
 
-3 Checked and Sound
+3 Review of the Loop Model and the Sign-off Time
+================================================
+
+The loop model, the noise estimate, the G update and both loop runs were read
+after three more landings, with the blocks bench rerun at three corners, the
+model run over the whole FCW range and bugs planted in a copy of the code.
+Findings R4-10 to R4-14 came from a further reading of the revised plan. The
+last column names the test or run that covers each finding, and says whether it
+exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The sign-off run took 6,459 s against the 7,200 s at which CI is refused,
+       with the logic bench, the flow, the layout and four faults still to come.
+       The DTC and the TDC were characterised three times a corner, the TDC
+       transfer alone took about 20 CPU minutes a corner, and the DTC converted
+       all 40 codes.
+     - serious
+     - One characterisation function a block (arlinq.dco, arlinq.dtc,
+       arlinq.tdc, arlinq.counter) serves the blocks bench, the settling run and
+       the ten-cycle run. CI runs short decks, the full sweeps are make targets
+       with their difference from the short decks, and a numerical setting is
+       kept when it moves no figure by more than 3 % of its limit or resolution.
+     - CI stage times and the bench-time table of the README, and the sweep
+       comparison (@CI@).
+   * - R4-2
+     - The DTC holds 40 stages where its range needs 15 at fast.
+     - moderate
+     - 20 stages (488 ps at fast).
+     - dtc_range row on the 20-stage chain (to come).
+   * - R4-3
+     - The stop gate's delay depends on the lead, so the detector is not
+       monotonic near the skip boundary, and at slow its gain sags to 0.70
+       inside the lock range.
+     - serious
+     - CK_TDC is timed from the CK rise alone, a project row holds the detector
+       slope, and the model takes the gate table.
+     - Slope row and spur agreement row (to come). The counter's
+       characterisation now sweeps the lead over one whole CKFB period (exists).
+   * - R4-4
+     - At slow CKR rises at about the next CK rise and COUNT reads one state
+       late.
+     - serious
+     - The COUNT flops keep 25 % of a CKFB period of setup and hold at every
+       corner and at the slow-cold crossing.
+     - COUNT margin row (to come). The counter's characterisation prints the
+       setup and hold over its lead sweep (exists).
+   * - R4-5
+     - Near integer FCW the G gear shifts on the PHR_F pattern alone and lock is
+       declared with G up to 7.7 % off.
+     - serious
+     - Balanced correlation windows, and rows over the whole FCW range at eight
+       start phases.
+     - Lock-step cases and the g_error_fraction and lock-time rows over the
+       range (to come).
+   * - R4-6
+     - The agreement row tests a model built from the settling fit, not the
+       rows' model.
+     - moderate
+     - The settling run builds the rows' model from its own short
+       characterisation.
+     - Agreement row on the rows' model (to come).
+   * - R4-7
+     - The model's typical bandwidth rests on the chord of half the fine bank
+       (loop gain 0.905), while the ten-cycle run measured 0.83 in the loop.
+     - moderate
+     - The fine gain is measured over 16 codes either side of the preset in
+       every bench, and the bandwidth is computed at the gain that the DCO-gain
+       calibration leaves.
+     - Fine slope over 16 codes either side of the preset in the blocks,
+       settling and ten-cycle benches (@CI@); bandwidth at the calibrated gain
+       (to come).
+   * - R4-8
+     - A third of 90 planted bugs passed the tests.
+     - serious
+     - Stated tolerances in seconds, a defaults comparison, aggregation tests in
+       both orders and an outcome test.
+     - A new round of planted bugs (to come).
+   * - R4-9
+     - The settling fit stops at FCW 25.59 at slow, because the CKFB buffer
+       drops a pulse while its coupling settles.
+     - moderate
+     - The fit measures after the buffers have settled, and the settling run at
+       the ends of the FCW range is a recorded sweep.
+     - Sweep record (to come).
+   * - R4-10
+     - The first budgets of the restructured sign-off were taken from lightly
+       loaded runs and did not add up.
+     - serious
+     - Budgets under load, a noise bench of its own, and caps of 80 minutes now
+       and 90 once the whole specification is built.
+     - Bench-time table of the README against the budgets under load (@CI@). The
+       noise bench is not split out yet (pending).
+   * - R4-11
+     - A settling run that stops 16 cycles after a lock count of 16 could not be
+       judged.
+     - serious
+     - Stop 24 cycles after lock and judge 32 in-window cycles on the logic and
+       the edges.
+     - Settling-verdict tests at 31 and 32 cycles and the lock rows (to come).
+   * - R4-12
+     - Counting the DCO gain over a 64-cycle window resolves only about 30 % a
+       count.
+     - serious
+     - The calibration measures the accumulated detector phase to 3 % or better.
+     - Known-slope tests of the model and the logic bench (to come).
+   * - R4-13
+     - A short DTC characterisation of the codes in use misses code 18 at fast
+       with G started 30 % high.
+     - moderate
+     - Every one of the codes 0 to 19 is converted in CI.
+     - The DTC characterisation of codes 0 to 19 and the top code in every bench
+       (@CI@).
+   * - R4-14
+     - Counting G reversals over whole PHR_F periods still shifts the gear on
+       the pattern alone.
+     - serious
+     - Balanced windows.
+     - Lock-step cases with a constant-sign phase error at six fractional words
+       (to come).
+   * - R4-15
+     - The phase buffers, and with them the loop, fail at the slow-cold
+       crossing.
+     - serious
+     - The CML swings are held over the crossings, and every phase buffer gives
+       full-swing edges.
+     - Crossing rows (to come).
+   * - R4-16
+     - The DTC testbench cannot start at slow-cold.
+     - moderate
+     - The DTC testbench converges at every crossing.
+     - The DTC's crossing run (to come).
+
+4 Checked and Sound
 ===================
 
 Band coverage with cap_cmim at plus or minus 10 %, the count unwrap window,

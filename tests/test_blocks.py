@@ -21,49 +21,63 @@ def test_tdc_span_refuses_missing_or_bad(values):
         blocks.derived(values)
 
 
-def test_deck_and_tables_may_not_both_give_a_figure(monkeypatch, tmp_path):
-    class Tables:
-        @staticmethod
-        def figures(folder):
-            return {"dtc_step_ps": 34.0}
-
-    monkeypatch.setattr(blocks.importlib, "import_module", lambda name: Tables)
-    monkeypatch.setattr(ngspice, "run_bench", lambda body, folder, corner: {"dtc_power_mw": 0.5})
-    assert blocks.bench_figures("dtc", tmp_path) == {"dtc_power_mw": 0.5, "dtc_step_ps": 34.0}
-
-    monkeypatch.setattr(ngspice, "run_bench", lambda body, folder, corner: {"dtc_step_ps": 30.0})
-    with pytest.raises(MeasurementError):
-        blocks.bench_figures("dtc", tmp_path)
+def test_groups_gathered_into_one_set():
+    groups = {"dco": {"band_low_ghz": 5.6}, "tdc": {"tdc_lsb_ps": 4.0}, "bias": {"ib_ua": 50.0}}
+    assert blocks.gather(groups) == {"band_low_ghz": 5.6, "tdc_lsb_ps": 4.0, "ib_ua": 50.0}
 
 
-def test_benches_gathered_side_by_side(monkeypatch, tmp_path):
-    given = {name: {f"{name}_figure": float(index)} for index, name in enumerate(blocks.BENCHES)}
-    monkeypatch.setattr(blocks, "bench_figures", lambda name, folder, corner: given[name])
-    found = blocks.measure(tmp_path)
-    assert found == {key: value for figures in given.values() for key, value in figures.items()}
+def test_two_blocks_may_not_give_the_same_figure():
+    with pytest.raises(MeasurementError, match="shared_figure"):
+        blocks.gather({"dco": {"shared_figure": 1.0}, "dtc": {"shared_figure": 2.0}})
 
 
-def test_two_benches_may_not_give_the_same_figure(monkeypatch, tmp_path):
-    monkeypatch.setattr(blocks, "bench_figures", lambda name, folder, corner: {"shared_figure": 1.0})
-    with pytest.raises(MeasurementError):
-        blocks.measure(tmp_path)
+class Bank:
+    band, preset, slope, startup_gain = 18, 99, 0.4e6, 3.1
 
 
-def test_failed_bench_fails_the_run(monkeypatch, tmp_path):
-    def bench(name, folder, corner):
-        if name == "dco":
-            raise ngspice.SimulationError("dco: ngspice stopped")
-        return {f"{name}_figure": 1.0}
+def stub_blocks(monkeypatch, failing=None):
+    """Every block's characterisation stubbed, recording the options that each folder got."""
+    asked = {}
 
-    monkeypatch.setattr(blocks, "bench_figures", bench)
+    def stub(name, result):
+        def characterise(folder, corner=None, **options):
+            asked[folder.name] = options
+            if name == failing:
+                raise ngspice.SimulationError(f"{name}: ngspice stopped")
+            return result
+        return characterise
+
+    for module in (blocks.dco, blocks.dtc, blocks.tdc, blocks.counter):
+        name = module.__name__.split(".")[-1]
+        monkeypatch.setattr(module, "characterise", stub(name, Bank() if name == "dco" else name))
+        monkeypatch.setattr(module, "figures", lambda value, name=name: {f"{name}_figure": 1.0})
+    monkeypatch.setattr(ngspice, "run_bench", lambda body, folder, corner: {"ib_ua": 50.0})
+    return asked
+
+
+def test_characterise_runs_every_block_and_the_counter_at_the_loaded_preset(monkeypatch, tmp_path):
+    asked = stub_blocks(monkeypatch)
+    groups = blocks.characterise(tmp_path)
+    assert asked["dco"] == {"every_band": True}
+    assert asked["dco-divider"] == {"load": "divider"}
+    assert asked["counter"] == {"band": 18, "fine": 99}
+    assert set(asked) == {"dco", "dco-divider", "counter", "dtc", "tdc"}
+    assert groups["bias"] == {"ib_ua": 50.0}
+    assert groups["loaded"]["dco_loaded_preset"] == 99
+    assert blocks.gather(groups)["dtc_figure"] == 1.0
+
+
+def test_failed_block_fails_the_run(monkeypatch, tmp_path):
+    stub_blocks(monkeypatch, failing="dco")
     with pytest.raises(ngspice.SimulationError):
-        blocks.measure(tmp_path)
+        blocks.characterise(tmp_path)
 
 
 def test_main_runs_at_lowest_priority(monkeypatch, tmp_path, capsys):
     asked = []
     monkeypatch.setattr(blocks.os, "nice", lambda increment: asked.append(increment))
-    monkeypatch.setattr(blocks, "measure", lambda folder, corner: {"tdc_span_ps": 64.0, "dtc_step_ps": 32.0})
+    monkeypatch.setattr(blocks, "characterise", lambda folder, corner: {"tdc": {"tdc_span_ps": 64.0},
+                                                                       "dtc": {"dtc_step_ps": 32.0}})
     monkeypatch.setattr(blocks, "model_figures", lambda folder, values, corner: {"bandwidth_mhz": 1.9})
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -111,8 +125,9 @@ def test_model_and_noise_may_not_give_the_same_figure(monkeypatch, tmp_path):
 
 def test_model_failure_fails_the_bench(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(blocks.os, "nice", lambda increment: None)
-    monkeypatch.setattr(blocks, "measure", lambda folder, corner: {"tdc_span_ps": 64.0, "dtc_step_ps": 32.0})
+    monkeypatch.setattr(blocks, "characterise", lambda folder, corner: {"tdc": {"tdc_span_ps": 64.0},
+                                                                       "dtc": {"dtc_step_ps": 32.0}})
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert blocks.main() == 1
-    assert "no dco, dtc, tdc, counter bench folder" in capsys.readouterr().out
+    assert "no dco, dtc, tdc, counter table folder" in capsys.readouterr().out

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from arlinq import cycles, fit, measure
+from arlinq import cycles, dco, dtc, fit, measure, tables, tdc
 from arlinq.measure import MeasurementError
 
 NS     = 1e-9
@@ -143,19 +143,19 @@ def test_lock_constant_across_a_wrapped_reading():
 def test_mean_power_of_a_known_current():
     time = np.linspace(0.0, 80 * NS, 801)
     current = np.where(time < 40 * NS, -10e-3, -30e-3)
-    assert cycles.mean_power(time, current, 1.2, 0.0, 80 * NS) == pytest.approx(24e-3, rel=2e-3)
-    assert cycles.mean_power(time, current, 1.2, 50 * NS, 70 * NS) == pytest.approx(36e-3)
-    assert cycles.mean_power(time, current, 1.2, 10 * NS, 20 * NS) == pytest.approx(12e-3)
+    assert measure.mean_power(time, current, 1.2, 0.0, 80 * NS) == pytest.approx(24e-3, rel=2e-3)
+    assert measure.mean_power(time, current, 1.2, 50 * NS, 70 * NS) == pytest.approx(36e-3)
+    assert measure.mean_power(time, current, 1.2, 10 * NS, 20 * NS) == pytest.approx(12e-3)
 
 
 def test_mean_power_refuses_bad_input():
     time = np.linspace(0.0, 10 * NS, 11)
     with pytest.raises(MeasurementError):
-        cycles.mean_power(time, np.full(11, 1e-3), 1.2, 0.0, 10 * NS)
+        measure.mean_power(time, np.full(11, 1e-3), 1.2, 0.0, 10 * NS)
     with pytest.raises(MeasurementError):
-        cycles.mean_power(time, np.full(11, -1e-3), 1.2, 5 * NS, 20 * NS)
+        measure.mean_power(time, np.full(11, -1e-3), 1.2, 5 * NS, 20 * NS)
     with pytest.raises(MeasurementError):
-        cycles.mean_power(time, np.full(10, -1e-3), 1.2, 0.0, 5 * NS)
+        measure.mean_power(time, np.full(10, -1e-3), 1.2, 0.0, 5 * NS)
 
 
 def test_verdict_needs_every_check():
@@ -638,7 +638,7 @@ def synthetic_run(folder, lag_ui, dco_gain=1.0, offset_codes=0.0, logic_sign=1, 
                      int(GAIN * 1024), 1, 0])
     write_record(folder / "cycles_record.txt", rows)
 
-    phase = fit.PhaseFit(fit.DtcFit(DTC_ZERO, STEP, 0.0), fit.TdcFit(TDC_LSB, TDC_START, 10), 30 * PS)
+    phase = tables.PhaseFit(fit.DtcFit(DTC_ZERO, STEP, 0.0), fit.TdcFit(TDC_LSB, TDC_START, 10), 30 * PS)
     words = {"FCW": 1646592, "BAND": 17, "FINE": FINE, "G": int(GAIN * 1024), "GEAR": 1,
              "DCO_NORM": DCO_NORM, "TDC_NORM": TDC_NORM}
     presets = cycles.Presets(17, {}, fit.FineFit(6.2e9, LSB, 0.0), phase, words)
@@ -832,20 +832,32 @@ def test_read_operating_point_refuses_garbled_files(tmp_path):
 # Presets
 # ------------------------------------------------------------------------------
 
-def test_measure_presets_joins_the_side_by_side_fits(monkeypatch, tmp_path):
-    phase = fit.PhaseFit(fit.DtcFit(150 * PS, PERIOD / 26.53, 0.0), fit.TdcFit(PERIOD / 79.6, 30 * PS, 10), 30 * PS)
-    runs = []
+def test_measure_presets_joins_the_block_tables(monkeypatch, tmp_path):
+    codes = np.array([*range(20), 39])
+    delays = dtc.make_table(codes, 150 * PS + PERIOD / 26.53 * codes, 0.35e-3)
+    thresholds = 30 * PS + PERIOD / 79.6 * np.arange(1, 17)
+    quantiser = tdc.TdcTable(thresholds, PERIOD / 79.6, 30 * PS, 16 * PERIOD / 79.6, 30 * PS, 0.7e-9, 0.25e-3,
+                             np.zeros((8, 3)), thresholds, np.zeros(2))
+    fine_codes = 86 + np.array([-16, -8, 0, 8, 16])
+    middle = np.full(dco.BANDS, np.nan)
+    middle[[14, 15, 16]] = [6.26e9, 6.2981e9, 6.33e9]
+    bank = dco.DcoTable(middle, middle, middle, 15, 86, fine_codes, 6.2469e9 + 0.4e6 * fine_codes, 0.4e6,
+                        3.1, 1.22, 5.5e-3, 0.4, 6.28125e9)
+    loads = []
 
-    def frequencies(folder, corner, codes):
-        runs.append(codes)
-        return [6.2469e9 + 0.4e6 * fine for _, fine in codes]
+    def characterise(folder, corner, load="none"):
+        loads.append(load)
+        return bank
 
-    monkeypatch.setattr(cycles, "choose_band", lambda folder, corner, target: (15, {15: 6.2981e9}))
-    monkeypatch.setattr(cycles, "dco_frequencies", frequencies)
-    monkeypatch.setattr(fit, "phase_path", lambda folder, corner, vdd: phase)
+    monkeypatch.setattr(dco, "characterise", characterise)
+    monkeypatch.setattr(dtc, "characterise", lambda folder, corner: delays)
+    monkeypatch.setattr(dtc, "buffer_delay", lambda folder: 75 * PS)
+    monkeypatch.setattr(tdc, "characterise", lambda folder, corner: quantiser)
     presets = cycles.measure_presets(tmp_path, None, 1.2)
-    assert runs == [[(15, 0), (15, 128), (15, 255)]]
-    assert presets.phase is phase
+    assert loads == ["divider"]
+    assert presets.phase.dtc.t0 == pytest.approx(225 * PS, abs=1e-3 * PS)
+    assert presets.phase.tdc.lsb == pytest.approx(PERIOD / 79.6, abs=1e-6 * PS)
+    assert presets.fine.lsb == pytest.approx(0.4e6, rel=1e-9)
     assert presets.words["BAND"] == 15
     assert presets.words["FINE"] == 86
     assert presets.words["G"] == 27167

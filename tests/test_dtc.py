@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_dtc.py : DTC bench figures on known waveforms
+# test_dtc.py : DTC table, figures and sweep on known waveforms
 # ==============================================================================
 
 import importlib.util
@@ -12,6 +12,7 @@ from arlinq import dtc
 from arlinq.measure import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
+KNOWN = CASES / "dtc_known"
 PS = 1e-12
 NS = 1e-9
 
@@ -20,44 +21,71 @@ known = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(known)
 
 
+def write_case(folder, delays=None, sequence=known.SHORT, **options):
+    delays = known.known_delays() if delays is None else delays
+    known.write(Path(folder) / dtc.WAVES, *known.waves(delays, sequence, **options), names=known.NAMES)
+
+
 def run_case(folder, delays=None, **options):
-    known.write(Path(folder) / dtc.WAVES, *known.waves(known.known_delays() if delays is None else delays, **options))
-    return dtc.figures(folder)
+    write_case(folder, delays, **options)
+    return dtc.measured(folder)
+
+
+def straight(codes, delays):
+    """Least-squares line by its sums: intercept, slope."""
+    codes, delays = np.asarray(codes, dtype=float), np.asarray(delays, dtype=float)
+    centre = codes - codes.mean()
+    slope = np.sum(centre * (delays - delays.mean())) / np.sum(centre ** 2)
+    return delays.mean() - slope * codes.mean(), slope
 
 
 # ------------------------------------------------------------------------------
-# Known transfer
+# Known table
 # ------------------------------------------------------------------------------
 
 def test_committed_case_matches_its_generator(tmp_path):
-    known.write(tmp_path / dtc.WAVES, *known.waves(known.known_delays()))
-    assert (tmp_path / dtc.WAVES).read_text() == (CASES / "dtc_known" / dtc.WAVES).read_text()
+    write_case(tmp_path)
+    assert (tmp_path / dtc.WAVES).read_text() == (KNOWN / dtc.WAVES).read_text()
 
 
-def test_known_transfer():
-    values = dtc.figures(CASES / "dtc_known")
-    assert values["dtc_step_ps"] == pytest.approx(10.0, abs=1e-6)
-    assert values["dtc_t0_ps"] == pytest.approx(150.0, abs=1e-6)
-    assert values["dtc_range_ps"] == pytest.approx(390.0, abs=1e-6)
-    assert values["dtc_range_margin_ps"] == pytest.approx(390.0 - 328.0 - 10.0, abs=1e-6)
-    assert values["dtc_inl_max_steps"] == pytest.approx(0.25, abs=1e-6)
-    assert values["dtc_dnl_max_steps"] == pytest.approx(0.25, abs=1e-6)
-    assert values["dtc_monotonic"] == 1.0
-    assert values["dtc_power_mw"] == pytest.approx(known.known_power() * 1e3, rel=1e-6)
-    delays = known.known_delays() / PS
-    for code in range(40):
-        assert values[f"dtc_delay_ps_{code}"] == pytest.approx(delays[code], abs=1e-6)
+def test_known_delays_of_the_converted_codes():
+    table = dtc.measured(KNOWN)
+    assert list(table.codes) == [*range(20), 39]
+    expected = known.known_delays()[table.codes] / PS
+    assert table.delays / PS == pytest.approx(expected, abs=1e-6)
+    assert table.top_delay / PS == pytest.approx(540.0, abs=1e-6)
+    assert table.power == pytest.approx(known.known_walk_power(), rel=1e-9)
 
 
-def test_g_counts_steps_in_the_ckv2_period_of_fcw_25_125():
-    values = dtc.figures(CASES / "dtc_known")
-    assert dtc.ckv2_period() == pytest.approx(318.408 * PS, abs=0.001 * PS)
+def test_straight_transfer_gives_its_line(tmp_path):
+    table = run_case(tmp_path, known.known_delays(bows=()))
+    assert table.t0 / PS == pytest.approx(150.0, abs=1e-6)
+    assert table.step / PS == pytest.approx(10.0, abs=1e-6)
+    assert table.inl == pytest.approx(0.0, abs=1e-6)
+    assert table.range_margin / PS == pytest.approx(390.0 - 328.0 - 10.0, abs=1e-6)
+
+
+def test_line_takes_codes_0_to_19_alone(tmp_path):
+    delays = known.known_delays(bows=((13, 2.5 * PS), (39, 7.0 * PS)))
+    table = run_case(tmp_path, delays)
+    t0, slope = straight(range(20), delays[:20])
+    assert table.t0 / PS == pytest.approx(t0 / PS, abs=1e-6)
+    assert table.step / PS == pytest.approx(slope / PS, abs=1e-6)
+    residual = delays[13] - (t0 + slope * 13)
+    assert table.inl == pytest.approx(residual / slope, abs=1e-6)
+    assert table.top_delay / PS == pytest.approx(547.0, abs=1e-6)
+    assert table.range_margin / PS == pytest.approx(547.0 - 150.0 - 328.0 - slope / PS, abs=1e-6)
+
+
+def test_g_counts_steps_in_the_ckv2_period_of_fcw_25_125(tmp_path):
+    values = dtc.figures(run_case(tmp_path, known.known_delays(bows=())))
+    assert dtc.ckv2_period() / PS == pytest.approx(318.408, abs=0.001)
     assert values["dtc_g"] == pytest.approx(31.8408, abs=1e-4)
 
 
-def test_doubled_step_doubles_step_and_halves_g(tmp_path):
-    single = dtc.figures(CASES / "dtc_known")
-    double = run_case(tmp_path, known.known_delays(step=2 * known.STEP, bows=()))
+def test_doubled_step_doubles_step_and_range_and_halves_g(tmp_path):
+    single = dtc.figures(run_case(tmp_path / "single", known.known_delays(bows=())))
+    double = dtc.figures(run_case(tmp_path / "double", known.known_delays(step=2 * known.STEP, bows=())))
     assert double["dtc_step_ps"] == pytest.approx(2 * single["dtc_step_ps"], rel=1e-9)
     assert double["dtc_g"] == pytest.approx(single["dtc_g"] / 2, rel=1e-9)
     assert double["dtc_range_ps"] == pytest.approx(780.0, abs=1e-6)
@@ -65,99 +93,96 @@ def test_doubled_step_doubles_step_and_halves_g(tmp_path):
 
 
 def test_short_range_gives_negative_margin(tmp_path):
-    values = run_case(tmp_path, known.known_delays(step=8 * PS, bows=()))
-    assert values["dtc_range_margin_ps"] == pytest.approx(312.0 - 328.0 - 8.0, abs=1e-6)
-    assert values["dtc_range_margin_ps"] < 0
+    table = run_case(tmp_path, known.known_delays(step=8 * PS, bows=()))
+    assert table.range_margin / PS == pytest.approx(312.0 - 328.0 - 8.0, abs=1e-6)
 
 
 # Each worst is tried with the larger value on either side of the smaller one.
-@pytest.mark.parametrize("bows, inl, dnl", [
-    (((10, 2.5 * PS), (30, -4.0 * PS)), 0.4, 0.4),
-    (((10, -4.0 * PS), (30, 2.5 * PS)), 0.4, 0.4),
-    (((10, 3.0 * PS), (11, 3.0 * PS), (30, -2.0 * PS)), 0.3, 0.3),
+@pytest.mark.parametrize("bows", [
+    ((5, 2.0 * PS), (15, -4.0 * PS)),
+    ((5, -4.0 * PS), (15, 2.0 * PS)),
+    ((5, 4.0 * PS), (15, -2.0 * PS)),
 ])
-def test_worst_inl_and_dnl_in_both_orders(tmp_path, bows, inl, dnl):
-    values = run_case(tmp_path, known.known_delays(bows=bows))
-    assert values["dtc_inl_max_steps"] == pytest.approx(inl, abs=1e-6)
-    assert values["dtc_dnl_max_steps"] == pytest.approx(dnl, abs=1e-6)
+def test_worst_inl_and_dnl_in_both_orders(tmp_path, bows):
+    delays = known.known_delays(bows=bows)
+    table = run_case(tmp_path, delays)
+    t0, slope = straight(range(20), delays[:20])
+    residual = delays[:20] - (t0 + slope * np.arange(20))
+    assert table.inl == pytest.approx(np.max(np.abs(residual)) / slope, abs=1e-9)
+    assert table.inl > 0.3
+    steps = np.diff(delays[:20]) / slope - 1.0
+    assert dtc.figures(table)["dtc_dnl_max_steps"] == pytest.approx(np.max(np.abs(steps)), abs=1e-9)
 
 
 def test_delay_that_falls_back_a_step_is_not_monotonic(tmp_path):
-    values = run_case(tmp_path, known.known_delays(bows=((20, -11 * PS),)))
-    assert values["dtc_monotonic"] == 0.0
-    values = run_case(tmp_path, known.known_delays(bows=((20, -9 * PS),)))
-    assert values["dtc_monotonic"] == 1.0
+    assert dtc.figures(run_case(tmp_path, known.known_delays(bows=((10, -11 * PS),))))["dtc_monotonic"] == 0.0
+    assert dtc.figures(run_case(tmp_path, known.known_delays(bows=((10, -9 * PS),))))["dtc_monotonic"] == 1.0
 
 
-def test_power_is_read_over_the_period_of_the_mid_code(tmp_path):
-    values = run_case(tmp_path)
-    below = known.VDD * (known.BASE + known.KICK * 20 * known.KICK_TIME / known.PERIOD)
-    assert values["dtc_power_mw"] == pytest.approx(known.known_power() * 1e3, rel=1e-6)
-    assert abs(values["dtc_power_mw"] - below * 1e3) > 1e-3
+def test_first_edge_is_paired_but_not_measured(tmp_path):
+    table = run_case(tmp_path, warm_delay=700 * PS)
+    assert table.top_delay / PS == pytest.approx(540.0, abs=1e-6)
+    with pytest.raises(MeasurementError, match="FREF edge 0"):
+        run_case(tmp_path, warm_delay=known.PERIOD + 1 * NS)
 
 
-# ------------------------------------------------------------------------------
-# Edge pairing
-# ------------------------------------------------------------------------------
-
-def test_swapped_fref_and_fref_dly_fail(tmp_path):
-    time, columns = known.waves(known.known_delays())
-    known.write(tmp_path / dtc.WAVES, time, columns,
-                names=("v(fref_dly)", "v(fref)", "v(code)", "v(key)", "v(vdd)", "i(vdd)"))
-    with pytest.raises(MeasurementError):
-        dtc.figures(tmp_path)
-
-
-def test_delay_past_the_next_fref_edge_fails(tmp_path):
-    delays = known.known_delays()
-    delays[5] += known.PERIOD + 3 * NS
-    with pytest.raises(MeasurementError, match="0 FREF_DLY edges"):
-        run_case(tmp_path, delays)
-
-
-def test_pairing_takes_each_edge_own_delayed_edge():
-    reference = np.array([1.0, 9.0, 17.0]) * NS
-    delayed = reference + np.array([0.2, 0.3, 0.4]) * NS
-    assert dtc.pair_edges(reference, delayed, 20 * NS) == pytest.approx(np.array([0.2, 0.3, 0.4]) * NS)
-
-
-@pytest.mark.parametrize("delayed", [
-    [1.2, 17.4],                # missing after the second edge
-    [1.2, 9.3, 9.5, 17.4],      # two after the second edge
-    [0.8, 9.3, 17.4],           # one before the first edge
-    [0.8, 1.2, 9.3, 17.4],      # one more before the first edge
-    [1.2, 9.3],                 # none after the last edge
-    [1.2, 17.3, 17.4],          # the second's edge comes past the third
-])
-def test_pairing_refuses_a_missing_or_stray_edge(delayed):
-    with pytest.raises(MeasurementError):
-        dtc.pair_edges(np.array([1.0, 9.0, 17.0]) * NS, np.array(delayed) * NS, 20 * NS)
-
-
-def test_missing_fref_dly_edge_fails(tmp_path):
-    time, columns = known.waves(known.known_delays())
-    late = columns[1]
-    edge = known.FIRST + 7 * known.PERIOD + known.known_delays()[7]
-    late[(time >= edge - 1 * PS) & (time <= edge + known.PERIOD / 4 + 2 * known.RAMP)] = 0.0
-    known.write(tmp_path / dtc.WAVES, time, columns)
-    with pytest.raises(MeasurementError, match="0 FREF_DLY edges"):
-        dtc.figures(tmp_path)
+def test_power_is_read_over_the_walk_down():
+    table = dtc.measured(KNOWN)
+    assert table.power * 1e3 == pytest.approx(0.765, abs=1e-9)
+    assert abs(table.power - known.known_power()) > 1e-6
 
 
 # ------------------------------------------------------------------------------
-# Codes
+# Figures and delays of every code
 # ------------------------------------------------------------------------------
+
+def test_figures_name_the_converted_codes():
+    values = dtc.figures(dtc.measured(KNOWN))
+    delays = sorted(name for name in values if name.startswith("dtc_delay_ps_"))
+    assert delays == sorted(f"dtc_delay_ps_{code}" for code in [*range(20), 39])
+    assert values["dtc_delay_ps_13"] == pytest.approx(282.5, abs=1e-6)
+    assert values["dtc_power_mw"] == pytest.approx(0.765, abs=1e-9)
+
+
+def test_figures_refuse_a_folder():
+    with pytest.raises(MeasurementError, match="DtcTable"):
+        dtc.figures(KNOWN)
+
+
+def test_code_delays_measured_where_converted_and_from_the_line_elsewhere(tmp_path):
+    delays = known.known_delays(bows=((39, 5.0 * PS),))
+    every = dtc.code_delays(run_case(tmp_path, delays))
+    assert every.size == 40
+    assert every[:20] / PS == pytest.approx(delays[:20] / PS, abs=1e-6)
+    assert every[20:39] / PS == pytest.approx(150.0 + 10.0 * np.arange(20, 39), abs=1e-6)
+    assert every[39] / PS == pytest.approx(545.0, abs=1e-6)
+
+
+def test_code_delays_refuse_a_code_beyond_the_chain():
+    table = dtc.measured(KNOWN)
+    with pytest.raises(MeasurementError, match="code 39"):
+        dtc.code_delays(table, stages=20)
+
+
+# ------------------------------------------------------------------------------
+# Code order
+# ------------------------------------------------------------------------------
+
+def test_codes_out_of_the_deck_order_fail(tmp_path):
+    swapped = list(known.SHORT)
+    swapped[5], swapped[6] = swapped[6], swapped[5]
+    with pytest.raises(MeasurementError, match="where the deck sets"):
+        run_case(tmp_path, sequence=swapped)
+
 
 def test_missing_code_fails(tmp_path):
-    sequence = [code for code in known.SEQUENCE if code != 7]
-    with pytest.raises(MeasurementError, match="code 7"):
-        run_case(tmp_path, sequence=sequence)
+    with pytest.raises(MeasurementError, match="20 measured edges"):
+        run_case(tmp_path, sequence=[code for code in known.SHORT if code != 7])
 
 
-def test_mid_code_not_held_fails(tmp_path):
-    sequence = [39, *range(40)]
-    with pytest.raises(MeasurementError, match="not held"):
-        run_case(tmp_path, sequence=sequence)
+def test_warm_up_at_another_code_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="warm-up"):
+        run_case(tmp_path, sequence=(19, *known.SHORT[1:]))
 
 
 def test_code_lines_with_two_keys_fail(tmp_path):
@@ -177,63 +202,243 @@ def test_codes_are_read_from_the_lines():
 
 
 # ------------------------------------------------------------------------------
-# Tables
+# Edge pairing
 # ------------------------------------------------------------------------------
 
-def test_missing_table_fails(tmp_path):
+def test_swapped_fref_and_fref_dly_fail(tmp_path):
+    time, columns = known.waves(known.known_delays(), known.SHORT)
+    known.write(tmp_path / dtc.WAVES, time, columns,
+                names=("v(fref_dly)", "v(frefb)", "v(code)", "v(key)", "v(vdd)", "i(vdd)"))
     with pytest.raises(MeasurementError):
-        dtc.figures(tmp_path)
+        dtc.measured(tmp_path)
 
 
-def test_empty_table_fails(tmp_path):
+def test_delay_past_the_next_fref_edge_fails(tmp_path):
+    delays = known.known_delays()
+    delays[5] += known.PERIOD + 3 * NS
+    with pytest.raises(MeasurementError, match="0 FREF_DLY edges"):
+        run_case(tmp_path, delays)
+
+
+def test_pairing_takes_each_edge_own_delayed_edge():
+    reference = np.array([1.0, 9.0, 17.0]) * NS
+    delayed = reference + np.array([0.2, 0.3, 0.4]) * NS
+    assert dtc.pair_edges(reference, delayed, 20 * NS) / PS == pytest.approx([200.0, 300.0, 400.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("delayed", [
+    [1.2, 17.4],                # missing after the second edge
+    [1.2, 9.3, 9.5, 17.4],      # two after the second edge
+    [0.8, 9.3, 17.4],           # one before the first edge
+    [0.8, 1.2, 9.3, 17.4],      # one more before the first edge
+    [1.2, 9.3],                 # none after the last edge
+    [1.2, 17.3, 17.4],          # the second's edge comes past the third
+])
+def test_pairing_refuses_a_missing_or_stray_edge(delayed):
+    with pytest.raises(MeasurementError):
+        dtc.pair_edges(np.array([1.0, 9.0, 17.0]) * NS, np.array(delayed) * NS, 20 * NS)
+
+
+def test_missing_fref_dly_edge_fails(tmp_path):
+    time, columns = known.waves(known.known_delays(), known.SHORT)
+    edge = known.FIRST + 7 * known.PERIOD + known.known_delays()[known.SHORT[7]]
+    columns[1][(time >= edge - 1 * PS) & (time <= edge + known.PERIOD / 4 + 2 * known.RAMP)] = 0.0
+    known.write(tmp_path / dtc.WAVES, time, columns, names=known.NAMES)
+    with pytest.raises(MeasurementError, match="0 FREF_DLY edges"):
+        dtc.measured(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Waveform tables
+# ------------------------------------------------------------------------------
+
+def test_missing_waves_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        dtc.measured(tmp_path)
+
+
+def test_empty_waves_fail(tmp_path):
     (tmp_path / dtc.WAVES).write_text("")
     with pytest.raises(MeasurementError):
-        dtc.figures(tmp_path)
+        dtc.measured(tmp_path)
 
 
-def test_garbled_table_fails(tmp_path):
-    text = (CASES / "dtc_known" / dtc.WAVES).read_text().split("\n")
-    text[300] = text[300].replace("e-", "x-", 1)
+@pytest.mark.parametrize("garble", [
+    lambda line: line.replace("e-", "x-", 1),
+    lambda line: line.replace(line.split()[2], "nan", 1),
+])
+def test_garbled_waves_fail(tmp_path, garble):
+    text = (KNOWN / dtc.WAVES).read_text().split("\n")
+    text[300] = garble(text[300])
     (tmp_path / dtc.WAVES).write_text("\n".join(text))
     with pytest.raises(MeasurementError):
-        dtc.figures(tmp_path)
+        dtc.measured(tmp_path)
 
 
-def test_cut_table_fails(tmp_path):
-    text = (CASES / "dtc_known" / dtc.WAVES).read_text().split("\n")
+def test_waves_with_bytes_that_are_not_utf8_fail(tmp_path):
+    data = (KNOWN / dtc.WAVES).read_bytes()
+    (tmp_path / dtc.WAVES).write_bytes(data[:5000] + b"\xff\xfe" + data[5000:])
+    with pytest.raises(MeasurementError, match="not a text file"):
+        dtc.measured(tmp_path)
+
+
+def test_cut_waves_fail(tmp_path):
+    text = (KNOWN / dtc.WAVES).read_text().split("\n")
     (tmp_path / dtc.WAVES).write_text("\n".join(text[:400]))
     with pytest.raises(MeasurementError):
-        dtc.figures(tmp_path)
+        dtc.measured(tmp_path)
 
 
-def test_table_without_a_column_fails(tmp_path):
-    time, columns = known.waves(known.known_delays())
-    known.write(tmp_path / dtc.WAVES, time, columns[:5], names=("v(fref)", "v(fref_dly)", "v(code)", "v(key)", "v(vdd)"))
+def test_waves_without_a_column_fail(tmp_path):
+    time, columns = known.waves(known.known_delays(), known.SHORT)
+    known.write(tmp_path / dtc.WAVES, time, columns[:5], names=known.NAMES[:5])
     with pytest.raises(MeasurementError, match="i\\(vdd\\)"):
-        dtc.figures(tmp_path)
+        dtc.measured(tmp_path)
+
+
+def test_waves_of_the_earlier_bench_fail(tmp_path):
+    known.write(tmp_path / dtc.WAVES, *known.waves(known.known_delays()))
+    with pytest.raises(MeasurementError, match="frefb"):
+        dtc.measured(tmp_path)
 
 
 def test_supply_that_draws_no_power_fails(tmp_path):
-    time, columns = known.waves(known.known_delays())
+    time, columns = known.waves(known.known_delays(), known.SHORT)
     columns[5] = -columns[5]
-    known.write(tmp_path / dtc.WAVES, time, columns)
+    known.write(tmp_path / dtc.WAVES, time, columns, names=known.NAMES)
     with pytest.raises(MeasurementError, match="no power"):
-        dtc.figures(tmp_path)
+        dtc.measured(tmp_path)
 
+
+# ------------------------------------------------------------------------------
+# Delay table file
+# ------------------------------------------------------------------------------
+
+def test_table_file_reads_back(tmp_path):
+    table = dtc.measured(KNOWN)
+    dtc.write_table(tmp_path, table)
+    again = dtc.read_table(tmp_path)
+    assert list(again.codes) == list(table.codes)
+    assert again.delays / PS == pytest.approx(table.delays / PS, abs=1e-9)
+    for field in ("t0", "step", "top_delay", "range_margin"):
+        assert getattr(again, field) / PS == pytest.approx(getattr(table, field) / PS, abs=1e-9)
+    assert again.inl == pytest.approx(table.inl, abs=1e-9)
+    assert again.power == pytest.approx(table.power, rel=1e-9)
+
+
+def table_lines(tmp_path):
+    dtc.write_table(tmp_path, dtc.measured(KNOWN))
+    return (tmp_path / dtc.TABLE).read_text().split("\n")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        dtc.read_table(tmp_path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:1] + lines[2:], "not a DTC table"),
+    (lambda lines: lines[1:], "not a DTC table"),
+    (lambda lines: [lines[0].replace("power_w", "power")] + lines[1:], "not a DTC table"),
+    (lambda lines: lines[:5] + [lines[5].split()[0]] + lines[6:], "one code and one delay"),
+    (lambda lines: lines[:5] + [lines[5].split()[0] + " nan"] + lines[6:], "not finite"),
+    (lambda lines: lines[:5] + [lines[5].replace("e-", "x-")] + lines[6:], "not a number"),
+    (lambda lines: lines[:9] + lines[10:], "no delay for DTC code 7"),
+    (lambda lines: lines + [lines[9]], "twice"),
+    (lambda lines: lines[:5] + [lines[5].split()[0] + " -1e-10"] + lines[6:], "not positive"),
+    (lambda lines: [lines[0].split()[0] + " 0"] + lines[1:], "no supply power"),
+    (lambda lines: lines[:2], "not a DTC table"),
+])
+def test_garbled_table_fails(tmp_path, edit, message):
+    lines = table_lines(tmp_path)
+    (tmp_path / dtc.TABLE).write_text("\n".join(edit(lines)))
+    with pytest.raises(MeasurementError, match=message):
+        dtc.read_table(tmp_path)
+
+
+def test_table_with_bytes_that_are_not_utf8_fails(tmp_path):
+    lines = table_lines(tmp_path)
+    (tmp_path / dtc.TABLE).write_bytes("\n".join(lines).encode() + b"\n7 \xff\n")
+    with pytest.raises(MeasurementError, match="not a text file"):
+        dtc.read_table(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Full sweep
+# ------------------------------------------------------------------------------
+
+def sweep_delays(tmp_path, shifts):
+    delays = known.known_delays()
+    for code, shift in shifts:
+        delays[code] += shift
+    write_case(tmp_path, delays, sequence=known.SWEEP)
+    return dtc.sweep_delays(tmp_path)
+
+
+# The larger difference is tried on either side of the smaller one and with
+# either sign. Code 25 is not in the short table, so its shift is not counted.
+@pytest.mark.parametrize("shifts, worst", [
+    (((5, 0.3 * PS), (12, -0.7 * PS), (25, 9.0 * PS)), 0.7),
+    (((5, -0.7 * PS), (12, 0.3 * PS), (25, 9.0 * PS)), 0.7),
+    (((5, 0.7 * PS), (12, -0.3 * PS), (25, -9.0 * PS)), 0.7),
+    (((39, -1.5 * PS), (0, 0.2 * PS)), 1.5),
+])
+def test_sweep_difference_in_both_orders(tmp_path, shifts, worst):
+    values = dtc.sweep_figures(dtc.measured(KNOWN), sweep_delays(tmp_path, shifts))
+    assert values["dtc_sweep_delay_diff_ps"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_sweep_transfer_is_end_point(tmp_path):
+    values = dtc.sweep_figures(dtc.measured(KNOWN), sweep_delays(tmp_path, ((39, 3.9 * PS),)))
+    assert values["dtc_sweep_range_ps"] == pytest.approx(393.9, abs=1e-6)
+    assert values["dtc_sweep_step_ps"] == pytest.approx(10.1, abs=1e-6)
+
+
+def test_sweep_in_another_order_fails(tmp_path):
+    write_case(tmp_path, sequence=known.SHORT)
+    with pytest.raises(MeasurementError, match="where the deck sets"):
+        dtc.sweep_delays(tmp_path)
+
+
+def test_sweep_shorter_than_the_table_fails():
+    with pytest.raises(MeasurementError, match="code 39"):
+        dtc.sweep_figures(dtc.measured(KNOWN), known.known_delays()[:30])
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 def test_main_prints_figures(capsys):
-    assert dtc.main([str(CASES / "dtc_known")]) == 0
+    assert dtc.main([str(KNOWN)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "dtc_step_ps = 10" in lines
-    assert len(lines) == 9 + 40
+    assert "dtc_delay_ps_39 = 540" in lines
+    assert len(lines) == 9 + 21
 
 
-def test_main_fails_on_missing_table(tmp_path, capsys):
+def test_main_fails_on_missing_waves(tmp_path, capsys):
     assert dtc.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().out.startswith("Error:")
 
 
-def test_first_edge_is_paired_but_not_measured(tmp_path):
-    values = run_case(tmp_path, warm_delay=700 * PS)
-    assert values["dtc_delay_ps_39"] == pytest.approx(540.0, abs=1e-6)
-    with pytest.raises(MeasurementError, match="FREF edge 0"):
-        run_case(tmp_path, warm_delay=known.PERIOD + 1 * NS)
+# ------------------------------------------------------------------------------
+# Reference buffer
+# ------------------------------------------------------------------------------
+
+def test_buffer_delay_from_its_input_to_the_dtc_pin(tmp_path):
+    time, columns = known.waves(known.known_delays(), known.SHORT, buffer=75 * PS)
+    known.write(tmp_path / dtc.WAVES, time, columns, names=("v(fref)", *known.NAMES))
+    assert dtc.buffer_delay(tmp_path) / PS == pytest.approx(75.0, abs=1e-6)
+    assert dtc.measured(tmp_path).top_delay / PS == pytest.approx(540.0, abs=1e-6)
+
+
+def test_buffer_with_swapped_ends_fails(tmp_path):
+    time, columns = known.waves(known.known_delays(), known.SHORT, buffer=75 * PS)
+    known.write(tmp_path / dtc.WAVES, time, columns, names=("v(frefb)", "v(fref)", *known.NAMES[1:]))
+    with pytest.raises(MeasurementError, match="own DTC input edge"):
+        dtc.buffer_delay(tmp_path)
+
+
+def test_buffer_without_its_input_fails():
+    with pytest.raises(MeasurementError, match="v\\(fref\\)"):
+        dtc.buffer_delay(KNOWN)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from arlinq import fit, settle
+from arlinq import counter, fit, settle, tables
 from arlinq.measure import MeasurementError
 from arlinq.model import agreement
 
@@ -97,7 +97,7 @@ def test_relative_takes_the_final_mean():
 # Model from a settling fit
 # ------------------------------------------------------------------------------
 
-TABLE = fit.GateTable(np.array([-17.0, 0.0, 20.0, 60.0, 150.0]) * PS, np.array([176.0, 120.0, 80.0, 70.0, 66.0]) * PS)
+TABLE = counter.GateTable(np.array([-17.0, 0.0, 20.0, 60.0, 150.0]) * PS, np.array([176.0, 120.0, 80.0, 70.0, 66.0]) * PS)
 
 
 def fitted_corner(gain=9.3):
@@ -105,11 +105,12 @@ def fitted_corner(gain=9.3):
     dtc = fit.DtcFit(450 * PS, period / gain, 0.0)
     tdc = fit.TdcFit(4 * PS, 85 * PS, 12)
     delays = dtc.t0 + dtc.step * np.arange(fit.DTC_STAGES)
-    phase = fit.PhaseFit(dtc, tdc, 44 * PS, delays, np.arange(fit.DTC_STAGES), tdc.offset + tdc.lsb * np.arange(16))
-    clock = fit.ClockFit(6.28e9, 244 * PS, 66 * PS, 246 * PS, 411 * PS, TABLE, -17 * PS, -11 * PS)
+    phase = tables.PhaseFit(dtc, tdc, 44 * PS, delays, np.arange(fit.DTC_STAGES), tdc.offset + tdc.lsb * np.arange(16))
+    clock = counter.CounterTable(6.28e9, 244 * PS, 66 * PS, 246 * PS, 411 * PS, TABLE, -17 * PS, -11 * PS,
+                                 95 * PS, 120 * PS, None, None)
     fine = fit.FineFit(6.2469e9, 0.42e6, 2e6)
     local = fit.FineLocal(85, 2 * fit.FCW * fit.F_REF - 0.15e6, 0.40e6)
-    return fit.Fit(23, {23: 6.2988e9}, 35.7e6, fine, clock, phase, fit.presets(fine, dtc, tdc), local)
+    return tables.Fit(23, {23: 6.2988e9}, 35.7e6, fine, clock, phase, fit.presets(fine, dtc, tdc), local)
 
 
 def test_parameters_reproduce_the_behavioural_dco():

@@ -207,13 +207,19 @@ def test_intake_reads_the_known_folder():
     assert parameters.band_low == pytest.approx(known.BAND_LOW, rel=1e-12)
     assert parameters.band_high == pytest.approx(known.BAND_HIGH, rel=1e-12)
     assert parameters.fine_band == known.STEP_BAND
-    assert parameters.fine_frequencies == pytest.approx(known.step_frequencies(), rel=1e-12)
-    assert parameters.dtc_delays == pytest.approx(known.dtc_delays(), abs=1e-3 * PS)
-    assert parameters.tdc_thresholds == pytest.approx(known.tdc_thresholds(), abs=1e-3 * PS)
-    assert parameters.stop_delay == pytest.approx(known.STOP_DELAY_PS * PS)
+    np.testing.assert_array_equal(parameters.fine_codes, [0, *known.STEP_CODES, 255])
+    assert parameters.fine_frequencies[1:-1] == pytest.approx(known.step_frequencies(), rel=1e-12)
+    assert parameters.fine_frequencies[0] == pytest.approx(known.BAND_LOW[known.STEP_BAND], rel=1e-12)
+    assert parameters.fine_frequencies[-1] == pytest.approx(known.BAND_HIGH[known.STEP_BAND], rel=1e-12)
+    converted = known.DTC_CODES
+    assert parameters.dtc_delays[converted] / PS == pytest.approx(known.dtc_delays() / PS, abs=1e-6)
+    line = np.polyfit(converted[:20], known.dtc_delays()[:20], 1)
+    assert parameters.dtc_delays[25] / PS == pytest.approx(np.polyval(line, 25) / PS, abs=1e-6)
+    assert parameters.tdc_thresholds / PS == pytest.approx(known.tdc_thresholds() / PS, abs=1e-6)
+    assert parameters.stop_delay / PS == pytest.approx(known.STOP_DELAY_PS, abs=1e-9)
     assert parameters.fine_lsb == pytest.approx(114e6 / 255)
-    assert parameters.tdc_lsb == pytest.approx(5 * PS)
-    assert parameters.dtc_step == pytest.approx(30 * PS)
+    assert parameters.tdc_lsb / PS == pytest.approx(5.0, abs=1e-9)
+    assert parameters.dtc_step / PS == pytest.approx(30.0, abs=0.2)
 
 
 @pytest.fixture
@@ -221,8 +227,8 @@ def blocks_copy(tmp_path):
     return Path(shutil.copytree(BLOCKS, tmp_path / "blocks"))
 
 
-@pytest.mark.parametrize("path", ["dco/dco_codes.txt", "dco/dco_run0.txt", "dtc/dtc_wave.txt",
-                                  "tdc/tdc_fine.txt", "tdc/tdc_sweep.txt"])
+@pytest.mark.parametrize("path", ["dco/dco_table.txt", "dtc/dtc_table.txt", "tdc/tdc_table.txt",
+                                  "counter/counter_table.txt"])
 def test_missing_table_is_refused(blocks_copy, path):
     (blocks_copy / path).unlink()
     with pytest.raises(MeasurementError):
@@ -235,11 +241,23 @@ def test_missing_bench_folder_is_refused(blocks_copy):
         analog.parameters_from_blocks(blocks_copy)
 
 
+def test_band_table_without_both_ends_is_refused(blocks_copy):
+    path = blocks_copy / "dco" / "dco_table.txt"
+    lines = path.read_text().splitlines()
+    row = next(index for index, line in enumerate(lines) if line.split()[:1] == ["7"])
+    words = lines[row].split()
+    words[2] = "nan"
+    lines[row] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="both ends"):
+        analog.parameters_from_blocks(blocks_copy)
+
+
 @pytest.mark.parametrize("path, old, new", [
-    ("dco/dco_codes.txt", "0 1 3 255", "0 1 3 2x5"),
-    ("dco/dco_codes.txt", "0 2 14 128", "0 2 15 128"),
-    ("tdc/tdc_sweep.txt", "1.2 ", "-1.2 "),
-    ("dtc/dtc_wave.txt", "1.200000000000e+00", "1.2e+00 nan"),
+    ("dco/dco_table.txt", "band = 14", "band = 1x4"),
+    ("tdc/tdc_table.txt", "threshold_9 ", "threshold_99 "),
+    ("counter/counter_table.txt", "gate ", "gait "),
+    ("dtc/dtc_table.txt", "e-10", "e-10 nan"),
 ])
 def test_garbled_table_is_refused(blocks_copy, path, old, new):
     text = (blocks_copy / path).read_text()
@@ -249,22 +267,9 @@ def test_garbled_table_is_refused(blocks_copy, path, old, new):
         analog.parameters_from_blocks(blocks_copy)
 
 
-def test_stop_delay_falls_back_to_the_argument(blocks_copy):
-    log = blocks_copy / "counter" / "counter.log"
-    log.write_text("\n".join(line for line in log.read_text().splitlines() if "stop_delay" not in line))
-    with pytest.raises(MeasurementError, match="stop"):
-        analog.parameters_from_blocks(blocks_copy)
-    assert analog.parameters_from_blocks(blocks_copy, stop_delay=55 * PS).stop_delay == 55 * PS
-
-
-def test_printed_stop_delay_wins_over_the_argument():
-    assert analog.parameters_from_blocks(BLOCKS, stop_delay=55 * PS).stop_delay == pytest.approx(42.5 * PS)
-
-
-def test_failed_stop_gate_is_refused(blocks_copy):
-    log = blocks_copy / "counter" / "counter.log"
-    log.write_text(log.read_text().replace("counter_stop_ok = 1", "counter_stop_ok = 0"))
-    with pytest.raises(MeasurementError, match="stop gate"):
+def test_table_that_is_not_text_is_refused(blocks_copy):
+    (blocks_copy / "counter" / "counter_table.txt").write_bytes(b"frequency \xff\xfe\n")
+    with pytest.raises(MeasurementError):
         analog.parameters_from_blocks(blocks_copy)
 
 

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .. import fit, measure
+from .. import counter, fit, measure
 from ..measure import MeasurementError
 from . import analog, loop
 from .logic import LogicSettings
@@ -99,7 +99,7 @@ def parameters(fitted, presets, lock_lead):
         band_low=low, band_high=high, fine_codes=[0, analog.dco.FINE_TOP],
         fine_frequencies=[low[band], high[band]], fine_band=band,
         dtc_delays=phase.dtc_delays, tdc_thresholds=phase.tdc_thresholds,
-        stop_delay=float(fit.table_delay(clock.table, lock_lead)),
+        stop_delay=float(counter.table_delay(clock.table, lock_lead)),
         divider_delay=_given(presets["DIV_DELAY_PS"]) * 1e-12, reference_hz=1.0 / fit.REF_PERIOD,
         boundary=clock.boundary, aperture=clock.aperture)
 

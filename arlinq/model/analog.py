@@ -9,7 +9,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .. import dco, dtc, measure, ngspice, tdc
+from .. import counter, dco, dtc, measure, tdc
 from ..measure import MeasurementError
 
 REFERENCE_HZ  = 125e6
@@ -19,9 +19,6 @@ TDC_LEVELS    = tdc.CODES
 TDC_MID       = 8
 COUNT_MODULUS = measure.JOHNSON_MODULUS
 
-COUNTER_LOG   = "counter.log"
-STOP_FIGURE   = "counter_stop_delay_ps"
-STOP_CHECK    = "counter_stop_ok"
 BLOCKS        = ("dco", "dtc", "tdc", "counter")
 
 
@@ -125,90 +122,53 @@ class AnalogParameters:
 # ------------------------------------------------------------------------------
 
 def dco_tables(folder):
-    """Band table and single fine steps of a finished DCO bench folder, as arrays."""
-    folder = Path(folder)
-    codes = dco.read_codes(folder / dco.CODES_FILE)
-    sweep, band, fine = codes["sweep"], codes["band"], codes["fine"]
-    if not np.all(np.isin(sweep, (dco.BAND_SWEEP, dco.FINE_SWEEP))):
-        raise MeasurementError(f"{dco.CODES_FILE}: sweep must be {dco.BAND_SWEEP} or {dco.FINE_SWEEP}")
+    """Band table and fine runs of a DCO table, with the band ends at FINE 0 and 255.
 
-    frequency = np.empty(sweep.size)
-    for transient in np.unique(codes["transient"]).astype(int):
-        waves = measure.read_wrdata(folder / dco.WAVE_FILE.format(transient))
-        for row in np.flatnonzero(codes["transient"] == transient):
-            frequency[row] = dco.measure_segment(waves, codes["start"][row], codes["stop"][row],
-                                                 int(codes["periods"][row])).frequency
-
-    low, high = np.empty(dco.BANDS), np.empty(dco.BANDS)
-    for number in range(dco.BANDS):
-        on_band = (sweep == dco.BAND_SWEEP) & (band == number)
-        low[number] = frequency[dco._one(on_band & (fine == 0), f"band {number} at FINE 0")]
-        high[number] = frequency[dco._one(on_band & (fine == dco.FINE_TOP), f"band {number} at FINE {dco.FINE_TOP}")]
-
-    rows = [dco._one((sweep == dco.FINE_SWEEP) & (fine == code), f"the fine step code {code}") for code in dco.STEP_CODES]
-    used = sorted(set(band[rows].astype(int)))
-    if len(used) != 1:
-        raise MeasurementError(f"the fine steps ran in bands {used}, not in one band")
-    steps = frequency[rows]
-    if not np.all(np.isfinite(low)) or not np.all(np.isfinite(high)) or not np.all(np.isfinite(steps)):
-        raise MeasurementError(f"{folder}: a DCO segment holds too few periods (a failed run)")
-    return low, high, np.array(dco.STEP_CODES, dtype=float), steps, used[0]
+    The fine runs lie 16 codes either side of the preset in the preset band, so the model's
+    fine shape between them is the bank's own, and a chord from the band ends elsewhere.
+    """
+    table = dco.read_table(folder)
+    low, high = np.asarray(table.band_low, dtype=float), np.asarray(table.band_high, dtype=float)
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasurementError(f"{folder}: the DCO table does not hold both ends of every band")
+    band = int(table.band)
+    points = {0: low[band], dco.FINE_TOP: high[band]}
+    points.update({int(code): float(frequency) for code, frequency in zip(table.fine_codes, table.fine_frequencies)})
+    codes = np.array(sorted(points), dtype=float)
+    return low, high, codes, np.array([points[int(code)] for code in codes]), band
 
 
 def dtc_delays(folder):
-    """Delay of every DTC code, from the DTC bench's own figures."""
-    values = dtc.figures(folder)
-    return np.array([values[f"dtc_delay_ps_{code}"] for code in range(DTC_STAGES)]) * 1e-12
+    """Delay of every DTC code, converted or from the line through codes 0 to 19."""
+    return dtc.code_delays(dtc.read_table(folder), DTC_STAGES)
 
 
 def tdc_thresholds(folder):
-    """START to STOP delay at which each TDC level from 1 to 16 is reached."""
-    folder = Path(folder)
-    settings = tdc.read_settings(folder / tdc.SWEEP)
-    waveforms = measure.read_wrdata(folder / tdc.WAVEFORMS)
-    found = tdc.conversions(waveforms, settings)
-    fit = tdc.transfer(found.delays, found.codes)
-    if not fit.monotonic:
-        raise MeasurementError(f"{folder}: the TDC transfer is not monotonic")
-    return fit.edges
+    """START to STOP interval at which each TDC level from 1 to 16 is reached."""
+    return np.asarray(tdc.read_table(folder).thresholds, dtype=float)
 
 
 def counter_stop_delay(folder):
-    """The stop-gate delay printed by the counter bench, or None when its log has none."""
-    path = Path(folder) / COUNTER_LOG
-    if not path.is_file():
-        return None
-    values = ngspice.figures(path.read_text(errors="replace"))
-    if STOP_FIGURE not in values:
-        return None
-    if values.get(STOP_CHECK, 1.0) != 1.0:
-        raise MeasurementError(f"{path}: the stop gate failed its own check ({STOP_CHECK} = {values[STOP_CHECK]:g})")
-    delay = values[STOP_FIGURE] * 1e-12
+    """CK rise to CK_TDC at the largest lead of the counter's sweep."""
+    delay = float(counter.read_table(folder).gate)
     if not (math.isfinite(delay) and delay >= 0):
-        raise MeasurementError(f"{path}: {STOP_FIGURE} = {values[STOP_FIGURE]} is no delay")
+        raise MeasurementError(f"{folder}: stop-gate delay {delay} s is no delay")
     return delay
 
 
-def parameters_from_blocks(folder, stop_delay=None, divider_delay=DIVIDER_DELAY, reference_hz=REFERENCE_HZ,
+def parameters_from_blocks(folder, divider_delay=DIVIDER_DELAY, reference_hz=REFERENCE_HZ,
                            boundary=0.0, aperture=0.0):
-    """Parameters from a finished blocks bench folder with subfolders dco, dtc, tdc and counter.
-
-    The stop-gate delay comes from the counter bench's log. The stop_delay argument (seconds)
-    is used only when that log prints no figure.
-    """
+    """Parameters from a finished blocks bench folder with subfolders dco, dtc, tdc and counter."""
     folder = Path(folder)
     missing = [name for name in BLOCKS if not (folder / name).is_dir()]
     if missing:
-        raise MeasurementError(f"{folder}: no {', '.join(missing)} bench folder")
+        raise MeasurementError(f"{folder}: no {', '.join(missing)} table folder")
 
     low, high, codes, steps, band = dco_tables(folder / "dco")
-    printed = counter_stop_delay(folder / "counter")
-    if printed is None and stop_delay is None:
-        raise MeasurementError(f"{folder / 'counter' / COUNTER_LOG}: no {STOP_FIGURE}, and no stop delay was given")
     return AnalogParameters(
         band_low=low, band_high=high, fine_codes=codes, fine_frequencies=steps, fine_band=band,
         dtc_delays=dtc_delays(folder / "dtc"), tdc_thresholds=tdc_thresholds(folder / "tdc"),
-        stop_delay=printed if printed is not None else stop_delay, divider_delay=divider_delay,
+        stop_delay=counter_stop_delay(folder / "counter"), divider_delay=divider_delay,
         reference_hz=reference_hz, boundary=boundary, aperture=aperture)
 
 

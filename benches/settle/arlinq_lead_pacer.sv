@@ -9,7 +9,8 @@ module arlinq_lead_pacer #(
     parameter int  TESTS        = 10,
     parameter real DELAY_PS     = 120.0,    // first guess of the drive to FREF_DLY delay
     parameter real HIGH_CYCLES  = 2.0,
-    parameter int  SPACING      = 4         // CK periods from one test to the next
+    parameter int  SPACING      = 4,        // CK periods from one test to the next
+    parameter      LEADS        = ""        // file of leads in ps, one a test in run order
 ) (
     input  logic [1:0] in_vec,    // ck fref_dly, at the counter pins
     output logic [1:0] out_vec    // fref_dly drive, start drive
@@ -57,6 +58,25 @@ module arlinq_lead_pacer #(
         return (test % 2 == 0) ? TESTS - 1 - test / 2 : (test - 1) / 2;
     endfunction
 
+    // leads from the file, when one is given
+    real listed [0:TESTS-1];
+
+    task automatic read_leads;
+        int file;
+        int found;
+        file = $fopen(LEADS, "r");
+        if (file == 0) $fatal(1, "lead pacer: cannot open %s", LEADS);
+        for (int test = 0; test < TESTS; test++) begin
+            found = $fscanf(file, "%f", listed[test]);
+            if (found != 1) $fatal(1, "lead pacer: %s holds fewer than %0d leads", LEADS, TESTS);
+        end
+        $fclose(file);
+    endtask
+
+    function automatic real lead_at(input int test);
+        return (LEADS == "") ? lead_of(order_of(test)) : listed[test];
+    endfunction
+
     // FREF_DLY rises at a lead before a CK rise that is predicted from the
     // last rise and the period. A first pulse, a quarter period ahead of a CK
     // rise, measures the drive to FREF_DLY delay, and every test measures it
@@ -81,19 +101,29 @@ module arlinq_lead_pacer #(
         start = 1'b0;
     endtask
 
+    // The drive to FREF_DLY delay is a few ps shorter when FREF_DLY rises
+    // with CK high, so tests from a file keep one estimate for each CK level.
+    function automatic int side_of(input real lead);
+        return (LEADS != "" && lead < 0.0) ? 1 : 0;
+    endfunction
+
     initial begin : pace
-        real delay;
+        real delay [0:1];
         real target;
-        delay = DELAY_PS;
+        real lead;
+        delay[0] = DELAY_PS;
+        if (LEADS != "") read_leads();
         #(FIRST_PS - 4.0 * 320.0);
         drive = 1'b0;
         start = 1'b0;
         wait (rises >= 5);
-        target = FIRST_PS + 0.5 * period + delay;
-        raise(0.25 * period, target, delay);
+        target = FIRST_PS + 0.5 * period + delay[0];
+        raise(0.25 * period, target, delay[0]);
+        delay[1] = delay[0];
         for (int test = 0; test < TESTS; test++) begin
+            lead   = lead_at(test);
             target = target + SPACING * period;
-            raise(lead_of(order_of(test)), target, delay);
+            raise(lead, target, delay[side_of(lead)]);
         end
     end
 

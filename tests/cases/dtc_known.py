@@ -6,7 +6,8 @@
 
 Run it from the work tree (.venv/bin/python tests/cases/dtc_known.py) after a change here.
 Every signal is piecewise linear on the written time points, so every crossing and every
-average is exact.
+average is exact. The defaults of waves and write keep the layout of the earlier all-code
+bench, which the model's case folder still uses.
 """
 
 from pathlib import Path
@@ -26,8 +27,13 @@ BASE      = 0.5e-3           # A drawn at every time
 KICK      = 0.1e-3           # A for each line of the code, during KICK_TIME after FREF
 KICK_TIME = 1e-9
 
-# a first edge that is not measured, then code 20 converted twice, as in the bench
+# a first edge that is not measured, then code 20 converted twice, as in the earlier bench
 SEQUENCE = (39, *range(0, 21), 20, *range(21, 40))
+
+# the short deck and the full sweep, each after a warm-up edge at code 39
+SHORT = (39, 39, *range(19, -1, -1))
+SWEEP = (39, *range(40))
+NAMES = ("v(frefb)", "v(fref_dly)", "v(code)", "v(key)", "v(vdd)", "i(vdd)")
 WARM_DELAY = 900e-12
 HERE = Path(__file__).resolve().parent
 
@@ -57,8 +63,11 @@ def _steps(changes, ramp, levels, first):
     return points
 
 
-def waves(delays, sequence=SEQUENCE, stop=None, key_fault=None, warm_delay=WARM_DELAY):
-    """Time and the bench's columns for the given delays of codes 0 to 39."""
+def waves(delays, sequence=SEQUENCE, stop=None, key_fault=None, warm_delay=WARM_DELAY, buffer=None):
+    """Time and the bench's columns for the given delays of codes 0 to 39.
+
+    With buffer given, a first column holds the reference that many seconds earlier.
+    """
     sequence = list(sequence)
     edges = FIRST + PERIOD * np.arange(len(sequence))
     changes = edges - PERIOD / 2
@@ -75,6 +84,8 @@ def waves(delays, sequence=SEQUENCE, stop=None, key_fault=None, warm_delay=WARM_
     current = _pulses(edges, KICK_TIME, 10e-12, [-BASE - KICK * (value + 1) for value in sequence], -BASE)
 
     signals = [reference, late, code, key, [(0.0, VDD)], current]
+    if buffer is not None:
+        signals.insert(0, _pulses(edges - buffer, PERIOD / 2, RAMP, [VDD] * len(edges)))
     corners = np.concatenate([[time for time, _ in signal] for signal in signals] + [[stop]])
     grid = np.unique(np.concatenate((corners, np.linspace(0.0, stop, 201))))
     grid = grid[grid <= stop]
@@ -100,5 +111,10 @@ def known_power():
     return VDD * (BASE + KICK * 21 * KICK_TIME / PERIOD)
 
 
+def known_walk_power():
+    """Power in W over the periods of codes 19 down to 1, whose lines number 20 down to 2."""
+    return VDD * (BASE + KICK * np.mean(np.arange(2, 21)) * KICK_TIME / PERIOD)
+
+
 if __name__ == "__main__":
-    write(HERE / "dtc_known" / "dtc_wave.txt", *waves(known_delays()))
+    write(HERE / "dtc_known" / "dtc_wave.txt", *waves(known_delays(), SHORT), names=NAMES)

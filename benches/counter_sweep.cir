@@ -1,6 +1,6 @@
-counter testbench
+counter sweep testbench
 * ==============================================================================
-* counter.cir : Johnson count, early flag, stop gate and watchdog
+* counter_sweep.cir : 3.5 GHz count, early flag, stop gate and watchdog
 * ==============================================================================
 
 * ------------------------------------------------------------------------------

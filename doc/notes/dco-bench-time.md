@@ -2,21 +2,24 @@
 
 ## 1 Testbench
 
-The DCO testbench runs 70 transients, each from its own operating point with the codes applied through the 1 kOhm control sources: every band at FINE 0 and 255, then FINE 0, 1, 127, 128, 254 and 255 in the first band whose fine range reaches 6.25 GHz. The start-up gain still comes from the operating point and AC sweep at the start of the deck, which prints `dco_startup_gain`. Every other figure is computed by `arlinq.dco` from the tables that the deck writes into its run folder.
+The DCO testbench is the DCO characterisation with every band (note "DCO Characterisation"). It runs 74 transients at most, each from its own operating point with the codes applied through the 1 kOhm control sources: every band at FINE 0 and 255, then the fine window of five codes around the preset, run a second time when the preset moves. The start-up gain comes from the operating point and AC sweep ahead of the first transient, which write a table of their own. Every figure is computed by `arlinq.dco` from the tables that the deck writes into its run folder.
 
 | File | Contents |
 |---|---|
-| dco_codes.txt | one row a run: transient, sweep (1 band, 2 fine step), band, fine, window start, run stop, periods counted |
-| dco_runN.txt | wrdata of run N: TANKP, TANKN, VDD_DCO, I(VDCO) and the 27 nodes of the stress pairs |
+| dco_codes.txt | one row a run: transient, sweep (1 band, 2 fine), band, fine, window start, run stop, periods counted |
+| dco_runN.txt | wrdata of run N: TANKP, TANKN, VDD_DCO, I(VDCO), the BAND lines and the 27 nodes of the stress pairs |
+| dco_startup.txt | AC sweep at BAND 0, FINE 0: frequency, real and imaginary part of TANKP - TANKN, gm of one core device |
 
-The frequency of a run is the mean over the given number of periods of TANKP - TANKN from its first rising zero crossing after 1.2 ns. Swing and supply power are taken from 1.2 ns to the run stop, and stress over the whole run. `.venv/bin/python -m arlinq.dco FOLDER` prints the figures of a finished folder.
+The frequency of a run is the mean over the given number of periods of TANKP - TANKN from its first rising zero crossing after 1.2 ns. Swing and supply power are taken from 1.2 ns to the run stop, and stress over the whole run.
+
+Sections 2 to 6 record how these settings were chosen for the earlier testbench of 70 transients, which ran single fine steps at FINE 0, 1, 127, 128, 254 and 255 in place of the fine window and printed the start-up gain from ngspice control code.
 
 The run windows are given below.
 
 | Runs | Window | Run stop |
 |---|---|---|
 | band runs (64) | 10 periods | 3.3 ns |
-| single steps (6) | 20 periods, equal for both codes of a step | 4.8 ns |
+| fine runs (5 or 10) | 20 periods | 4.8 ns |
 
 ## 2 Codes Stepped in One Transient
 

@@ -2,7 +2,9 @@
 
 ## 1 Design
 
-The DTC testbench benches/dtc.cir converts every code in one transient. FREF runs at 125 MHz, and the EK and EB lines change at each FREF falling edge, 4 ns ahead of the rising edge that they set, as the logic drives them. Each line is a PWL source with 100 ps ramps behind 5 kOhm, and FREF_DLY carries the 20 fF and 10 fF loads of the TDC START input and the counter, as before. The codes rise from 0 to 39 in single steps. Code 20 is held for two edges so that one whole reference period at a mid code carries no code change, and the supply power is averaged over that period, from 0.5 ns before the first of the two edges. The run takes 42 FREF edges and the first one, at code 39, is not measured (section 3).
+This note describes the all-code testbench of the first cut. CI now runs the short characterisation of codes 0 to 19 and 39 (note on the DTC short characterisation), and the all-code program survives as the full sweep benches/dtc_sweep.cir, with the drivers and loads of the loop runs.
+
+The DTC testbench benches/dtc.cir converted every code in one transient. FREF runs at 125 MHz, and the EK and EB lines change at each FREF falling edge, 4 ns ahead of the rising edge that they set, as the logic drives them. Each line is a PWL source with 100 ps ramps behind 5 kOhm, and FREF_DLY carries the 20 fF and 10 fF loads of the TDC START input and the counter, as before. The codes rise from 0 to 39 in single steps. Code 20 is held for two edges so that one whole reference period at a mid code carries no code change, and the supply power is averaged over that period, from 0.5 ns before the first of the two edges. The run takes 42 FREF edges and the first one, at code 39, is not measured (section 3).
 
 Two behavioural sources count the EB and EK lines that are high. arlinq/dtc.py reads them at each FREF edge to name the code that the edge converts, so a code that the testbench never applies is reported as missing. The same module pairs each FREF edge with the single FREF_DLY edge that follows it before the next FREF edge and computes every figure. A reference period with no FREF_DLY edge or with two of them (a false edge from a code change, for example) stops the run.
 

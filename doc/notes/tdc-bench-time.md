@@ -2,7 +2,9 @@
 
 ## 1 Design
 
-The TDC testbench (benches/tdc.cir) runs two passes in one deck and writes tables. The figures come from arlinq/tdc.py, which reads those tables.
+This note describes the two-pass transfer testbench that the blocks bench ran until the short characterisation replaced it in CI (note on the TDC short characterisation). Its fine pass survives as the full sweep benches/tdc_sweep.cir, which takes its range from the short thresholds instead of a coarse pass and has the drivers and loads of the loop runs.
+
+The TDC testbench (benches/tdc.cir) ran two passes in one deck and wrote tables. The figures come from arlinq/tdc.py, which reads those tables.
 
 The coarse pass sets STOP from 40 ps to 280 ps behind START in 10 ps steps, one way up, one conversion every 2 ns. The control code reads the thermometer count of each conversion and takes the grid point below the lowest nonzero conversion and the grid point above the highest conversion short of full scale, each widened by 3 ps, as the fine range. This is the range that the previous two-way coarse pass gave, whose union grid was also 10 ps.
 
