@@ -376,12 +376,7 @@ def write_table(folder, table):
 def read_table(folder):
     """The table that write_table left in folder, rebuilt and checked."""
     path = Path(folder) / TABLE_FILE
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
+    text = measure.read_text(path)
 
     lines = [line.split() for line in text.splitlines() if line.strip()]
     scalars = {}
@@ -486,6 +481,4 @@ def sweep(folder, corner=None, fcw=fit.FCW):
     result = {**{f"{name}_sweep" if name in found else name: value for name, value in printed.items()},
               **found,
               "counter_stop_delay_difference_ps": printed["counter_stop_delay_ps"] - found["counter_stop_delay_ps"]}
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
     return result

@@ -876,6 +876,7 @@ def main(argv=None):
     parser.add_argument("corner", nargs="?", default="tt")
     parser.add_argument("--dir")
     arguments = parser.parse_args(argv)
+    ngspice.normal_priority()
 
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     corner = None if signoff else ngspice.corners()[arguments.corner]

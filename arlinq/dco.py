@@ -111,24 +111,9 @@ DIVIDER = ("v(ip)", "v(in)")
 # Tables
 # ------------------------------------------------------------------------------
 
-def _text(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such table was written")
-    try:
-        return path.read_text()
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
-
-
-def _columns(path, columns):
-    _text(path)
-    return measure.read_columns(path, columns)
-
-
 def read_codes(path):
     """The code segments of a deck: one row a segment, columns CODE_COLUMNS."""
-    columns = _columns(path, CODE_COLUMNS)
+    columns = measure.read_columns(path, CODE_COLUMNS)
     table = np.column_stack([columns[name] for name in CODE_COLUMNS])
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: NaN or infinite value")
@@ -271,7 +256,7 @@ def startup_gain(path):
     The gain is (gm/2) / (Re Y + gm/2) at the first zero of Im Y, where Y is the
     differential admittance of coil, banks, load and core and gm is one core device.
     """
-    columns = _columns(path, STARTUP_COLUMNS)
+    columns = measure.read_columns(path, STARTUP_COLUMNS)
     for name, values in columns.items():
         if not np.all(np.isfinite(values)):
             raise MeasurementError(f"{path}: NaN or infinite value in {name}")
@@ -647,7 +632,7 @@ def _numbers(path, row, width):
 def read_table(folder):
     """The DcoTable that characterise wrote into folder."""
     path = Path(folder) / TABLE_FILE
-    lines = [line.split() for line in _text(path).splitlines() if line.strip()]
+    lines = [line.split() for line in measure.read_text(path).splitlines() if line.strip()]
     scalars = {}
     for row in lines[:len(SCALARS)]:
         if len(row) != 3 or row[1] != "=":

@@ -241,13 +241,7 @@ def write_table(folder, table):
 def read_table(folder):
     """The DtcTable that characterise wrote in folder."""
     path = Path(folder) / TABLE
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
-    rows = [line.split() for line in text.splitlines() if line.strip()]
+    rows = [line.split() for line in measure.read_text(path).splitlines() if line.strip()]
     if len(rows) < 3 or len(rows[0]) != 2 or rows[0][0] != "power_w" or rows[1] != ["code", "delay_s"]:
         raise MeasurementError(f"{path}: not a DTC table (a power_w line, then a code delay_s header)")
     if any(len(row) != 2 for row in rows[2:]):

@@ -43,6 +43,17 @@ class Waveforms(NamedTuple):
         return self.values[self.names.index(name)]
 
 
+def read_text(path):
+    """The text of a table that a run wrote, refused when it is missing or not UTF-8."""
+    path = Path(path)
+    try:
+        return path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise MeasurementError(f"{path}: not a text file") from None
+
+
 def read_wrdata(path, single_scale=False):
     """Time and vectors of an ngspice wrdata file, one row of values for each vector.
 
@@ -50,13 +61,7 @@ def read_wrdata(path, single_scale=False):
     file holds time/value pairs, or one time column when single_scale is set (set wr_singlescale).
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
-    lines = [line.split() for line in text.splitlines() if line.strip()]
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
     if not lines:
         raise MeasurementError(f"{path}: empty file")
 
@@ -125,7 +130,7 @@ def read_columns(path, columns):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such table was written")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip() and not line.startswith("#")]
     if not lines or tuple(lines[0]) != tuple(columns):
         raise MeasurementError(f"{path}: the header is not {' '.join(columns)}")
     rows = lines[1:]

@@ -145,6 +145,22 @@ def side_by_side(*tasks):
         return [job.result() for job in running]
 
 
+def normal_priority():
+    """Undo the niceness that the run was started with, where the user may do so.
+
+    CI starts the sign-off at the lowest priority, and the loop runs, which set its length,
+    take back the normal one, so the divider samples and the block decks only fill the cores
+    that the loop runs leave. Returns the niceness in force afterwards.
+    """
+    current = os.nice(0)
+    if current > 0:
+        try:
+            current = os.nice(-current)
+        except PermissionError:
+            pass
+    return current
+
+
 def child_seconds():
     """CPU seconds of every finished child process so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -431,6 +431,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=CYCLE_LIMIT, help="largest number of logic clocks")
     parser.add_argument("--dir")
     arguments = parser.parse_args(argv)
+    ngspice.normal_priority()
 
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     corner = None if signoff else ngspice.corners()[arguments.corner]

@@ -121,12 +121,7 @@ def write_table(folder, table):
 def read_table(folder):
     """The TdcTable that characterise wrote into folder."""
     path = Path(folder) / TABLE
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no TDC table was written")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
+    text = measure.read_text(path)
     rows = [line.split() for line in text.splitlines() if line.strip()]
     if not rows or rows[0] != ["quantity", "value"]:
         raise MeasurementError(f"{path}: the header is not 'quantity value'")

@@ -447,7 +447,7 @@ def test_figures_of_a_table(setup, hold):
     assert found["counter_divider_delay_ps"] == pytest.approx(table.divider / PS, abs=1e-9)
 
 
-def test_sweep_prints_both_and_their_difference(monkeypatch, tmp_path, capsys):
+def test_sweep_gives_both_and_their_difference(monkeypatch, tmp_path):
     table = known_table()
     monkeypatch.setattr(counter, "preset", lambda folder, corner, fcw: (23, 130))
     monkeypatch.setattr(counter, "characterise", lambda folder, corner, band, fine, fcw: table)
@@ -458,7 +458,6 @@ def test_sweep_prints_both_and_their_difference(monkeypatch, tmp_path, capsys):
     assert found["counter_stop_delay_ps"] == pytest.approx(table.gate / PS, abs=1e-9)
     assert found["counter_stop_delay_difference_ps"] == pytest.approx(90.0 - table.gate / PS, abs=1e-9)
     assert found["counter_fmax_ok"] == 1.0
-    assert "counter_stop_delay_difference_ps = " in capsys.readouterr().out
 
 
 def test_sweep_refuses_a_deck_without_its_stop_delay(monkeypatch, tmp_path):

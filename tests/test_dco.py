@@ -411,7 +411,7 @@ def test_garbled_table_fails(tmp_path, old, new):
 
 
 def test_missing_or_binary_table_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="no such table"):
+    with pytest.raises(MeasurementError, match="cannot read"):
         dco.read_table(tmp_path)
     copy_table(tmp_path).write_bytes(b"band = 18\n\xff\xfe\xfd\n")
     with pytest.raises(MeasurementError, match="not a text file"):

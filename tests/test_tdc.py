@@ -276,7 +276,7 @@ def test_table_case_reads_back():
 
 
 def test_missing_table_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="no TDC table"):
+    with pytest.raises(MeasurementError, match="cannot read"):
         tdc.read_table(tmp_path)
 
 

@@ -29,12 +29,24 @@ signoff/arlinq.toml` made by `.ci/run` in a clean clone of commit 4eceb50, with
 each run's folder under `build/signoff/arlinq/spec/` (not committed). Every
 figure is from schematic transistors unless the table says otherwise.
 
-The block decks only simulate and write their tables (edge times, delays,
-tank waveforms and supply currents). Every figure that a row reads is computed
-from those tables in Python (`arlinq.dco`, `arlinq.dtc`, `arlinq.tdc` and
-`arlinq.divider`, the last as the divider deck's post script), and each has
-known-answer tests in `tests/`. The block figures are printed by the `blocks`
-bench (folder `blocks/CORNER`).
+Each block is characterised by one function in `arlinq/` that runs the block's
+short decks in a folder of its own and returns its table, which it also writes
+there. The blocks bench, the settling run and the ten-cycle run each call these
+functions, so every bench measures a block the same way, and no bench reads
+another's results. The decks only simulate and write their waveforms, and every
+figure is computed from them in Python with known-answer tests in `tests/`. The
+short characterisations are listed below.
+
+| Function | Short decks | Table |
+|---|---|---|
+| `arlinq.dco.characterise` | one operating point a run: both ends of all 32 bands (blocks bench) or a band search at mid-scale FINE (loop runs), then five codes 16 either side of the preset, and an AC start-up run | band ends, preset band and code, fine slope at the preset, start-up gain, largest device voltage |
+| `arlinq.dtc.characterise` | codes 39 and 19 down to 0, one a reference edge in one transient, with the loop's FREF buffer, code-pin drivers and FREF_DLY loads | delay of each code, line through codes 0 to 19, range margin |
+| `arlinq.tdc.characterise` | one conversion below and one above the span, with the line arrivals at every arbiter and the arbiters' own balance lag from probes, then eight spot conversions 0.25 LSB either side of the thresholds of levels 1, 6, 11 and 16 | 16 thresholds, LSB, offset, STOP driver delay; a spot that reads the wrong level fails the bench |
+| `arlinq.counter.characterise` | tank at the loaded preset codes, div2, the CKFB buffer and the counter, with FREF_DLY placed at twelve leads over one CKFB period | gate-delay table, skip boundary, EARLY aperture, COUNT setup and hold |
+
+The blocks bench (folder `blocks/CORNER`) takes the DCO bare and with the
+divider load, the counter at the loaded preset, and the DTC, TDC and bias cell,
+side by side. The figures below come from it.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -57,17 +69,14 @@ bench (folder `blocks/CORNER`).
 | Bias current (uA) | 49.8 | 52.5 | 51.1 | |
 
 The TDC's START passes through a replica of the counter's stop gate, so the TDC
-offset follows the gate delay over the corners. In the sign-off run of commit
-097c320 the settling run's fit predicted the lock point 52.6, 56.4 and 40.4 ps
-after FREF_DLY at tt, slow and fast, more than half a DTC step. The DTC step misses its design budget at
-slow (48 ps against 30 ps), so G is 6.6 there. G is the CKV/2 period at FCW
-25.125 (318.4 ps) over the DTC step. The DTC bench steps the code at every FREF
-fall, as the logic does, and reads every code 1.7 to 3.4 ps earlier than the
-earlier bench with one run a code, whose every edge was the first after the
-operating point. That first edge converts about 3.3 ps late, because the
-floating nodes UP1 and FEED of each stage sit at other levels at the operating
-point than after a conversion (note on DTC testbench run time). Its INL of 0.03 to 0.04 step comes mostly from codes 0 to 8,
-which still drift after the warm-up edge.
+offset follows the gate delay over the corners. The DTC step misses its design
+budget at slow (48 ps against 30 ps), so G is 6.6 there. G is the CKV/2 period
+at FCW 25.125 (318.4 ps) over the DTC step. The DTC deck steps the code at every
+FREF fall, as the logic does, and converts each code after a higher one, as the
+loop walks down its codes. A code converted after a lower code comes 1.9 to 2.0
+ps earlier at tt, which the loop meets once in eight cycles at FCW 25.125 after
+the PHR_F wrap (note on DTC code history). The TDC short method reads the
+thresholds within 0.14 LSB of a two-way transfer at tt.
 
 The divider bench (folder `divider/CORNER_sample_N`, 30 fixed-seed mismatch
 samples a corner) gives the worst lanes below.
@@ -270,6 +279,7 @@ loop logic.
 |---|---|
 | `make loop` | settling and ten-cycle runs at the typical corner |
 | `make test` | pytest of the measurement code and the behavioural loop testbench |
+| `make sweeps CORNER=tt` | full sweeps of the DCO, DTC, TDC and counter at one corner, each with its difference from the short characterisation (outside CI) |
 | `.ci/run` | installs what it needs, builds, tests and runs `signoff run` on every configuration |
 
 The project needs the `signoff` command, which judges every row of the
