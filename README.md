@@ -240,6 +240,34 @@ to 0.45 with G up to 10.7 % off, because the update followed the PHR_F pattern
 while the phase error kept one sign during pull-in, and its reversals shifted the
 gear early (note on the G error at lock).
 
+The full sweeps run outside CI, by `make sweeps CORNER=tt|slow|fast`, each
+beside its block's short characterisation in the same folder (`run/sweeps/CORNER`,
+not committed), and print their difference from it. The DCO sweep runs every
+fine code of the preset band and fits the slope over the same codes 16 either
+side of the preset. The DTC sweep converts all 40 codes in rising order, so each
+code follows a lower one, where the short deck converts each after a higher one.
+The TDC sweep is the two-way transfer over the span with the short deck's drivers
+and loads. The counter sweep is the 3.5 GHz deck with its own bench clock, whose
+stop-gate delay is taken at another lead and clock than the clock-path table's.
+The sweep at tt ran at commit a5c94ea and those at slow and fast at commit
+7203646, which changes no deck or figure of the short characterisations. The
+figures are listed below, failures too.
+
+| Difference from the short characterisation | tt | slow | fast | Limit (3 % rule) |
+|---|---|---|---|---|
+| DCO fine slope at the preset (%) | -0.06 | -0.29 | 0.22 | 0.6 (3 % of the 20 % fine-gain window) |
+| DTC delay, largest over the codes both convert (ps) | 2.15 | 2.73 | 1.70 | 0.5 |
+| TDC threshold, largest (LSB) | 0.142 | 0.145 | 0.157 | 0.25 |
+| Counter stop-gate delay, bench clock less clock path (ps) | 24.2 | 38.8 | 15.7 | |
+| Sweep CPU time, every block side by side (CPU min) | 46.3 | 40.2 | 46.5 | |
+
+The DTC difference misses the 0.5 ps of the 3 % rule at every corner because
+the sweep converts every code after a lower one, which the note on DTC code
+history measured at 1.9 to 2.0 ps at tt. The short deck keeps the order of the
+loop's walk down the codes, and the one conversion in eight that follows the
+PHR_F wrap stays in the pending list (row dtc-history). The counter's two decks
+measure different cases, and their difference is printed for the record only.
+
 Every row not met yet is listed in `signoff/pending` with its reason. Every
 bench prints its CPU time as `cpu_seconds`. The divider deck writes the CPU time
 of its own ngspice process through `arlinq.cpu`, which its last control line
