@@ -346,7 +346,7 @@ exists yet.
        with their difference from the short decks, and a numerical setting is
        kept when it moves no figure by more than 3 % of its limit or resolution.
      - CI stage times and the bench-time table of the README, and the sweep
-       comparison (@CI@).
+       comparison (sign-off run of commit 22f3728).
    * - R4-2
      - The DTC holds 40 stages where its range needs 15 at fast.
      - moderate
@@ -392,7 +392,7 @@ exists yet.
        every bench, and the bandwidth is computed at the gain that the DCO-gain
        calibration leaves.
      - Fine slope over 16 codes either side of the preset in the blocks,
-       settling and ten-cycle benches (@CI@); bandwidth at the calibrated gain
+       settling and ten-cycle benches (sign-off run of commit 22f3728); bandwidth at the calibrated gain
        (to come).
    * - R4-8
      - A third of 90 planted bugs passed the tests.
@@ -413,7 +413,7 @@ exists yet.
      - serious
      - Budgets under load, a noise bench of its own, and caps of 80 minutes now
        and 90 once the whole specification is built.
-     - Bench-time table of the README against the budgets under load (@CI@). The
+     - Bench-time table of the README against the budgets under load (sign-off run of commit 22f3728). The
        noise bench is not split out yet (pending).
    * - R4-11
      - A settling run that stops 16 cycles after a lock count of 16 could not be
@@ -434,7 +434,7 @@ exists yet.
      - moderate
      - Every one of the codes 0 to 19 is converted in CI.
      - The DTC characterisation of codes 0 to 19 and the top code in every bench
-       (@CI@).
+       (sign-off run of commit 22f3728).
    * - R4-14
      - Counting G reversals over whole PHR_F periods still shifts the gear on
        the pattern alone.

@@ -25,7 +25,7 @@ dco (+ coil) -- CKV --> div2 --I--> phase_buf: CK000 CK180 CKFB
 
 Every block is a schematic cell of transistors with estimated wire loads, and no
 layout has been drawn. The figures below come from one `signoff run
-signoff/arlinq.toml` made by `.ci/run` in a clean clone of commit 4eceb50, with
+signoff/arlinq.toml` made by `.ci/run` in a clean clone of commit 22f3728, with
 each run's folder under `build/signoff/arlinq/spec/` (not committed). Every
 figure is from schematic transistors unless the table says otherwise.
 
@@ -53,20 +53,24 @@ side by side. The figures below come from it.
 | Lowest band (GHz) | 5.625 | 5.482 | 5.755 | at most 6.1 |
 | Highest band (GHz) | 6.964 | 6.865 | 7.028 | at least 6.4 |
 | Least band overlap (%) | 49.4 | 41.5 | 55.6 | at least 30 |
-| Largest DCO device voltage (V) | 1.22 | 1.16 | 1.28 | at most 1.5 |
+| Largest DCO device voltage (V) | 1.23 | 1.17 | 1.28 | at most 1.5 |
 | DCO start-up loop gain | 3.26 | 2.54 | 4.12 | at least 2.5 (design budget) |
+| DCO start-up loop gain with the divider load | 3.10 | 2.43 | 3.90 | at least 2.5 (design budget) |
 | Mean fine LSB (MHz) | 0.409 | 0.391 | 0.425 | 0.35 to 0.5 (design budget) |
-| DCO power, band 0 (mW) | 5.55 | 5.28 | 6.23 | 8 (design budget) |
-| DTC step (ps) | 34.2 | 48.2 | 24.4 | 9 to 30 (design budget) |
-| DTC gain G at FCW 25.125 | 9.30 | 6.60 | 13.05 | |
-| DTC range margin (ps) | 973 | 1505 | 599 | at least 0 |
-| DTC INL, largest (steps) | 0.040 | 0.034 | 0.049 | |
-| TDC LSB (ps) | 3.99 | 5.49 | 3.01 | at most 6 (design budget) |
-| TDC span (DTC steps) | 1.86 | 1.82 | 1.98 | at least 1.2 |
-| TDC offset (ps) | 88.1 | 122.2 | 66.8 | |
-| Counter stop-gate delay (ps) | 90.4 | 131.1 | 66.0 | |
-| Counter at 3.5 GHz | counts | counts | counts | counts |
-| Bias current (uA) | 49.8 | 52.5 | 51.1 | |
+| Fine slope at the preset, 16 codes either side (MHz) | 0.404 | 0.381 | 0.440 |  |
+| DCO power (mW) | 5.55 | 5.28 | 6.23 | 8 (design budget) |
+| DTC step (ps) | 34.4 | 48.4 | 24.5 | 9 to 30 (design budget) |
+| DTC gain G at FCW 25.125 | 9.26 | 6.58 | 12.98 |  |
+| DTC range margin (ps) | 975 | 1506 | 602 | at least 0 |
+| DTC INL over codes 0 to 19, largest (steps) | 0.025 | 0.024 | 0.029 |  |
+| TDC LSB (ps) | 3.97 | 5.44 | 2.98 | at most 6 (design budget) |
+| TDC span (DTC steps) | 1.85 | 1.80 | 1.94 | at least 1.2 |
+| TDC offset (ps) | 85.6 | 118.2 | 65.1 |  |
+| TDC spot conversions read right | 8 | 8 | 8 | every one |
+| Counter stop-gate delay at the largest lead (ps) | 66.2 | 92.3 | 50.3 |  |
+| Counter skip boundary (ps) | -15.2 | -15.3 | -14.6 |  |
+| COUNT setup and hold, smaller, over the CKFB period (%) | 37.6 | 29.4 | 41.3 |  |
+| Bias current (uA) | 49.8 | 52.5 | 51.1 |  |
 
 The TDC's START passes through a replica of the counter's stop gate, so the TDC
 offset follows the gate delay over the corners. The DTC step misses its design
@@ -86,17 +90,19 @@ samples a corner) gives the worst lanes below.
 | Quadrature error (degrees) | 3.05 | 4.58 | 2.49 | at most 3 |
 | Duty-cycle error (%) | 1.39 | 2.40 | 1.40 | at most 3 |
 | Samples over the quadrature limit | 1 | 14 | 0 | 0 |
-| div2 power, sample 1 (mW) | 5.76 | 4.50 | 6.69 | 8 (design budget) |
-| Power of one phase buffer, sample 1 (mW) | 3.48 | 2.45 | 4.33 | 3 (design budget) |
+| div2 power, largest sample (mW) | 5.96 | 4.56 | 7.06 | 8 (design budget) |
+| Power of one phase buffer, largest sample (mW) | 3.49 | 2.48 | 4.35 | 3 (design budget) |
 
 The loop closes on transistors at every corner in the ten-cycle run. The
 settling run (folder `settle/CORNER`) holds only the DTC, the TDC and the kit
 cells at the logic's pins as transistors and runs the logic by d_cosim. The DCO,
-divider, CKFB buffer and counter are a behavioural model fitted at the corner:
-the DCO at the local fine slope around its preset, and the counter's stop gate
-and EARLY flag as a gate-delay table over a FREF_DLY lead sweep from -40 to
-+60 ps, with its skip boundary and aperture (note on the settling run
-detector). It starts in the tracking gear with a lead and ends 72 cycles after
+divider, CKFB buffer and counter are a behavioural model fitted at the corner
+from the run's own block tables: the DCO with the divider load at the local fine
+slope around its preset, and the counter's stop gate and EARLY flag as a
+gate-delay table over twelve FREF_DLY leads across one CKFB period, with its
+skip boundary and aperture (note on the counter lead sweep). FREF_DLY carries
+the counter's own front end as transistors (note on the settling run FREF_DLY
+load). It starts in the tracking gear with a lead and ends 72 cycles after
 the phase error enters the lock window, or after 110 logic clocks. The slowest
 pull-in from a 0.15 UI lead or lag over FCW 24.4 to 25.6 and DCO gains from 0.8
 to 1.25 times the fit takes 22 cycles in the behavioural loop, so the 110
@@ -112,50 +118,45 @@ the fitted LSB and edge errors within one TDC LSB of the loop model (note on the
 ten-cycle run verdict). Its power is the mean supply power over the last eight
 reference cycles.
 
-The figures below come from the sign-off run of commit 991dede, made by
-`.ci/run` in a clean clone (folders `settle/CORNER` and `cycles/CORNER` under
-`build/signoff/arlinq/spec/`, not committed). The ten-cycle figures are those
-of the sign-off run of commit 511f674 to the digits shown, before the G update
-was summed over four cycles.
+The figures below come from the same sign-off run (folders `settle/CORNER` and
+`cycles/CORNER`). The loop runs now fit the DCO at the local slope over 16 codes
+either side of the preset, so the ten-cycle run's in-loop fine gain is held to
+that slope, where it was held to the chord of half the bank before.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Settling run: locked | 1 | 1 | 1 | 1 |
-| Settling run: start lead, measured (UI) | 0.147 | 0.120 | 0.136 | at least 0.1 |
-| Settling run: lock time (ns) | 152 | 144 | 240 | |
-| Settling run: final edge error (UI) | 0.005 | 0.006 | 0.006 | within 0.05 |
-| Settling run: skip boundary of the stop gate (ps) | -17.3 | -12.7 | -14.2 | |
-| Settling run: EARLY aperture (ps) | -11.2 | 0.4 | -11.9 | |
-| Settling run: fine slope at the preset (MHz) | 0.402 | 0.386 | 0.414 | |
+| Settling run: start lead, measured (UI) | 0.159 | 0.164 | 0.149 | at least 0.1 |
+| Settling run: lock time (ns) | 152 | 152 | 200 |  |
+| Settling run: final edge error (UI) | 0.003 | 0.002 | 0.007 | within 0.05 |
+| Settling run: agreement with the model (%) | 9.0 | 7.7 | 13.7 | at most 20 |
+| Settling run: agreement floor, one TDC LSB (%) | 7.8 | 10.4 | 6.3 |  |
+| Settling run: skip boundary of the stop gate (ps) | -15.2 | -15.3 | -14.6 |  |
+| Settling run: EARLY aperture (ps) | -8.8 | -3.7 | -11.1 |  |
+| Settling run: fine slope at the preset (MHz) | 0.416 | 0.398 | 0.429 |  |
 | Ten-cycle run: locked | 1 | 1 | 1 | 1 |
 | Ten-cycle run: count errors | 0 | 0 | 0 | 0 |
-| Ten-cycle run: start error (UI) | 0.139 | 0.155 | 0.133 | at least 0.1 |
+| Ten-cycle run: start error (UI) | 0.139 | 0.142 | 0.133 | at least 0.1 |
 | Ten-cycle run: corrections judged | 10 | 10 | 9 | at least 5 |
-| Ten-cycle run: in-loop fine gain over the fitted LSB | 0.83 | 0.89 | 0.91 | 0.8 to 1.2 |
-| Ten-cycle run: DCO frequency offset (MHz) | 0.46 | 0.84 | 1.22 | within 2 |
-| Ten-cycle run: edge error against the loop model (UI) | 0.0077 | 0.0083 | -0.0026 | within one TDC LSB |
+| Ten-cycle run: in-loop fine gain over the fitted slope | 0.92 | 0.88 | 0.99 | 0.8 to 1.2 |
+| Ten-cycle run: DCO frequency offset (MHz) | 0.37 | 0.47 | 1.18 | within 2 |
+| Ten-cycle run: edge error against the loop model (UI) | 0.0057 | 0.0024 | -0.0022 | within one TDC LSB |
 | Ten-cycle run: supply power (mW) | 33.6 | 25.4 | 40.7 | at most 90 at tt |
 
-In the sign-off run of commit 511f674 the settling run at fast hunted by up to
-0.08 UI for its first 25 cycles before it held the window, because the stop
-gate's delay falls faster than the lead grows between the skip boundary and a
-lead of about +5 ps, so the detector's slope turns over there, which is the
-likely cause (pending row settle-detector-gain). In the run of commit 991dede it
-locked 240 ns after its start, within its 110 logic clocks.
-
 The settling bench then runs the loop model from the run's own start, built
-from its own fit (the behavioural DCO, the delay of every DTC code the loop can
-use from a second DTC deck, all 16 TDC thresholds, and the stop gate's delay at
-the lock lead), and prints `agreement_pct`, the largest difference of the two
-phase trajectories up to 16 cycles past the first cycle of the final in-window
-run, in percent of the run's first phase error, beside the floor of one TDC LSB.
-In the sign-off run of commit 991dede it reads 10.9, 13.4 and 37.0 % at tt,
-slow and fast (floors 8.6, 14.3 and 6.8 %, over 36, 35 and 47 cycles) against
-20 %. Computed offline from the records of the run of commit 511f674 it read
-11.0, 12.7 and 40.4 %. At fast the run starts with the
-watched CKFB rise within 15 ps of FREF_DLY, where the transistor stop gate takes
-50 to 131 ps against the model's constant 52.8 ps (note on the settling run
-model agreement).
+from its own fit (the behavioural DCO, the delay of every DTC code from its
+table, all 16 TDC thresholds, and the stop gate's delay at the lock lead), and
+prints `agreement_pct`, the largest difference of the two phase trajectories up
+to 16 cycles past the first cycle of the final in-window run, in percent of the
+run's first phase error, beside the floor of one TDC LSB. It now meets the 20 %
+at every corner. At fast it read 37.0 % in the sign-off run of commit 991dede,
+when the run started with the watched CKFB rise within 15 ps of FREF_DLY, where
+the transistor stop gate takes 50 to 131 ps against the model's constant delay.
+Since then the settling deck carries the counter's front end on FREF_DLY, which
+makes every DTC delay about 9 ps later, and the fit takes its tables from the
+shared characterisation, so the run starts elsewhere on the gate's table. Which
+of these moved the figure was not traced. The detector's reversed slope next to
+the skip boundary is still there (pending row settle-detector-gain).
 
 The behavioural closed loop (RTL logic with behavioural blocks at typical,
 `vvp -n build/logic/arlinq_loop_tb.vvp`) passes its 12 cases. It locks from a
@@ -167,10 +168,10 @@ fails, and the project row loop_cases holds the count of 12.
 The sampled loop model (`arlinq/model`) steps the loop once a reference cycle.
 Its logic part is a cycle-exact copy of `rtl/arlinq_loop.sv`, compared with the
 RTL register by register in Icarus on eleven cases (`tests/test_model_logic.py`).
-Its analog part takes the band table and fine steps of the DCO bench, the delay
-of every DTC code, the threshold of every TDC level and the counter's stop-gate
-delay from the block tables of the same corner, so the DTC INL and the local
-fine slope are in. The TDC gain and DCO gain calibrations are not in the logic
+Its analog part takes the band table and the five fine runs 16 codes either
+side of the preset, the delay of every DTC code, the threshold of every TDC
+level and the counter's stop-gate delay from the block tables of the same
+corner, so the DTC INL and the local fine slope are in. The TDC gain and DCO gain calibrations are not in the logic
 yet, so their results are set from the measured TDC LSB and the fine LSB of the
 preset band, in the word widths of the logic's ports. Bandwidth and peaking come
 from the closed-loop transfer of the sampled type-II loop (tracking gear, 1.5
@@ -179,21 +180,23 @@ that of the CKFB phase at FCW 25.125 over 8192 cycles of a noiseless run in lock
 with the modulator's dither, after 4096 cycles to settle, with the schematic
 DTC's transfer. Lock time and G error start from the preset band at mid-scale
 fine code with G 30 % high and low, and give the worse. The blocks bench prints
-these figures. The table below gives them from the sign-off run of commit
-991dede (folders `blocks/CORNER`). The model gave the same figures on the block
-tables of the run of commit 511f674 (`.venv/bin/python -m arlinq.model.loop
-FOLDER`), since no block deck changed.
+these figures. The table below gives them from the same sign-off run (folders
+`blocks/CORNER`). Against the run of commit 991dede the loop gain at tt rose
+from 0.905 to 0.969 and the bandwidth from 1.73 to 1.84 MHz, because the fine
+gain now rests on the local slope at the preset in place of the chord of half
+the bank. The DCO-gain calibration that would set it in the logic is not built
+yet.
 
 | Figure (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 1.73 | 1.76 | 2.01 | 1.6 to 2.4 at tt, 1.2 to 3.6 |
-| Peaking (dB) | 1.05 | 1.04 | 0.93 | at most 2 |
-| Loop gain over nominal | 0.905 | 0.923 | 1.063 | |
-| Spur at 15.6 MHz, lane clock (dBc) | -65.7 | -60.5 | -80.3 | at most -40 |
-| Spur at 15.6 MHz, DCO (dBc) | -59.7 | -54.5 | -74.3 | |
-| Lock time (us) | 5.74 | 4.52 | 7.34 | at most 15 |
-| G error at lock (%) | 0.13 | 0.89 | 0.14 | at most 2 |
-| Worst G error at lock, FCW_F 0.05 to 0.45 (%) | 0.69 | 1.88 | 0.80 | at most 2 (project row) |
+| Bandwidth (MHz) | 1.84 | 1.82 | 1.96 | 1.6 to 2.4 at tt, 1.2 to 3.6 |
+| Peaking (dB) | 1.00 | 1.01 | 0.95 | at most 2 |
+| Loop gain over nominal | 0.969 | 0.956 | 1.034 |  |
+| Spur at 15.6 MHz, lane clock (dBc) | -73.2 | -64.2 | -78.3 | at most -40 |
+| Spur at 15.6 MHz, DCO (dBc) | -67.1 | -58.2 | -72.3 |  |
+| Lock time (us) | 7.05 | 6.02 | 7.18 | at most 15 |
+| G error at lock (%) | 0.21 | 0.19 | 0.08 | at most 2 |
+| Worst G error at lock, FCW_F 0.05 to 0.45 (%) | 0.43 | 1.18 | 0.70 | at most 2 (project row) |
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
 so the phase noise and the jitter are estimates from simulated sensitivities and
@@ -206,21 +209,21 @@ switching node over its ramp at the largest code in use. TDC quantisation comes
 from the measured thresholds. The sources reach the lane clock through the
 closed loop (detector side) or its complement (DCO and fine-bank modulator), and
 the jitter is integrated from 10 kHz to 62.5 MHz at FCW 25.125. The table below
-gives the estimates from the sign-off run of commit 991dede (folders
+gives the estimates from the same sign-off run (folders
 `blocks/CORNER/noise`). The coarse-bank switches, the varactor bias resistors, the bias cell,
 the divider and CKFB path, the TDC's own devices and the reference source ahead
 of the FREF pin are not in the estimate yet.
 
 | Figure (estimate, model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Integrated jitter, lane clock (ps rms) | 0.375 | 0.445 | 0.359 | at most 1.5 at slow |
-| TDC quantisation share (ps) | 0.241 | 0.330 | 0.197 | 0.45 (design budget) |
-| DTC and reference share (ps) | 0.057 | 0.093 | 0.039 | 0.30 (design budget) |
-| DCO device share (ps) | 0.191 | 0.202 | 0.164 | 0.30 (design budget) |
-| Fine-bank modulator share (ps) | 0.206 | 0.198 | 0.248 | 0.30 (design budget) |
-| DCO phase noise at 1 MHz (dBc/Hz) | -106.4 | -105.8 | -106.9 | |
-| DCO phase noise at 10 MHz (dBc/Hz) | -127.9 | -127.3 | -128.4 | |
-| Clamp share of the white DCO noise (%) | 4.0 | 3.6 | 4.3 | |
+| Integrated jitter, lane clock (ps rms) | 0.374 | 0.444 | 0.344 | at most 1.5 at slow |
+| TDC quantisation share (ps) | 0.238 | 0.328 | 0.186 | 0.45 (design budget) |
+| DTC and reference share (ps) | 0.058 | 0.094 | 0.039 | 0.30 (design budget) |
+| DCO device share (ps) | 0.185 | 0.200 | 0.167 | 0.30 (design budget) |
+| Fine-bank modulator share (ps) | 0.214 | 0.202 | 0.233 | 0.30 (design budget) |
+| DCO phase noise at 1 MHz (dBc/Hz) | -106.3 | -105.7 | -106.9 |  |
+| DCO phase noise at 10 MHz (dBc/Hz) | -127.9 | -127.2 | -128.4 |  |
+| Clamp share of the white DCO noise (%) | 4.1 | 3.8 | 4.3 |  |
 
 The phase noise of the lane clock by source at slow is plotted in
 `doc/plots/phase_noise.png`, which `doc/plots/phase_noise.py` made from the
@@ -271,31 +274,37 @@ measure different cases, and their difference is printed for the record only.
 Every row not met yet is listed in `signoff/pending` with its reason. Every
 bench prints its CPU time as `cpu_seconds`. The divider deck writes the CPU time
 of its own ngspice process through `arlinq.cpu`, which its last control line
-runs, and its post script prints it. The table below gives the CPU minutes a
-corner of each bench in the sign-off run of commit 991dede, against the budgets
-of the architecture. Every run of that sign-off was started at once, and the
-blocks bench ran its decks at the lowest priority.
+runs, and its post script prints it. CI starts every run of the sign-off at
+once at the lowest priority, and the settling and ten-cycle runs take back the
+normal one, so they keep a core each while the divider samples and the block
+decks fill the rest. The divider samples and the behavioural loop then wait for
+about 50 minutes, past the 30-minute time-out of a deck run, so the sign-off
+configuration triples every time-out. The table below gives the CPU time a
+corner of each bench in the sign-off run of commit 22f3728, against the budgets of
+the architecture, which hold under the load of a whole sign-off run.
 
 | Bench | tt | slow | fast | Budget a corner |
 |---|---|---|---|---|
-| blocks, five decks side by side, noise decks and model (CPU min) | 45.9 | 43.2 | 49.7 | 30 |
-| divider, 30 samples (CPU min) | 36.0 | 34.1 | 36.1 | 15 |
-| divider, one sample (CPU s) | 69 to 80 | 66 to 70 | 70 to 75 | 30 |
-| settle (CPU min) | 80.9 | 77.1 | 97.5 | 50 |
-| settle, fit in three threads (CPU min) | 26.4 | 23.8 | 29.8 | |
-| settle, loop (CPU s a reference cycle) | 36.4 | 34.0 | 39.4 | |
-| cycles (CPU min) | 69.5 | 64.6 | 68.4 | 45 |
-| cycles, loop (CPU s a reference cycle) | 244 | 229 | 242 | |
+| blocks, short characterisation, noise decks and model (CPU min) | 18.1 | 17.7 | 19.0 | 25 (blocks) plus 10 (noise) |
+| divider, 30 samples (CPU min) | 20.7 | 19.6 | 20.8 | 15 |
+| divider, one sample (CPU s) | 40 to 48 | 38 to 40 | 41 to 42 | 30 |
+| settle (CPU min) | 48.3 | 45.9 | 54.0 | 45 |
+| settle, fit in three threads (CPU min) | 12.1 | 11.5 | 12.1 | |
+| settle, loop (CPU s a reference cycle) | 24.1 | 22.0 | 25.9 | |
+| cycles (CPU min) | 45.2 | 40.3 | 44.9 | 50 |
+| cycles, fit in three threads (CPU min) | 7.8 | 7.5 | 7.9 | |
+| cycles, loop (CPU s a reference cycle) | 154 | 142 | 152 | |
 
-No bench meets its budget yet. The levers tried on each deck, with their checks
-against the previous figures, are in the notes on TDC, DTC, DCO, counter,
-divider, settling and ten-cycle run time, and the limit stays in
-`signoff/pending` after three recorded rounds of them. The sign-off run took
-106 minutes of wall time on 8 cores (stages: set-up 3 s, build 41 s, tests
-206 s, sign-off 6088 s), under the hard limit of 120 but well over the cap of
-60. The three settling runs set its length. Against the run of commit 511f674
-the settling fit grew by 5 to 9 CPU minutes a corner with the second DTC deck
-for the agreement, and the blocks bench by about 3 with the noise decks.
+The blocks bench, with the noise decks and the model, and the ten-cycle run keep
+to their budgets at every corner. The settling run misses its 45 CPU minutes at
+every corner (45.9 to 54.0), most of it in its loop, which runs on for 72 cycles
+after the phase error has entered the lock window. A divider sample takes 38 to
+48 CPU seconds against 30, and its window step cannot be coarsened within the
+3 % rule (note on the divider window step). Both stay in `signoff/pending`. The
+sign-off run took 53.7 minutes of wall time on 8 cores (stages: set-up 2 s,
+build 21 s, tests 68 s, sign-off 3129 s) and 398 CPU minutes, against 106
+minutes and about 703 CPU minutes for the run of commit 991dede, within the cap
+of 80 minutes. The settling run at fast, the last to end, sets its length.
 
 ## 2 Use
 
