@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import counter, dco, dtc, ngspice, noise, tdc
+from . import counter, dco, dtc, ngspice, noise, tables, tdc
 from .measure import MeasurementError
 from .model import analog as model_analog
 from .model import loop as model_loop
@@ -16,17 +16,11 @@ LOWEST_PRIORITY = 19
 BIAS_DECK       = ngspice.ROOT / "benches" / "bias.cir"
 
 
-def clock_chain(folder, corner):
-    """The DCO as the loop loads it, then the counter at its preset codes."""
-    loaded = dco.characterise(Path(folder) / "dco-divider", corner, load="divider")
-    return loaded, counter.characterise(Path(folder) / "counter", corner, band=loaded.band, fine=loaded.preset)
-
-
 def characterise(folder, corner=None):
     """Every block's short characterisation, each in its own folder, side by side."""
     folder = Path(folder)
     (loaded, count), bank, delay, quantiser, bias = ngspice.side_by_side(
-        functools.partial(clock_chain, folder, corner),
+        functools.partial(tables.clock_chain, folder / "dco-divider", folder / "counter", corner),
         functools.partial(dco.characterise, folder / "dco", corner, every_band=True),
         functools.partial(dtc.characterise, folder / "dtc", corner),
         functools.partial(tdc.characterise, folder / "tdc", corner),

@@ -448,7 +448,7 @@ class Presets(NamedTuple):
     words: dict
 
 
-def measure_presets(folder, corner, vdd):
+def measure_presets(folder, corner):
     """Band, fine code, G and TDC normalisation from the block tables at this corner.
 
     The DCO is characterised with the divider load that it has in this run. The DCO, the DTC
@@ -887,7 +887,7 @@ def main(argv=None):
     try:
         vdd = fit.vdd_of(corner)
         start, began = ngspice.child_seconds(), time.monotonic()
-        presets = measure_presets(folder / "fit", corner, vdd)
+        presets = measure_presets(folder / "fit", corner)
         fit_seconds, fit_wall = ngspice.child_seconds() - start, time.monotonic() - began
         nodeset, op_seconds = operating_point(folder / "op", corner, presets.words)
         presets, placement = place(folder, corner, presets, vdd, nodeset)

@@ -65,6 +65,12 @@ def band_step(bands):
     return fit.line_fit(codes, [bands[code] for code in codes], "band sweep").slope
 
 
+def clock_chain(dco_folder, counter_folder, corner=None, fcw=fit.FCW):
+    """The DCO as the loop loads it, with the divider, then the counter at its preset codes."""
+    bank = dco.characterise(dco_folder, corner, fcw, load="divider")
+    return bank, counter.characterise(counter_folder, corner, band=bank.band, fine=bank.preset, fcw=fcw)
+
+
 def measure_corner(folder, corner=None, fcw=fit.FCW):
     """Every table of the settling run at one corner, each block in its own subfolder.
 
@@ -73,13 +79,10 @@ def measure_corner(folder, corner=None, fcw=fit.FCW):
     chains run side by side.
     """
     folder = Path(folder)
-
-    def clock_chain():
-        bank = dco.characterise(folder / "dco", corner, fcw, load="divider")
-        return bank, counter.characterise(folder / "counter", corner, band=bank.band, fine=bank.preset, fcw=fcw)
-
     (bank, clock), delays, quantiser = ngspice.side_by_side(
-        clock_chain, lambda: dtc.characterise(folder / "dtc", corner), lambda: tdc.characterise(folder / "tdc", corner))
+        lambda: clock_chain(folder / "dco", folder / "counter", corner, fcw),
+        lambda: dtc.characterise(folder / "dtc", corner),
+        lambda: tdc.characterise(folder / "tdc", corner))
     phase = phase_fit(delays, quantiser, dtc.buffer_delay(folder / "dtc"))
     fine, local, bands = dco_fit(bank)
     words = fit.presets(fine, phase.dtc, phase.tdc, fcw)

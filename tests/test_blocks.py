@@ -40,7 +40,7 @@ def stub_blocks(monkeypatch, failing=None):
     asked = {}
 
     def stub(name, result):
-        def characterise(folder, corner=None, **options):
+        def characterise(folder, corner=None, *positional, **options):
             asked[folder.name] = options
             if name == failing:
                 raise ngspice.SimulationError(f"{name}: ngspice stopped")
@@ -60,7 +60,7 @@ def test_characterise_runs_every_block_and_the_counter_at_the_loaded_preset(monk
     groups = blocks.characterise(tmp_path)
     assert asked["dco"] == {"every_band": True}
     assert asked["dco-divider"] == {"load": "divider"}
-    assert asked["counter"] == {"band": 18, "fine": 99}
+    assert asked["counter"] == {"band": 18, "fine": 99, "fcw": 25.125}
     assert set(asked) == {"dco", "dco-divider", "counter", "dtc", "tdc"}
     assert groups["bias"] == {"ib_ua": 50.0}
     assert groups["loaded"]["dco_loaded_preset"] == 99

@@ -853,7 +853,7 @@ def test_measure_presets_joins_the_block_tables(monkeypatch, tmp_path):
     monkeypatch.setattr(dtc, "characterise", lambda folder, corner: delays)
     monkeypatch.setattr(dtc, "buffer_delay", lambda folder: 75 * PS)
     monkeypatch.setattr(tdc, "characterise", lambda folder, corner: quantiser)
-    presets = cycles.measure_presets(tmp_path, None, 1.2)
+    presets = cycles.measure_presets(tmp_path, None)
     assert loads == ["divider"]
     assert presets.phase.dtc.t0 == pytest.approx(225 * PS, abs=1e-3 * PS)
     assert presets.phase.tdc.lsb == pytest.approx(PERIOD / 79.6, abs=1e-6 * PS)
