@@ -372,12 +372,6 @@ def run_deck(folder, corner, intervals, probes=False, reltol=RELTOL):
     return measure.read_wrdata(path)
 
 
-def supply_of(corner):
-    if corner is not None:
-        return float(corner["vdd"])
-    return float(ngspice.corner_from_environment()["vdd"])
-
-
 # ------------------------------------------------------------------------------
 # Characterisation
 # ------------------------------------------------------------------------------
@@ -427,7 +421,7 @@ def characterise(folder, corner=None, reltol=RELTOL):
     """
     folder = Path(folder)
     (folder / TABLE).unlink(missing_ok=True)
-    vsup = supply_of(corner)
+    vsup = fit.vdd_of(corner)
     arrival = from_arrival(run_deck(folder / ARRIVAL, corner, [BELOW_SPAN, ABOVE_SPAN], True, reltol), vsup)
     targets = spot_targets(arrival.thresholds, arrival.lsb)
     waves = run_deck(folder / SPOTS, corner, list(targets - arrival.skew), False, reltol)

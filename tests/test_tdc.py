@@ -53,7 +53,7 @@ def fake_decks(monkeypatch, spots=None, calls=None):
         path = known.write(Path(folder) / tdc.WAVES, *spots)
         return measure.read_wrdata(path)
     monkeypatch.setattr(tdc, "run_deck", run_deck)
-    monkeypatch.setattr(tdc, "supply_of", lambda corner: VSUP)
+    monkeypatch.setattr(tdc.fit, "vdd_of", lambda corner: VSUP)
 
 
 def test_arrival_known_answer():
