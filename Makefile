@@ -53,22 +53,24 @@ venv: .venv/done
 test: venv logic-sim
 	$(PYTHON) -m pytest -q tests
 
+CORNER ?= tt
+
 # ------------------------------------------------------------------------------
-# Typical-corner loop on transistors
+# Loop runs on transistors
 # ------------------------------------------------------------------------------
 
+# Both runs print a line a reference cycle as they go, which signoff sim
+# would hold back until each ends.
 loop: all venv
-	signoff sim signoff/arlinq.toml settle --corner tt
-	signoff sim signoff/arlinq.toml cycles --corner tt
+	$(PYTHON) -m arlinq.settle $(CORNER)
+	$(PYTHON) -m arlinq.cycles $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Full block sweeps (outside CI), each against the short characterisation
 # ------------------------------------------------------------------------------
 
-CORNER ?= tt
-
 sweeps: all venv
-	$(PYTHON) -m arlinq.sweeps $(CORNER)
+	$(PYTHON) -m arlinq.sweeps $(CORNER) $(if $(BLOCK),--block $(BLOCK))
 
 clean:
 	rm -rf build run

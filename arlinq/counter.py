@@ -30,6 +30,8 @@ LEADS_NEAR       = tuple(value * 1e-12 for value in (-20.0, -16.0, -13.0, -10.0,
 TESTS            = len(LEADS_SPREAD) + len(LEADS_NEAR)
 
 DETECTOR_FIRST   = 3.4e-9    # the pacer's delay pulse; the CKFB period settles by about 4.3 ns at slow
+PATH_START       = DETECTOR_FIRST
+PERIOD_SPREAD    = 0.25      # of a CKFB period, beyond which a pulse was dropped or added
 DETECTOR_SPACING = 5         # CK periods from one test to the next
 DETECTOR_HIGH    = 2.0       # CK periods that FREF_DLY stays high
 DETECTOR_TAIL    = 1.0e-9    # after the last test, for its EARLY and COUNT
@@ -247,7 +249,9 @@ def pacer_image(folder, leads):
 
 def clock_figures(waves, vdd, first, tests=TESTS):
     """Frequency, clock path delays, detector sweep and COUNT margins from a clock-path run."""
-    def crossings(name, edge, threshold=vdd / 2, other=None, start=fit.DCO_SETTLE):
+    # The clock path is measured from the pacer's pulse on. Before it the CKFB buffer's coupling
+    # still settles, and at slow and FCW 25.59 it dropped a pulse at 2.07 ns.
+    def crossings(name, edge, threshold=vdd / 2, other=None, start=PATH_START):
         value = waves.vector(name) - (waves.vector(other) if other else 0.0)
         found = measure.edges(waves.time, value, threshold, edge, hysteresis=0.1 * vdd if not other else 0.05)
         return found[found >= start]
@@ -267,6 +271,9 @@ def clock_figures(waves, vdd, first, tests=TESTS):
 
     frequency = measure.mean_frequency(tank)
     period = 2.0 / frequency
+    odd = np.flatnonzero(np.abs(np.diff(ckfb) / period - 1) > PERIOD_SPREAD)
+    if odd.size:
+        raise MeasurementError(f"CKFB drops or adds a pulse at {ckfb[odd[0]] * 1e9:.2f} ns")
     if abs(measure.mean_frequency(ckfb) * 2 / frequency - 1) > 0.01:
         raise MeasurementError("CKFB is not the tank frequency divided by two")
     if fref_dly.size != tests:

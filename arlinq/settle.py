@@ -14,17 +14,18 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import counter, fit, measure, ngspice, tables
-from .model import agreement
+from . import counter, fit, measure, ngspice, progress, tables
+from .model import agreement, analog
 from .measure import MeasurementError
 
-CYCLE_LIMIT  = 110        # slowest pull-in from 0.15 UI either way, then the hold and STOP_MARGIN
 LEAD_UI      = 0.15
 LEAD_MIN_UI  = 0.1
 LOCK_WINDOW  = 0.05
-LOCK_CYCLES  = 64
-STOP_MARGIN  = 8          # cycles past LOCK_CYCLES before the deck stops
+LOCK_CYCLES  = 16         # preset of the logic's LOCK_CYCLES register
+STOP_AFTER   = 24         # logic clocks after the logic declares lock
+JUDGED       = 32         # final cycles in the window on the logic's error and the edges
 START_CYCLES = 3
+MODEL_CYCLES = 300        # model runs that set the cycle limit
 RESET_TIME   = 10e-9
 LOGIC_DELAY  = 1e-12      # d_cosim output delay
 INPUT_DELAY  = 1e-12      # adc_bridge rise and fall delay
@@ -93,36 +94,55 @@ class Settling(NamedTuple):
     lead: float              # UI, DCO lead at the first cycle against the final phase
     edge_error: np.ndarray   # UI, from edges, less its mean over the final cycles
     mismatch: float          # UI, largest logic-against-edge difference on unsaturated cycles
+    held: bool               # the logic holds its lock flag at the last cycle
 
 
-def settling(logic_error, edge_error, saturated, window=LOCK_WINDOW, hold=LOCK_CYCLES, lead_min=LEAD_MIN_UI):
+def settling(logic_error, edge_error, saturated, lock, window=LOCK_WINDOW, judged=JUDGED, lead_min=LEAD_MIN_UI):
     """Lock verdict of a run from the logic's and the edges' phase errors, one value a cycle.
 
-    The edge error carries an arbitrary constant, which is taken as its mean over the last hold
-    cycles. A cycle is in the window when both errors lie within it and the TDC is unsaturated.
-    The run is locked when the last hold cycles are in the window and the DCO led by at least
-    lead_min at the first cycle, since a run that starts near lock shows nothing.
+    The edge error carries an arbitrary constant, which is taken as its mean over the last
+    judged cycles. A cycle is in the window when both errors lie within it and the TDC is
+    unsaturated. The run is locked when the last judged cycles are in the window, the logic
+    still declares lock at the last cycle, and the DCO led by at least lead_min at the first
+    cycle, since a run that starts near lock shows nothing.
     """
-    logic_error = measure._finite(logic_error, "logic phase error", hold)
-    edge_error = measure._finite(edge_error, "edge phase error", hold)
-    saturated = measure._finite(saturated, "saturation flags", hold)
-    if not logic_error.size == edge_error.size == saturated.size:
-        raise MeasurementError(f"{logic_error.size} logic errors, {edge_error.size} edge errors and "
-                               f"{saturated.size} saturation flags")
-    if np.any((saturated != 0) & (saturated != 1)):
-        raise MeasurementError("saturation flags must be 0 or 1")
+    logic_error = measure._finite(logic_error, "logic phase error", judged)
+    edge_error = measure._finite(edge_error, "edge phase error", judged)
+    saturated = measure._finite(saturated, "saturation flags", judged)
+    lock = measure._finite(lock, "lock flags", judged)
+    if not logic_error.size == edge_error.size == saturated.size == lock.size:
+        raise MeasurementError(f"{logic_error.size} logic errors, {edge_error.size} edge errors, "
+                               f"{saturated.size} saturation flags and {lock.size} lock flags")
+    for name, flags in (("saturation", saturated), ("lock", lock)):
+        if np.any((flags != 0) & (flags != 1)):
+            raise MeasurementError(f"{name} flags must be 0 or 1")
 
-    relative = edge_error - np.mean(edge_error[-hold:])
+    relative = edge_error - np.mean(edge_error[-judged:])
     inside = (np.abs(logic_error) <= window) & (np.abs(relative) <= window) & (saturated == 0)
     outside = np.flatnonzero(~inside)
     run = inside.size - (outside[-1] + 1 if outside.size else 0)
     lead = -relative[0]
-    locked = run >= hold and lead >= lead_min
-    index = inside.size - run if run >= hold else -1
+    held = bool(lock[-1] == 1)
+    locked = run >= judged and lead >= lead_min and held
+    index = inside.size - run if run >= judged else -1
 
     clean = saturated == 0
     mismatch = float(np.max(np.abs(logic_error[clean] - relative[clean]))) if np.any(clean) else math.nan
-    return Settling(bool(locked), int(index), float(lead), relative, mismatch)
+    return Settling(bool(locked), int(index), float(lead), relative, mismatch, held)
+
+
+def cycle_limit(pull_in, start=START_CYCLES, lock_cycles=LOCK_CYCLES, after=STOP_AFTER):
+    """Logic clocks from reset that a run may take: the start clocks, the model's pull-in,
+    the lock count and the cycles after lock."""
+    if isinstance(pull_in, bool) or not isinstance(pull_in, (int, np.integer)) or pull_in < 0:
+        raise MeasurementError(f"pull-in {pull_in!r} is not a number of cycles")
+    return int(start + pull_in + lock_cycles + after)
+
+
+def model_pull_in(parameters, presets, lead=LEAD_UI, cycles=MODEL_CYCLES):
+    """Slowest pull-in of the rows' model from a lead and a lag of lead UI, in running cycles."""
+    logic = agreement.settings(presets)
+    return max(agreement.pull_in(parameters, logic, sign * lead, cycles) for sign in (-1.0, 1.0))
 
 
 # ------------------------------------------------------------------------------
@@ -226,8 +246,8 @@ def model_parameters(fitted, lead=LEAD_UI):
         "LEAD_UI":        lead,
         "T_REF_PS":       fit.REF_PERIOD * 1e12,
         "START_CYCLES":   START_CYCLES,
-        "WINDOW_UI":      LOCK_WINDOW,
-        "HOLD_CYCLES":    LOCK_CYCLES + STOP_MARGIN,
+        "LOCK_CYCLES":    LOCK_CYCLES,
+        "STOP_AFTER":     STOP_AFTER,
     }
 
 
@@ -299,23 +319,31 @@ def run_cosim(body, folder, corner):
     return len(reversals), largest
 
 
-def run(folder, corner, fitted, cycles=CYCLE_LIMIT, lead=LEAD_UI):
+def run(folder, corner, fitted, tables_folder, lead=LEAD_UI):
     """The closed-loop run and its figures.
 
-    The run ends LOCK_CYCLES + STOP_MARGIN cycles after the logic's own phase error enters the
-    lock window for good, or after cycles logic clocks. The margin is needed because the phase
-    error from the edges can enter the window a few cycles after the logic's does.
+    The rows' model is built from the run's own tables, and its slowest pull-in sets the cycle
+    limit. The run ends STOP_AFTER logic clocks after the logic declares lock, or at that limit.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = compile_model(folder, model_parameters(fitted, lead), gate_include(folder, stop_timing(fitted)))
+    presets = model_parameters(fitted, lead)
+    parameters = analog.parameters_from_blocks(tables_folder)
+    pull_in = model_pull_in(parameters, presets, lead)
+    limit = cycle_limit(pull_in)
+    print(f"note: the model pulls in within {pull_in} cycles, so the run may take {limit} logic clocks.", flush=True)
+    image = compile_model(folder, presets, gate_include(folder, stop_timing(fitted)))
 
+    record = folder / "settle_cycles.txt"
+    record.unlink(missing_ok=True)
     before = ngspice.child_seconds()
-    reversals, largest = run_cosim(deck(folder, image, cycles), folder, corner)
+    with progress.follow(record):
+        reversals, largest = run_cosim(deck(folder, image, limit - START_CYCLES), folder, corner)
     loop_seconds = ngspice.child_seconds() - before
 
-    figures, simulated = outcome(folder, fitted, fit.vdd_of(corner), cycles, lead)
+    figures, simulated = outcome(folder, tables_folder, fitted, fit.vdd_of(corner), limit, lead)
     figures.update({
+        "settle_model_pull_in":     pull_in,
         "cpu_seconds_per_cycle":    loop_seconds / simulated,
         "settle_loop_cpu_seconds":  loop_seconds,
         "settle_cosim_reversals":   reversals,
@@ -324,11 +352,12 @@ def run(folder, corner, fitted, cycles=CYCLE_LIMIT, lead=LEAD_UI):
     return figures
 
 
-def outcome(folder, fitted, vdd, cycles=CYCLE_LIMIT, lead=LEAD_UI):
+def outcome(folder, tables_folder, fitted, vdd, limit, lead=LEAD_UI):
     """Figures of a finished closed-loop run from its records, and the reference cycles simulated.
 
-    The model is run from the same presets and start error for the agreement figures, which
-    are left out when the run has no final in-window run.
+    limit counts logic clocks from reset. The rows' model, built from the run's tables in
+    tables_folder, is run from the same presets and start error for the agreement figures,
+    which are left out when the run has no final in-window run.
     """
     folder = Path(folder)
 
@@ -336,11 +365,12 @@ def outcome(folder, fitted, vdd, cycles=CYCLE_LIMIT, lead=LEAD_UI):
     record = read_cycles(folder / "settle_cycles.txt")
     running = (record["running"] == 1) & (record["rst_n"] == 1)
     ran = int(np.count_nonzero(running))
-    if not LOCK_CYCLES <= ran <= cycles:
-        raise MeasurementError(f"the logic ran {ran} cycles, {LOCK_CYCLES} to {cycles} expected")
+    if not JUDGED <= ran <= limit - START_CYCLES:
+        raise MeasurementError(f"the logic ran {ran} cycles, {JUDGED} to {limit - START_CYCLES} expected")
     logic_times = record["time_ps"][running] * 1e-12
     logic_error = record["phase_error"][running] / 65536.0
     saturated = record["saturated"][running]
+    lock = record["lock"][running]
 
     # phase error from the reference and CKFB edges
     waves = measure.read_wrdata(folder / "settle_wave.txt")
@@ -348,21 +378,22 @@ def outcome(folder, fitted, vdd, cycles=CYCLE_LIMIT, lead=LEAD_UI):
     measured = match_cycles(reference, logic_times)
     edge_error = measure.phase_error(measured, read_edges(folder / "settle_ckfb.txt"), fitted.presets["FCW"] / 65536)
 
-    result = settling(logic_error, edge_error, saturated)
-    lock_flags = np.flatnonzero(record["lock"][running] == 1)
+    result = settling(logic_error, edge_error, saturated, lock)
+    lock_flags = np.flatnonzero(lock == 1)
     figures = {
         "locked":                      int(result.locked),
         "lock_time_ns":                ((measured[result.lock_index] - measured[0]) * 1e9
                                         if result.lock_index >= 0 else math.nan),
         "final_phase_error_ui":        logic_error[-1],
         "cycles_run":                  ran,
-        "settle_cycle_limit":          cycles,
+        "settle_cycle_limit":          limit,
         "settle_reference_cycles":     reference.size,
         "settle_start_lead_ui":        result.lead,
         "settle_final_edge_error_ui":  result.edge_error[-1],
         "settle_detector_mismatch_ui": result.mismatch,
         "settle_logic_lock_ns":        ((measured[lock_flags[0]] - measured[0]) * 1e9
                                         if lock_flags.size else math.nan),
+        "settle_lock_held":            int(result.held),
         "settle_final_g":              record["g_value"][running][-1] / 1024,
         "settle_final_fine":           record["fine"][running][-1],
     }
@@ -374,8 +405,8 @@ def outcome(folder, fitted, vdd, cycles=CYCLE_LIMIT, lead=LEAD_UI):
     if result.lock_index >= 0:
         converting = record["dtc_code"][np.flatnonzero(running)[0] - 1:]
         try:
-            found, _ = agreement.from_fit(fitted, model_parameters(fitted, lead), stop_timing(fitted).margin,
-                                          result.edge_error, result.lock_index, converting, LOCK_CYCLES)
+            found, _ = agreement.from_tables(tables_folder, model_parameters(fitted, lead), result.edge_error,
+                                             result.lock_index, converting, JUDGED)
         except (MeasurementError, ValueError) as error:
             print(f"note: no agreement figures, the model could not run: {error}")
         else:
@@ -387,7 +418,7 @@ def outcome(folder, fitted, vdd, cycles=CYCLE_LIMIT, lead=LEAD_UI):
 
 def fitted_figures(fitted):
     phase, clock, fine, local = fitted.phase, fitted.clock, fitted.fine, fitted.local
-    period = fit.ckfb_period()
+    period = fit.ckfb_period(fitted.presets["FCW"] / 65536)
     timing = stop_timing(fitted)
     return {
         "settle_band":              fitted.band,
@@ -398,7 +429,7 @@ def fitted_figures(fitted):
         "settle_fine_inl_mhz":      fine.inl / 1e6,
         "settle_fine_slope_mhz":    local.slope / 1e6,
         "settle_fine_gain_ratio":   local.slope / fine.lsb,
-        "settle_fine_offset_mhz":   (local.frequency - 2.0 * fit.FCW * fit.F_REF) / 1e6,
+        "settle_fine_offset_mhz":   (local.frequency - 2.0 * fitted.presets["FCW"] / 65536 * fit.F_REF) / 1e6,
         "settle_fdco_preset_ghz":   local.frequency / 1e9,
         "settle_band_step_mhz":     fitted.band_step / 1e6,
         "settle_div_delay_ps":      clock.divider * 1e12,
@@ -428,7 +459,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling run at one corner: transistor DTC and TDC, "
                                                  "behavioural DCO, divider and counter fitted at that corner.")
     parser.add_argument("corner", nargs="?", default="tt")
-    parser.add_argument("--cycles", type=int, default=CYCLE_LIMIT, help="largest number of logic clocks")
+    parser.add_argument("--fcw", type=float, default=fit.FCW, help="frequency control word, 24.4 to 25.6")
     parser.add_argument("--dir")
     arguments = parser.parse_args(argv)
     ngspice.normal_priority()
@@ -438,19 +469,21 @@ def main(argv=None):
     name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.dir or ngspice.ROOT / "run" / "settle" / f"settle-{name}")
 
-    print(f"note: corner {name}. DTC, TDC and the kit buffers at the logic's pins are transistors.")
+    print(f"note: corner {name}, FCW {arguments.fcw}. DTC, TDC and the kit buffers at the logic's pins are "
+          "transistors.")
     print("note: the DCO, divider, CKFB buffer and counter are behavioural models fitted at this corner.")
     try:
         start, began = ngspice.child_seconds(), time.monotonic()
-        fitted = tables.measure_corner(folder / "fit", corner)
+        fitted = tables.measure_corner(folder / "fit", corner, arguments.fcw)
         fit_seconds = ngspice.child_seconds() - start
         figures = fitted_figures(fitted)
         figures["settle_fit_cpu_seconds"] = fit_seconds
         figures["settle_fit_wall_seconds"] = time.monotonic() - began
-        figures.update(run(folder / "loop", corner, fitted, arguments.cycles))
-    except (ngspice.SimulationError, MeasurementError, OSError) as error:
+        figures.update(run(folder / "loop", corner, fitted, folder / "fit"))
+    except (ngspice.SimulationError, MeasurementError, OSError, ValueError) as error:
         print(f"Error: {error}")
         return 1
+    figures["settle_fcw"] = arguments.fcw
     figures["cpu_seconds"] = ngspice.child_seconds()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -63,8 +63,9 @@ xdiv  TANKP TANKN IP IN QP QN VBN EN VDD 0 div2
 * ------------------------------------------------------------------------------
 * Phase buffers and lane loads
 * ------------------------------------------------------------------------------
-* Each lane drives four sampler clock inputs and 100 fF of estimated wire. The
-* dummy carries one sampler input for the counter's clock load.
+* Each lane and the dummy drive four sampler clock inputs and 100 fF of
+* estimated wire, as in the loop composition. CKFB carries the counter and 60 fF
+* of wire, which together switch about the charge of a lane load.
 
 xb000  IP IN CK000 VDD 0 phase_buf
 xb180  IN IP CK180 VDD 0 phase_buf
@@ -93,7 +94,12 @@ xs270b CK270 VDD 0 sampler_load
 xs270c CK270 VDD 0 sampler_load
 xs270d CK270 VDD 0 sampler_load
 xw270  CK270 0 cparasitic C=100f
-xsdum  CKDUM VDD 0 sampler_load
+xsduma CKDUM VDD 0 sampler_load
+xsdumb CKDUM VDD 0 sampler_load
+xsdumc CKDUM VDD 0 sampler_load
+xsdumd CKDUM VDD 0 sampler_load
+xwdum  CKDUM 0 cparasitic C=100f
+xwfb   CKFB  0 cparasitic C=60f
 
 * ------------------------------------------------------------------------------
 * Counter

@@ -23,7 +23,8 @@
 //
 // Preset formats: FCW unsigned 5.16, G unsigned 6.10, DCO_NORM unsigned 10.6
 // (fine codes per unit of reference-normalised frequency), TDC_NORM unsigned
-// 0.16 (UI per TDC code), GEAR 1 for tracking.
+// 0.16 (UI per TDC code), GEAR 1 for tracking, LOCK the in-window cycles
+// that declare lock (LOCK_CYCLES).
 
 `timescale 1ps/1fs
 
@@ -34,7 +35,8 @@ module arlinq_cosim #(
     parameter int G        = 27168,     // 26.53
     parameter int GEAR     = 1,
     parameter int DCO_NORM = 40000,     // 625
-    parameter int TDC_NORM = 823        // 1/79.6
+    parameter int TDC_NORM = 823,       // 1/79.6
+    parameter int LOCK     = 64         // LOCK_CYCLES, 16 to 255
 ) (
     input  logic [27:0] in_vec,
     output logic [19:0] out_vec_0,
@@ -63,6 +65,7 @@ module arlinq_cosim #(
         .gear_preset   (GEAR != 0),
         .dco_norm      (16'(DCO_NORM)),
         .tdc_norm      (16'(TDC_NORM)),
+        .lock_cycles   (8'(LOCK)),
         .tdc_q         (in_vec[25:10]),
         .count         (in_vec[9:2]),
         .early         (in_vec[1]),

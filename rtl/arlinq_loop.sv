@@ -13,7 +13,6 @@ module arlinq_loop #(
     parameter int RHO_ACQUIRE    = 16,
     parameter int INTEGRAL_LIMIT = 1 << 26,  // 0.25 of the reference, 2^-28
     parameter int LOCK_WINDOW    = 3277,   // 0.05 UI, 2^-16
-    parameter int LOCK_CYCLES    = 64,
     parameter int GEAR_REVERSALS = 32,     // of G updates, G_BLOCK cycles each
     parameter int GEAR_RUN_CLEAR = 16,
     parameter int G_STEP_COARSE  = 32,     // 2^-5, G is 6.10
@@ -32,6 +31,7 @@ module arlinq_loop #(
     input  logic               gear_preset,
     input  logic [15:0]        dco_norm,
     input  logic [15:0]        tdc_norm,
+    input  logic [7:0]         lock_cycles,   // 16 to 255
 
     input  logic [15:0]        tdc_q,
     input  logic [7:0]         count,
@@ -106,7 +106,7 @@ module arlinq_loop #(
     logic signed [1:0]  update_previous;
     logic [6:0]         reversals;
     logic [4:0]         run_length;
-    logic [6:0]         lock_count;
+    logic [7:0]         lock_count;
     logic signed [5:0]  correlation;
     logic [3:0]         block_count;
 
@@ -397,8 +397,8 @@ module arlinq_loop #(
             // lock
             if (running && ref_ok && tracking && !saturated &&
                 phase_error_now < LOCK_WINDOW && phase_error_now > -LOCK_WINDOW) begin
-                if (lock_count != 7'(LOCK_CYCLES)) lock_count <= lock_count + 7'd1;
-                lock <= (lock_count >= 7'(LOCK_CYCLES - 1));
+                if (lock_count != lock_cycles) lock_count <= lock_count + 8'd1;
+                lock <= (lock_count >= lock_cycles - 8'd1);
             end else begin
                 lock_count <= '0;
                 lock       <= 1'b0;

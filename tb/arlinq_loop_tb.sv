@@ -81,6 +81,7 @@ module arlinq_loop_tb;
         .gear_preset   (gear_preset),
         .dco_norm      (dco_norm),
         .tdc_norm      (tdc_norm),
+        .lock_cycles   (8'd64),
         .tdc_q         (tdc_q),
         .count         (count),
         .early         (early),

@@ -214,11 +214,11 @@ STATE_DELAY = 80 * PS
 RETIME_DELAY = 150 * PS
 
 
-def clock_waves(vdd=1.2, leads=LEADS, boundary=-11 * PS, aperture=-8 * PS, retime=None, early=None):
+def clock_waves(vdd=1.2, leads=LEADS, boundary=-11 * PS, aperture=-8 * PS, retime=None, early=None, dropped=None):
     """Waveforms of a clock-path run with the sweep of sweep_edges, sampled every picosecond.
 
     The Johnson taps change STATE_DELAY after every CK rise, one tap a rise, and CKR rises
-    retime[k] after the first CK fall of test k.
+    retime[k] after the first CK fall of test k. The CKFB pulse nearest dropped (s) is left out.
     """
     retime = np.full(leads.size, RETIME_DELAY) if retime is None else np.asarray(retime, dtype=float)
     fref_dly, ck, stop = sweep_edges(leads, boundary=boundary)
@@ -244,7 +244,8 @@ def clock_waves(vdd=1.2, leads=LEADS, boundary=-11 * PS, aperture=-8 * PS, retim
     vectors = {
         "v(tankp)": 1.2 + 0.3 * np.sin(tank_phase), "v(tankn)": 1.2 - 0.3 * np.sin(tank_phase),
         "v(ip)": 0.9 + 0.2 * np.sin(quadrant_phase), "v(in)": 0.9 - 0.2 * np.sin(quadrant_phase),
-        "v(ckfb)": pulses(ck, CK_PERIOD / 2), "v(fref_dly)": pulses(fref_dly, 500 * PS),
+        "v(ckfb)": pulses(ck if dropped is None else np.delete(ck, np.argmin(np.abs(ck - dropped))), CK_PERIOD / 2),
+        "v(fref_dly)": pulses(fref_dly, 500 * PS),
         "v(ck_tdc)": pulses(stop, 60 * PS), "v(ckr_probe)": pulses((after + retime)[np.isfinite(retime)], 300 * PS),
         "v(early)": held(np.concatenate(([0.0], after + 500 * PS)), np.concatenate(([0], early))),
     }
@@ -277,6 +278,20 @@ def test_clock_figures_of_known_sweep():
     assert table.setup == pytest.approx(CK_PERIOD / 2 + RETIME_DELAY - STATE_DELAY, abs=2 * PS)
     assert table.hold == pytest.approx(CK_PERIOD / 2 - RETIME_DELAY + STATE_DELAY, abs=2 * PS)
     np.testing.assert_allclose(table.margins.retime / PS, RETIME_DELAY / PS, atol=2)
+
+
+def test_a_pulse_dropped_while_the_buffers_settle_is_left_out():
+    start = counter.PATH_START
+    early = counter.clock_figures(clock_waves(dropped=start - 5 * CK_PERIOD), 1.2, counter.detector_start(),
+                                  tests=LEADS.size)
+    clean = counter.clock_figures(clock_waves(), 1.2, counter.detector_start(), tests=LEADS.size)
+    assert early.frequency == clean.frequency and early.divider == clean.divider
+
+
+def test_a_pulse_dropped_in_the_sweep_fails():
+    with pytest.raises(MeasurementError, match="drops or adds a pulse"):
+        counter.clock_figures(clock_waves(dropped=counter.PATH_START + 3 * CK_PERIOD), 1.2, counter.detector_start(),
+                              tests=LEADS.size)
 
 
 @pytest.mark.parametrize("late_first", [True, False])

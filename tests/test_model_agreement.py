@@ -3,13 +3,16 @@
 # ==============================================================================
 
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from arlinq import counter, fit, settle, tables
+from arlinq import settle
 from arlinq.measure import MeasurementError
-from arlinq.model import agreement
+from arlinq.model import agreement, analog, loop
+from arlinq.model.logic import fcw_word, g_word
 
 PS = 1e-12
 LIMIT = 20.0
@@ -42,7 +45,7 @@ def test_window_ends_sixteen_past_the_final_entry():
     run = np.zeros(100)
     run[:5] = [-0.15, -0.12, -0.09, -0.07, -0.06]
     run[10:13] = [0.08, 0.07, 0.06]
-    found = settle.settling(run, run, np.zeros(100))
+    found = settle.settling(run, run, np.zeros(100), np.ones(100))
     assert found.locked and found.lock_index == 13
 
     model = run.copy()
@@ -90,92 +93,109 @@ def test_relative_takes_the_final_mean():
     phase = np.concatenate((np.full(36, 0.3), np.full(64, 0.1)))
     assert agreement.relative(phase)[0] == pytest.approx(0.2)
     with pytest.raises(MeasurementError):
-        agreement.relative(phase[:63])
+        agreement.relative(phase[:31])
 
 
 # ------------------------------------------------------------------------------
-# Model from a settling fit
+# The rows' model from a run's own tables
 # ------------------------------------------------------------------------------
 
-TABLE = counter.GateTable(np.array([-17.0, 0.0, 20.0, 60.0, 150.0]) * PS, np.array([176.0, 120.0, 80.0, 70.0, 66.0]) * PS)
+BLOCKS = Path(__file__).resolve().parent / "cases" / "model_blocks"
 
 
-def fitted_corner(gain=9.3):
-    period = fit.ckfb_period()
-    dtc = fit.DtcFit(450 * PS, period / gain, 0.0)
-    tdc = fit.TdcFit(4 * PS, 85 * PS, 12)
-    delays = dtc.t0 + dtc.step * np.arange(fit.DTC_STAGES)
-    phase = tables.PhaseFit(dtc, tdc, 44 * PS, delays, np.arange(fit.DTC_STAGES), tdc.offset + tdc.lsb * np.arange(16))
-    clock = counter.CounterTable(6.28e9, 244 * PS, 66 * PS, 246 * PS, 411 * PS, TABLE, -17 * PS, -11 * PS,
-                                 95 * PS, 120 * PS, None, None)
-    fine = fit.FineFit(6.2469e9, 0.42e6, 2e6)
-    local = fit.FineLocal(85, 2 * fit.FCW * fit.F_REF - 0.15e6, 0.40e6)
-    return tables.Fit(23, {23: 6.2988e9}, 35.7e6, fine, clock, phase, fit.presets(fine, dtc, tdc), local)
+def band_search(folder):
+    """A copy of the known tables whose DCO table holds no band ends, as a band search leaves it."""
+    copy = Path(shutil.copytree(BLOCKS, folder / "blocks"))
+    path = copy / "dco" / "dco_table.txt"
+    lines = path.read_text().splitlines()
+    header = next(index for index, line in enumerate(lines) if line.split()[:2] == ["band", "low"])
+    for row in range(header + 1, header + 33):
+        words = lines[row].split()
+        lines[row] = " ".join([words[0], "nan", "nan", words[3]])
+    path.write_text("\n".join(lines) + "\n")
+    return copy
 
 
-def test_parameters_reproduce_the_behavioural_dco():
-    fitted = fitted_corner()
-    presets = settle.model_parameters(fitted)
-    made = agreement.parameters(fitted, presets, settle.stop_timing(fitted).margin)
-    for band, code in ((23, 85), (23, 0), (23, 255), (5, 40), (31, 200)):
-        expected = presets["F_BAND0"] + presets["F_BAND_STEP"] * band + presets["K_FINE"] * code
-        assert made.frequency(band, code) == pytest.approx(expected, rel=1e-13)
-    assert made.frequency(23, 85) == pytest.approx(fitted.local.frequency, rel=1e-12)
-    assert made.dtc_delays == pytest.approx(fitted.phase.dtc_delays)
-    assert made.tdc_thresholds == pytest.approx(fitted.phase.tdc_thresholds)
-    assert made.boundary == -17 * PS and made.aperture == -11 * PS
+def presets_for(parameters, lock_cycles=16):
+    """Presets of a run locked at the known preset code, with G and the norms from the tables."""
+    band, fine = parameters.fine_band, 86
+    fcw = fcw_word(parameters.frequency(band, fine) / (2 * parameters.reference_hz))
+    return {"FCW": fcw, "BAND": band, "FINE": fine, "G": g_word(loop.true_g(parameters, fcw / 65536)), "GEAR": 1,
+            "DCO_NORM": round(128 * parameters.reference_hz / parameters.fine_lsb),
+            "TDC_NORM": loop.tdc_norm(parameters, fcw / 65536), "START_CYCLES": 3, "LOCK_CYCLES": lock_cycles}
 
 
-def test_stop_delay_is_the_gate_at_the_lock_lead():
-    fitted = fitted_corner()
-    lead = settle.stop_timing(fitted).margin
-    made = agreement.parameters(fitted, settle.model_parameters(fitted), lead)
-    interval = fitted.phase.tdc.offset + fit.TDC_CENTRE * fitted.phase.tdc.lsb
-    assert lead + made.stop_delay == pytest.approx(interval)
+@pytest.fixture
+def tables(tmp_path):
+    folder = band_search(tmp_path)
+    parameters = analog.parameters_from_blocks(folder)
+    return folder, parameters, presets_for(parameters)
 
 
-def test_settings_as_the_logic_got_them():
-    fitted = fitted_corner()
-    presets = settle.model_parameters(fitted)
+def test_settings_as_the_logic_got_them(tables):
+    _, _, presets = tables
     made = agreement.settings(presets)
-    assert (made.fcw, made.band_preset, made.fine_preset, made.g_preset) == (1646592, 23, 85, presets["G"])
-    assert made.gear_preset and made.start_cycles == settle.START_CYCLES
+    assert (made.fcw, made.band_preset, made.fine_preset, made.g_preset) == \
+        (presets["FCW"], 14, 86, presets["G"])
+    assert made.gear_preset and made.start_cycles == 3 and made.lock_cycles == 16
+    with pytest.raises(MeasurementError, match="LOCK_CYCLES"):
+        agreement.settings({name: value for name, value in presets.items() if name != "LOCK_CYCLES"})
 
 
-def test_a_run_made_by_the_model_agrees_with_it():
-    fitted = fitted_corner()
-    presets = settle.model_parameters(fitted)
-    lead = settle.stop_timing(fitted).margin
-    made = agreement.parameters(fitted, presets, lead)
-    run = agreement.model_run(made, agreement.settings(presets), 90, 0.61).phase
-    figures, model = agreement.from_fit(fitted, presets, lead, run, 20)
+def test_a_run_made_by_the_model_agrees_with_it(tables):
+    folder, parameters, presets = tables
+    run = agreement.model_run(parameters, agreement.settings(presets), 90, 0.61).phase
+    figures, _ = agreement.from_tables(folder, presets, run, 20)
     assert abs(figures["agreement_start_miss_ui"]) <= agreement.START_MATCH
     assert figures["agreement_pct"] < 0.01
     assert figures["agreement_cycles"] == 37
-    lsb = fitted.phase.tdc.lsb / fit.ckfb_period()
+    lsb = parameters.tdc_lsb * presets["FCW"] / 65536 * parameters.reference_hz
     assert figures["agreement_floor_pct"] == pytest.approx(100 * lsb / abs(run[0]))
 
 
-def test_the_start_is_matched_to_the_runs_first_error():
-    fitted = fitted_corner()
-    presets = settle.model_parameters(fitted)
-    made = agreement.parameters(fitted, presets, settle.stop_timing(fitted).margin)
+def test_a_wrong_scale_in_the_tables_moves_the_figure(tables):
+    folder, parameters, presets = tables
+    run = agreement.model_run(parameters, agreement.settings(presets), 90, 0.61).phase
+    path = folder / "tdc" / "tdc_table.txt"
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith(("threshold_", "bit_")):
+            words[1] = f"{float(words[1]) * 1.5:.9e}"
+        lines.append(" ".join(words))
+    path.write_text("\n".join(lines) + "\n")
+    figures, _ = agreement.from_tables(folder, presets, run, 20)
+    assert figures["agreement_pct"] > 5
+
+
+def test_the_start_is_matched_to_the_runs_first_error(tables):
+    _, parameters, presets = tables
     for first in (-0.15, -0.11, 0.12):
-        model, miss = agreement.matched_run(made, agreement.settings(presets), first, 90)
+        model, miss = agreement.matched_run(parameters, agreement.settings(presets), first, 90)
         assert abs(model.phase[0] - first) == pytest.approx(abs(miss))
-        assert abs(miss) < 0.5 * fitted.phase.tdc.lsb / fit.ckfb_period()
+        assert abs(miss) < 0.5 * parameters.tdc_lsb * presets["FCW"] / 65536 * parameters.reference_hz
 
 
-def test_from_fit_refuses_codes_it_did_not_convert_and_a_fit_without_tables():
-    fitted = fitted_corner()
-    presets = settle.model_parameters(fitted)
-    lead = settle.stop_timing(fitted).margin
+def test_pull_in_counts_the_cycles_before_the_final_window(tables):
+    _, parameters, presets = tables
+    logic = agreement.settings(presets)
+    cycles = agreement.pull_in(parameters, logic, -0.15, 200)
+    model, _ = agreement.matched_run(parameters, logic, -0.15, 200)
+    lock = np.flatnonzero(model.trace.lock[3:] > 0)[0]
+    assert cycles == lock - 15
+    longer = agreement.settings({**presets, "LOCK_CYCLES": 32})
+    assert agreement.pull_in(parameters, longer, -0.15, 200) == cycles
+    with pytest.raises(MeasurementError, match="no lock"):
+        agreement.pull_in(parameters, agreement.settings({**presets, "LOCK_CYCLES": 255}), -0.15, 200)
+
+
+def test_from_tables_refuses_codes_it_did_not_convert_and_a_short_run(tables):
+    folder, _, presets = tables
     run = decay(90)
-    partial = fitted._replace(phase=fitted.phase._replace(dtc_converted=np.array([0, 1, 2, 3, 20, 39])))
     with pytest.raises(MeasurementError, match="did not convert"):
-        agreement.from_fit(partial, presets, lead, run, 20, codes_used=[3, 4, 5])
-    bare = fitted._replace(phase=fitted.phase._replace(tdc_thresholds=None))
+        agreement.from_tables(folder, presets, run, 20, codes_used=[3, 4, 25])
     with pytest.raises(MeasurementError):
-        agreement.from_fit(bare, presets, lead, run, 20)
+        agreement.from_tables(folder, presets, run[:20], 10)
+    (folder / "counter" / "counter_table.txt").unlink()
     with pytest.raises(MeasurementError):
-        agreement.from_fit(fitted, presets, lead, run[:40], 20)
+        agreement.from_tables(folder, presets, run, 20)

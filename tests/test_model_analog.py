@@ -217,6 +217,8 @@ def test_intake_reads_the_known_folder():
     assert parameters.dtc_delays[25] / PS == pytest.approx(np.polyval(line, 25) / PS, abs=1e-6)
     assert parameters.tdc_thresholds / PS == pytest.approx(known.tdc_thresholds() / PS, abs=1e-6)
     assert parameters.stop_delay / PS == pytest.approx(known.STOP_DELAY_PS, abs=1e-9)
+    assert parameters.divider_delay / PS == pytest.approx(240.0, abs=1e-9)
+    assert (parameters.boundary / PS, parameters.aperture / PS) == pytest.approx((-25.0, -12.0), abs=1e-9)
     assert parameters.fine_lsb == pytest.approx(114e6 / 255)
     assert parameters.tdc_lsb / PS == pytest.approx(5.0, abs=1e-9)
     assert parameters.dtc_step / PS == pytest.approx(30.0, abs=0.2)
@@ -251,6 +253,39 @@ def test_band_table_without_both_ends_is_refused(blocks_copy):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError, match="both ends"):
         analog.parameters_from_blocks(blocks_copy)
+
+
+def band_search_table(folder):
+    """The known DCO table as a band search leaves it, with no band ends run."""
+    path = folder / "dco" / "dco_table.txt"
+    lines = path.read_text().splitlines()
+    header = next(index for index, line in enumerate(lines) if line.split()[:2] == ["band", "low"])
+    for row in range(header + 1, header + 33):
+        words = lines[row].split()
+        lines[row] = " ".join([words[0], "nan", "nan", words[3]])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_band_search_table_keeps_to_its_fine_runs(blocks_copy):
+    band_search_table(blocks_copy)
+    parameters = analog.parameters_from_blocks(blocks_copy)
+    band = known.STEP_BAND
+    np.testing.assert_array_equal(parameters.fine_codes, known.STEP_CODES)
+    steps = known.step_frequencies()
+    for code, frequency in zip(known.STEP_CODES, steps):
+        assert parameters.frequency(band, code) == pytest.approx(frequency, rel=1e-12)
+    middle = (steps[2] + steps[3]) / 2
+    assert parameters.frequency(band, known.PRESET + 4) == pytest.approx(middle, rel=1e-12)
+    chord = (steps[-1] - steps[0]) / 32
+    assert parameters.fine_lsb == pytest.approx(chord, rel=1e-12)
+
+    # beyond the runs the chord goes on, and no other band is known
+    assert parameters.frequency(band, known.STEP_CODES[0] - 10) == pytest.approx(steps[0] - 10 * chord, rel=1e-12)
+    assert parameters.frequency(band, 255) == pytest.approx(steps[-1] + (255 - known.STEP_CODES[-1]) * chord,
+                                                            rel=1e-12)
+    for other in (band - 1, band + 1):
+        with pytest.raises(ValueError, match="not run"):
+            parameters.frequency(other, known.PRESET)
 
 
 @pytest.mark.parametrize("path, old, new", [

@@ -34,7 +34,6 @@ PARAMETER_NAMES = {
     "rho_acquire":    "RHO_ACQUIRE",
     "integral_limit": "INTEGRAL_LIMIT",
     "lock_window":    "LOCK_WINDOW",
-    "lock_cycles":    "LOCK_CYCLES",
     "gear_reversals": "GEAR_REVERSALS",
     "gear_run_clear": "GEAR_RUN_CLEAR",
     "g_step_coarse":  "G_STEP_COARSE",
@@ -208,7 +207,8 @@ class Harness:
             vectors = self.folder / f"{name}.vectors"
             outputs = self.folder / f"{name}.outputs"
             lines = [" ".join(str(int(getattr(settings, field))) for field in
-                              ("fcw", "band_preset", "fine_preset", "g_preset", "gear_preset", "dco_norm", "tdc_norm"))]
+                              ("fcw", "band_preset", "fine_preset", "g_preset", "gear_preset", "dco_norm", "tdc_norm",
+                               "lock_cycles"))]
             lines += [f"{tdc_q} {count} {int(early)} {int(ref_ok)}" for tdc_q, count, early, ref_ok in steps]
             vectors.write_text("\n".join(lines) + "\n")
             done = subprocess.run(["vvp", "-n", str(self.image(settings)), f"+vectors={vectors}", f"+outputs={outputs}"],

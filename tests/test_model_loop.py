@@ -28,7 +28,8 @@ def uniform(dtc_delays=None, fine_lsb=FINE_LSB):
         fine_codes=np.array([0.0, 255.0]), fine_frequencies=np.array([low[16], low[16] + 255 * fine_lsb]),
         fine_band=16,
         dtc_delays=300e-12 + DTC_STEP * np.arange(40) if dtc_delays is None else dtc_delays,
-        tdc_thresholds=90e-12 + TDC_LSB * np.arange(16), stop_delay=60e-12)
+        tdc_thresholds=90e-12 + TDC_LSB * np.arange(16), stop_delay=60e-12,
+        divider_delay=45e-12)
 
 
 # ------------------------------------------------------------------------------

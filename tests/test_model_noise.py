@@ -27,7 +27,8 @@ def uniform(tdc_lsb=TDC_LSB):
         band_low=low, band_high=low + 255 * 0.4e6,
         fine_codes=np.array([0.0, 255.0]), fine_frequencies=np.array([low[16], low[16] + 255 * 0.4e6]),
         fine_band=16, dtc_delays=300e-12 + DTC_STEP * np.arange(40),
-        tdc_thresholds=90e-12 + tdc_lsb * np.arange(16), stop_delay=60e-12)
+        tdc_thresholds=90e-12 + tdc_lsb * np.arange(16), stop_delay=60e-12,
+        divider_delay=45e-12)
 
 
 def only(**given):

@@ -171,45 +171,116 @@ def test_match_cycles():
         settle.match_cycles(reference, np.array([6.0, 16.5]) * NS)
 
 
+def lock_flags(logic, saturated, count=settle.LOCK_CYCLES, window=settle.LOCK_WINDOW):
+    """The logic's lock flag: set once the error has held the window for count cycles."""
+    flags, held = np.zeros(logic.size), 0
+    for cycle, (error, saturation) in enumerate(zip(logic, saturated)):
+        held = held + 1 if abs(error) <= window and not saturation else 0
+        flags[cycle] = held >= count
+    return flags
+
+
 def settled(cycles=150, lead=0.15, tau=12.0):
     logic = -lead * np.exp(-np.arange(cycles) / tau)
     saturated = (np.abs(logic) > 0.1).astype(float)
-    return logic, logic + 0.37, saturated
+    return logic, logic + 0.37, saturated, lock_flags(logic, saturated)
+
+
+def stepped(inside, late=0):
+    """A run whose logic error enters the window inside cycles before its end, with the edge
+    error entering late cycles after it."""
+    cycles = 60
+    logic = np.full(cycles, -0.15)
+    logic[cycles - inside:] = 0.01
+    edge = logic + 0.37
+    edge[cycles - inside:cycles - inside + late] = -0.15 + 0.37
+    saturated = np.zeros(cycles)
+    return logic, edge, saturated, lock_flags(logic, saturated)
 
 
 def test_settling_from_a_lead():
-    logic, edge, saturated = settled()
-    result = settle.settling(logic, edge, saturated)
-    assert result.locked
+    logic, edge, saturated, lock = settled()
+    result = settle.settling(logic, edge, saturated, lock)
+    assert result.locked and result.held
     assert result.lead == pytest.approx(0.15, abs=1e-3)
     assert result.lock_index == int(np.flatnonzero(np.abs(logic) > 0.05)[-1]) + 1
     assert result.mismatch == pytest.approx(0.0, abs=1e-3)
 
 
-def test_settling_refuses_lag_small_lead_and_late_saturation():
-    logic, edge, saturated = settled()
-    assert not settle.settling(-logic, -edge, saturated).locked
+@pytest.mark.parametrize("inside, locked", [(31, False), (32, True), (40, True)])
+def test_settling_judges_thirty_two_cycles(inside, locked):
+    result = settle.settling(*stepped(inside))
+    assert result.locked == locked
+    assert result.lock_index == (60 - inside if locked else -1)
+
+
+def test_edge_error_a_cycle_late_still_locks():
+    logic, edge, saturated, lock = stepped(40, late=1)
+    result = settle.settling(logic, edge, saturated, lock)
+    assert result.locked and result.lock_index == 21
+    logic, edge, saturated, lock = stepped(40, late=9)
+    assert not settle.settling(logic, edge, saturated, lock).locked
+
+
+def test_edges_drifting_out_fail_while_the_logic_holds():
+    logic, edge, saturated, lock = settled()
+    drift = edge + np.concatenate((np.zeros(110), np.linspace(0.0, 0.2, 40)))
+    assert lock[-1] == 1 and np.all(np.abs(logic[-40:]) <= 0.05)
+    assert not settle.settling(logic, drift, saturated, lock).locked
+
+
+def test_settling_refuses_lag_small_lead_late_saturation_and_a_dropped_flag():
+    logic, edge, saturated, lock = settled()
+    assert not settle.settling(-logic, -edge, saturated, lock).locked
     assert not settle.settling(*settled(lead=0.05)).locked
     late = saturated.copy()
     late[-10] = 1
-    assert not settle.settling(logic, edge, late).locked
+    assert not settle.settling(logic, edge, late, lock).locked
     wander = edge.copy()
     wander[-20:] += 0.12
-    assert not settle.settling(logic, wander, saturated).locked
+    assert not settle.settling(logic, wander, saturated, lock).locked
+    dropped = lock.copy()
+    dropped[-1] = 0
+    found = settle.settling(logic, edge, saturated, dropped)
+    assert not found.locked and not found.held
 
 
 def test_settling_refuses_garbled_input():
-    logic, edge, saturated = settled()
+    logic, edge, saturated, lock = settled()
     with pytest.raises(MeasurementError):
-        settle.settling(logic[:-1], edge, saturated)
+        settle.settling(logic[:-1], edge, saturated, lock)
     with pytest.raises(MeasurementError):
-        settle.settling(logic[:40], edge[:40], saturated[:40])
+        settle.settling(logic[:20], edge[:20], saturated[:20], lock[:20])
     with pytest.raises(MeasurementError):
-        settle.settling(logic, edge, saturated * 2)
+        settle.settling(logic, edge, saturated * 2, lock)
+    with pytest.raises(MeasurementError):
+        settle.settling(logic, edge, saturated, lock * 3)
     bad = logic.copy()
     bad[3] = np.nan
     with pytest.raises(MeasurementError):
-        settle.settling(bad, edge, saturated)
+        settle.settling(bad, edge, saturated, lock)
+
+
+def test_cycle_limit_counts_start_pull_in_lock_and_stop():
+    assert settle.cycle_limit(19) == 3 + 19 + 16 + 24
+    assert settle.cycle_limit(np.int64(0)) == 43
+    for bad in (-1, 2.5, True, None):
+        with pytest.raises(MeasurementError):
+            settle.cycle_limit(bad)
+
+
+def test_outcome_refuses_a_missing_or_garbled_record(tmp_path):
+    fitted = fitted_corner()
+    with pytest.raises(MeasurementError, match="settle_cycles.txt"):
+        settle.outcome(tmp_path, tmp_path, fitted, 1.2, 100)
+    header = " ".join(settle.COLUMNS)
+    rows = [f"{36000 + 4000 + 8000 * cycle:.3f} 1 1 0 8 1 4 4 5 86 9500 1 0 1" for cycle in range(40)]
+    (tmp_path / "settle_cycles.txt").write_text("\n".join([header, *rows]) + "\n")
+    (tmp_path / "settle_wave.txt").write_text("0 0 0 0\n1e-9 x 0 0\n")
+    with pytest.raises(MeasurementError):
+        settle.outcome(tmp_path, tmp_path, fitted, 1.2, 100)
+    with pytest.raises(MeasurementError, match="ran 40 cycles"):
+        settle.outcome(tmp_path, tmp_path, fitted, 1.2, 40)
 
 
 TABLE = counter.GateTable(np.array([-10.0, 0.0, 20.0, 60.0]) * PS, np.array([140.0, 132.0, 116.0, 100.0]) * PS)

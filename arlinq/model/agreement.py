@@ -3,17 +3,18 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from .. import counter, fit, measure
+from .. import dtc, measure
 from ..measure import MeasurementError
 from . import analog, loop
 from .logic import LogicSettings
 
 PAST_LOCK    = 16        # cycles compared past the first cycle of the final in-window run
-HOLD         = 64        # final cycles whose mean is the phase reference, as in the settling run
+HOLD         = 32        # final cycles whose mean is the phase reference, as in the settling run
 START_TRIES  = 4
 START_SCAN   = 0.01      # UI either way of the last try
 START_POINTS = 81
@@ -70,46 +71,19 @@ def floor(lsb_ui, first_error):
 
 
 # ------------------------------------------------------------------------------
-# Model from the settling fit
+# The rows' model from a run's own tables
 # ------------------------------------------------------------------------------
 
-def _given(value):
-    """A real parameter as Icarus received it, at 12 significant digits."""
-    return float(f"{value:.12g}")
-
-
-def parameters(fitted, presets, lock_lead):
-    """Analog tables that reproduce the settling run's own blocks.
-
-    Every band gets the run's straight DCO line, with the fine slope taken at the preset, so
-    any band and fine code give the behavioural DCO's frequency. The stop delay is the gate
-    delay at the lead at which the loop locks.
-    """
-    phase, clock = fitted.phase, fitted.clock
-    if phase.dtc_delays is None or phase.tdc_thresholds is None:
-        raise MeasurementError("the settling fit holds no DTC delay table or TDC thresholds")
-    if clock.table is None:
-        raise MeasurementError("the clock path fit has no gate-delay table")
-
-    band0, band_step, slope = (_given(presets[name]) for name in ("F_BAND0", "F_BAND_STEP", "K_FINE"))
-    low = band0 + band_step * np.arange(analog.dco.BANDS)
-    high = low + slope * analog.dco.FINE_TOP
-    band = int(presets["BAND"])
-    return analog.AnalogParameters(
-        band_low=low, band_high=high, fine_codes=[0, analog.dco.FINE_TOP],
-        fine_frequencies=[low[band], high[band]], fine_band=band,
-        dtc_delays=phase.dtc_delays, tdc_thresholds=phase.tdc_thresholds,
-        stop_delay=float(counter.table_delay(clock.table, lock_lead)),
-        divider_delay=_given(presets["DIV_DELAY_PS"]) * 1e-12, reference_hz=1.0 / fit.REF_PERIOD,
-        boundary=clock.boundary, aperture=clock.aperture)
-
-
 def settings(presets):
-    """Logic presets as the settling run's logic got them."""
+    """Logic presets as a loop run's logic got them."""
+    absent = [name for name in ("FCW", "BAND", "FINE", "G", "GEAR", "DCO_NORM", "TDC_NORM", "START_CYCLES",
+                                "LOCK_CYCLES") if name not in presets]
+    if absent:
+        raise MeasurementError(f"the run's presets hold no {', '.join(absent)}")
     return LogicSettings(fcw=int(presets["FCW"]), band_preset=int(presets["BAND"]), fine_preset=int(presets["FINE"]),
                          g_preset=int(presets["G"]), gear_preset=bool(presets["GEAR"]),
                          dco_norm=int(presets["DCO_NORM"]), tdc_norm=int(presets["TDC_NORM"]),
-                         start_cycles=int(presets["START_CYCLES"]))
+                         start_cycles=int(presets["START_CYCLES"]), lock_cycles=int(presets["LOCK_CYCLES"]))
 
 
 class ModelRun(NamedTuple):
@@ -158,27 +132,42 @@ def matched_run(analog_parameters, logic_settings, first_error, cycles, hold=HOL
     return best, miss_of(best)
 
 
-def from_fit(fitted, presets, lock_lead, run_phase, lock_index, codes_used=None, hold=HOLD):
-    """Agreement figures of a settling run against the model built from its own fit.
+def pull_in(analog_parameters, logic_settings, first_error, cycles):
+    """Running cycles before the in-window run after which the model's logic declares lock,
+    from the start matched to first_error (UI, positive while the DCO lags)."""
+    model, _ = matched_run(analog_parameters, logic_settings, first_error, cycles)
+    flags = np.flatnonzero(model.trace.lock[logic_settings.start_cycles:] > 0)
+    if flags.size == 0:
+        raise MeasurementError(f"the model from {first_error:+.3f} UI declares no lock in {cycles} cycles")
+    return int(flags[0]) - (logic_settings.lock_cycles - 1)
 
-    run_phase is the run's phase error from its edges, less its mean over the final hold
-    cycles, one value a running cycle. codes_used, when given, are the DTC codes the run's
-    logic set, and each must have been converted by the fit.
+
+def converted_codes(folder):
+    """DTC codes that a run's DTC table converted."""
+    return set(np.asarray(dtc.read_table(Path(folder) / "dtc").codes, dtype=int).tolist())
+
+
+def from_tables(folder, presets, run_phase, lock_index, codes_used=None, hold=HOLD):
+    """Agreement figures of a loop run against the rows' model built from the run's own tables.
+
+    folder holds the run's dco, dtc, tdc and counter tables, which are read by the same code as
+    the blocks bench's. run_phase is the run's phase error from its edges, less its mean over
+    the final hold cycles, one value a running cycle. codes_used, when given, are the DTC codes
+    the run's logic set, and each must have been converted.
     """
     run_phase = measure._finite(run_phase, "run phase", hold)
+    parameters = analog.parameters_from_blocks(folder)
     if codes_used is not None:
-        converted = set(np.asarray(fitted.phase.dtc_converted).tolist())
-        missing = sorted(set(np.asarray(codes_used, dtype=int).tolist()) - converted)
+        missing = sorted(set(np.asarray(codes_used, dtype=int).tolist()) - converted_codes(folder))
         if missing:
-            raise MeasurementError(f"the run used DTC codes {missing}, which the fit did not convert")
-    model, miss = matched_run(parameters(fitted, presets, lock_lead), settings(presets), run_phase[0], run_phase.size,
-                              hold)
+            raise MeasurementError(f"the run used DTC codes {missing}, which its table did not convert")
+    model, miss = matched_run(parameters, settings(presets), run_phase[0], run_phase.size, hold)
     pct, compared = agreement(model.phase, run_phase, lock_index)
-    lsb = fitted.phase.tdc.lsb / fit.ckfb_period(presets["FCW"] / 65536)
+    lsb = parameters.tdc_lsb * presets["FCW"] / 65536 * parameters.reference_hz
     return {
-        "agreement_pct":         pct,
-        "agreement_floor_pct":   floor(lsb, run_phase[0]),
-        "agreement_cycles":      compared,
-        "agreement_start_phase": model.start_phase,
+        "agreement_pct":           pct,
+        "agreement_floor_pct":     floor(lsb, run_phase[0]),
+        "agreement_cycles":        compared,
+        "agreement_start_phase":   model.start_phase,
         "agreement_start_miss_ui": miss,
     }, model

@@ -13,7 +13,6 @@ from .. import counter, dco, dtc, measure, tdc
 from ..measure import MeasurementError
 
 REFERENCE_HZ  = 125e6
-DIVIDER_DELAY = 45e-12       # CKV rise to CKFB edge, as in the behavioural divider
 DTC_STAGES    = dtc.STAGES
 TDC_LEVELS    = tdc.CODES
 TDC_MID       = 8
@@ -36,19 +35,36 @@ def _table(value, what, size=None):
     return array
 
 
+def _band_table(value, what):
+    """A band table, NaN where a band was not run."""
+    array = np.array(value, dtype=float)
+    if array.shape != (dco.BANDS,):
+        raise MeasurementError(f"{what}: {array.size} values, {dco.BANDS} expected")
+    if np.any(np.isinf(array)):
+        raise MeasurementError(f"{what}: infinite at band {int(np.flatnonzero(np.isinf(array))[0])}")
+    array.flags.writeable = False
+    return array
+
+
 @dataclasses.dataclass(frozen=True)
 class AnalogParameters:
-    """Measured tables of the analog blocks at one corner, in Hz and seconds."""
+    """Measured tables of the analog blocks at one corner, in Hz and seconds.
+
+    A band table holds NaN at both ends of a band that was not run. A bench that only searches
+    the bands knows the fine band through its fine runs alone. The model then keeps to that
+    band, and beyond the codes run it follows the chord through them, as the settling run's
+    behavioural DCO follows one line.
+    """
 
     band_low:         np.ndarray     # CKV at FINE 0, by band
     band_high:        np.ndarray     # CKV at FINE 255, by band
-    fine_codes:       np.ndarray     # codes measured in fine_band, 0 first and 255 last
+    fine_codes:       np.ndarray     # codes measured in fine_band, rising
     fine_frequencies: np.ndarray
     fine_band:        int
     dtc_delays:       np.ndarray     # FREF to FREF_DLY, codes 0 to 39
     tdc_thresholds:   np.ndarray     # START to STOP at which level k + 1 is reached
     stop_delay:       float          # CKFB rise to CK_TDC
-    divider_delay:    float = DIVIDER_DELAY
+    divider_delay:    float          # CKV rise to CKFB rise
     reference_hz:     float = REFERENCE_HZ
     boundary:         float = 0.0    # a CKFB rise this far before FREF_DLY is still the watched one
     aperture:         float = 0.0    # EARLY reads 1 when the watched rise leads FREF_DLY by this or more
@@ -57,8 +73,8 @@ class AnalogParameters:
         def put(name, value):
             object.__setattr__(self, name, value)
 
-        put("band_low", _table(self.band_low, "band table at FINE 0", dco.BANDS))
-        put("band_high", _table(self.band_high, "band table at FINE 255", dco.BANDS))
+        put("band_low", _band_table(self.band_low, "band table at FINE 0"))
+        put("band_high", _band_table(self.band_high, "band table at FINE 255"))
         put("fine_codes", _table(self.fine_codes, "fine step codes"))
         put("fine_frequencies", _table(self.fine_frequencies, "fine step frequencies", self.fine_codes.size))
         put("dtc_delays", _table(self.dtc_delays, "DTC delays", DTC_STAGES))
@@ -70,15 +86,22 @@ class AnalogParameters:
             put(name, value)
 
         codes = self.fine_codes
-        if codes.size < 2 or codes[0] != 0 or codes[-1] != dco.FINE_TOP or np.any(np.diff(codes) <= 0):
-            raise MeasurementError(f"fine step codes {codes.tolist()} do not rise from 0 to {dco.FINE_TOP}")
+        if codes.size < 2 or codes[0] < 0 or codes[-1] > dco.FINE_TOP or np.any(np.diff(codes) <= 0):
+            raise MeasurementError(f"fine step codes {codes.tolist()} do not rise within 0 to {dco.FINE_TOP}")
         if not self.fine_frequencies[-1] > self.fine_frequencies[0]:
-            raise MeasurementError("the fine step frequency at FINE 255 is not above that at FINE 0")
-        if np.any(self.band_high <= self.band_low):
-            raise MeasurementError(f"band {int(np.flatnonzero(self.band_high <= self.band_low)[0])} "
+            raise MeasurementError("the fine step frequency at the last code is not above that at the first")
+        run = np.isfinite(self.band_low)
+        if np.any(run != np.isfinite(self.band_high)):
+            raise MeasurementError(f"band {int(np.flatnonzero(run != np.isfinite(self.band_high))[0])} "
+                                   "has one end only")
+        if np.any(self.band_high[run] <= self.band_low[run]):
+            raise MeasurementError(f"band {int(np.flatnonzero(run & ~(self.band_high > self.band_low))[0])} "
                                    "does not rise from FINE 0 to FINE 255")
         if not 0 <= self.fine_band < dco.BANDS:
             raise MeasurementError(f"fine step band {self.fine_band} is not a band")
+        if run[self.fine_band] and (codes[0] != 0 or codes[-1] != dco.FINE_TOP):
+            raise MeasurementError(f"fine step codes {codes.tolist()} of a band with both ends run do not "
+                                   f"rise from 0 to {dco.FINE_TOP}")
         if np.any(self.dtc_delays <= 0):
             raise MeasurementError("a DTC delay is not positive")
         if np.any(np.diff(self.tdc_thresholds) < 0) or self.tdc_thresholds[0] <= 0:
@@ -94,8 +117,15 @@ class AnalogParameters:
         band, fine = int(band), int(fine)
         if not (0 <= band < dco.BANDS and 0 <= fine <= dco.FINE_TOP):
             raise ValueError(f"band {band} or fine code {fine} out of range")
-        measured = self.fine_frequencies
-        shape = (np.interp(fine, self.fine_codes, measured) - measured[0]) / (measured[-1] - measured[0])
+        codes, measured = self.fine_codes, self.fine_frequencies
+        if not np.isfinite(self.band_low[band]):
+            if band != self.fine_band:
+                raise ValueError(f"band {band} was not run")
+            if codes[0] <= fine <= codes[-1]:
+                return float(np.interp(fine, codes, measured))
+            end = 0 if fine < codes[0] else -1
+            return float(measured[end] + (fine - codes[end]) * self.fine_lsb)
+        shape = (np.interp(fine, codes, measured) - measured[0]) / (measured[-1] - measured[0])
         return float(self.band_low[band] + (self.band_high[band] - self.band_low[band]) * shape)
 
     @property
@@ -113,8 +143,8 @@ class AnalogParameters:
 
     @property
     def fine_lsb(self):
-        """Mean fine step over the whole range of the measured band."""
-        return (self.fine_frequencies[-1] - self.fine_frequencies[0]) / dco.FINE_TOP
+        """Mean fine step over the codes run in the measured band."""
+        return (self.fine_frequencies[-1] - self.fine_frequencies[0]) / (self.fine_codes[-1] - self.fine_codes[0])
 
 
 # ------------------------------------------------------------------------------
@@ -122,17 +152,19 @@ class AnalogParameters:
 # ------------------------------------------------------------------------------
 
 def dco_tables(folder):
-    """Band table and fine runs of a DCO table, with the band ends at FINE 0 and 255.
+    """Band table and fine runs of a DCO table, with the band ends at FINE 0 and 255 where
+    they were run.
 
     The fine runs lie 16 codes either side of the preset in the preset band, so the model's
-    fine shape between them is the bank's own, and a chord from the band ends elsewhere.
+    fine shape between them is the bank's own, and a chord from the band ends elsewhere. A
+    table from a band search holds no band ends, and the model keeps to its fine runs.
     """
     table = dco.read_table(folder)
     low, high = np.asarray(table.band_low, dtype=float), np.asarray(table.band_high, dtype=float)
-    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
-        raise MeasurementError(f"{folder}: the DCO table does not hold both ends of every band")
+    if np.any(np.isfinite(low) != np.isfinite(high)):
+        raise MeasurementError(f"{folder}: the DCO table does not hold both ends of every band it ran")
     band = int(table.band)
-    points = {0: low[band], dco.FINE_TOP: high[band]}
+    points = {0: low[band], dco.FINE_TOP: high[band]} if np.isfinite(low[band]) else {}
     points.update({int(code): float(frequency) for code, frequency in zip(table.fine_codes, table.fine_frequencies)})
     codes = np.array(sorted(points), dtype=float)
     return low, high, codes, np.array([points[int(code)] for code in codes]), band
@@ -148,28 +180,38 @@ def tdc_thresholds(folder):
     return np.asarray(tdc.read_table(folder).thresholds, dtype=float)
 
 
-def counter_stop_delay(folder):
-    """CK rise to CK_TDC at the largest lead of the counter's sweep."""
-    delay = float(counter.read_table(folder).gate)
-    if not (math.isfinite(delay) and delay >= 0):
-        raise MeasurementError(f"{folder}: stop-gate delay {delay} s is no delay")
-    return delay
+class ClockPath(NamedTuple):
+    stop_delay: float      # s, CK rise to CK_TDC at the largest lead of the sweep
+    divider_delay: float   # s, tank rise to CKFB rise
+    boundary: float        # s, lead below which the gate skips the watched CK rise
+    aperture: float        # s, lead below which EARLY reads late
 
 
-def parameters_from_blocks(folder, divider_delay=DIVIDER_DELAY, reference_hz=REFERENCE_HZ,
-                           boundary=0.0, aperture=0.0):
-    """Parameters from a finished blocks bench folder with subfolders dco, dtc, tdc and counter."""
+def clock_path(folder):
+    """Stop delay, divider delay, skip boundary and EARLY aperture of a counter table."""
+    table = counter.read_table(folder)
+    found = ClockPath(float(table.gate), float(table.divider), float(table.boundary), float(table.aperture))
+    for name in ("stop_delay", "divider_delay"):
+        value = getattr(found, name)
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasurementError(f"{folder}: {name.replace('_', ' ')} {value} s is no delay")
+    return found
+
+
+def parameters_from_blocks(folder, reference_hz=REFERENCE_HZ):
+    """Parameters from a folder with the subfolders dco, dtc, tdc and counter of one run."""
     folder = Path(folder)
     missing = [name for name in BLOCKS if not (folder / name).is_dir()]
     if missing:
         raise MeasurementError(f"{folder}: no {', '.join(missing)} table folder")
 
     low, high, codes, steps, band = dco_tables(folder / "dco")
+    path = clock_path(folder / "counter")
     return AnalogParameters(
         band_low=low, band_high=high, fine_codes=codes, fine_frequencies=steps, fine_band=band,
         dtc_delays=dtc_delays(folder / "dtc"), tdc_thresholds=tdc_thresholds(folder / "tdc"),
-        stop_delay=counter_stop_delay(folder / "counter"), divider_delay=divider_delay,
-        reference_hz=reference_hz, boundary=boundary, aperture=aperture)
+        stop_delay=path.stop_delay, divider_delay=path.divider_delay, reference_hz=reference_hz,
+        boundary=path.boundary, aperture=path.aperture)
 
 
 # ------------------------------------------------------------------------------

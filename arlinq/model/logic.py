@@ -22,11 +22,12 @@ PORT_WIDTHS = {
     "g_preset":    16,
     "dco_norm":    16,
     "tdc_norm":    16,
+    "lock_cycles": 8,
 }
 
 PARAMETERS = (
     "d_offset", "start_cycles", "alpha_track", "rho_track", "alpha_acquire", "rho_acquire",
-    "integral_limit", "lock_window", "lock_cycles", "gear_reversals", "gear_run_clear",
+    "integral_limit", "lock_window", "gear_reversals", "gear_run_clear",
     "g_step_coarse", "g_step_fine", "g_block", "near_integer",
 )
 
@@ -412,9 +413,9 @@ class LoopLogic:
         window = setting.lock_window
         inside = signed(-window, 32) < error_now < window
         if old.running and ref_ok and old.tracking and not saturated and inside:
-            if old.lock_count != wrap(setting.lock_cycles, 7):
-                new.lock_count = wrap(old.lock_count + 1, 7)
-            new.lock = old.lock_count >= wrap(setting.lock_cycles - 1, 7)
+            if old.lock_count != setting.lock_cycles:
+                new.lock_count = wrap(old.lock_count + 1, 8)
+            new.lock = old.lock_count >= wrap(setting.lock_cycles - 1, 8)
         else:
             new.lock_count = 0
             new.lock = False

@@ -13,6 +13,7 @@ module arlinq_settle_bench #(
     parameter int  GEAR           = 1,
     parameter int  DCO_NORM       = 40000,
     parameter int  TDC_NORM       = 823,
+    parameter int  LOCK_CYCLES    = 16,
 
     // fitted at the corner
     parameter real F_BAND0        = 5.75e9,
@@ -34,8 +35,7 @@ module arlinq_settle_bench #(
     parameter int  START_CYCLES   = 3,
 
     // stop
-    parameter real WINDOW_UI      = 0.05,
-    parameter int  HOLD_CYCLES    = 64
+    parameter int  STOP_AFTER     = 24
 ) (
     input  logic [18:0] in_vec,
     output logic [19:0] out_vec_0,
@@ -61,6 +61,7 @@ module arlinq_settle_bench #(
         .GEAR           (GEAR),
         .DCO_NORM       (DCO_NORM),
         .TDC_NORM       (TDC_NORM),
+        .LOCK           (LOCK_CYCLES),
         .F_BAND0        (F_BAND0),
         .F_BAND_STEP    (F_BAND_STEP),
         .K_FINE         (K_FINE),
@@ -107,11 +108,9 @@ module arlinq_settle_bench #(
     always @(posedge fref) fref_last = $realtime;
 
     // One line a logic clock, just after its registers update. The deck stops
-    // the transient when done rises, once the logic's own phase error has held
-    // the lock window for HOLD_CYCLES with no saturated reading. The lock verdict
-    // is taken afterwards from the record and the edges.
+    // the transient when done rises, STOP_AFTER clocks after the logic declares
+    // lock. The lock verdict is taken afterwards from the record and the edges.
     always @(negedge fref) begin : record
-        real error_ui;
         #1;
         $fwrite(cycle_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
                 $realtime, rst_n, core.loop.running, core.loop.phase_error, core.loop.tdc_ones,
@@ -121,14 +120,8 @@ module arlinq_settle_bench #(
         $fflush(cycle_file);
         $fflush(edge_file);
 
-        error_ui = $itor(core.loop.phase_error) / 65536.0;
-        if (rst_n && core.loop.running) begin
-            if (error_ui <= WINDOW_UI && error_ui >= -WINDOW_UI && !core.loop.tdc_saturated)
-                held = held + 1;
-            else
-                held = 0;
-        end
-        if (held >= HOLD_CYCLES) done = 1'b1;
+        held = (rst_n && core.loop.lock) ? held + 1 : 0;
+        if (held > STOP_AFTER) done = 1'b1;
     end
 
     // ------------------------------------------------------------------------

@@ -46,6 +46,7 @@ module arlinq_settle_cosim #(
     parameter int  GEAR           = 1,
     parameter int  DCO_NORM       = 40000,     // 625
     parameter int  TDC_NORM       = 823,       // 1/79.6
+    parameter int  LOCK           = 64,        // LOCK_CYCLES
 
     // fitted at the corner
     parameter real F_BAND0        = 5.75e9,
@@ -98,6 +99,7 @@ module arlinq_settle_cosim #(
         .gear_preset   (GEAR != 0),
         .dco_norm      (16'(DCO_NORM)),
         .tdc_norm      (16'(TDC_NORM)),
+        .lock_cycles   (8'(LOCK)),
         .tdc_q         (tdc_q),
         .count         (count),
         .early         (early),

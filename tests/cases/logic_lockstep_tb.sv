@@ -18,7 +18,6 @@ module logic_lockstep_tb;
     parameter int RHO_ACQUIRE    = 16;
     parameter int INTEGRAL_LIMIT = 1 << 26;
     parameter int LOCK_WINDOW    = 3277;
-    parameter int LOCK_CYCLES    = 64;
     parameter int GEAR_REVERSALS = 32;
     parameter int GEAR_RUN_CLEAR = 16;
     parameter int G_STEP_COARSE  = 32;
@@ -40,6 +39,7 @@ module logic_lockstep_tb;
     logic        gear_preset = 1'b0;
     logic [15:0] dco_norm    = '0;
     logic [15:0] tdc_norm    = '0;
+    logic [7:0]  lock_cycles = '0;
     logic [15:0] tdc_q       = '0;
     logic [7:0]  count       = '0;
     logic        early       = 1'b0;
@@ -66,7 +66,6 @@ module logic_lockstep_tb;
         .RHO_ACQUIRE    (RHO_ACQUIRE),
         .INTEGRAL_LIMIT (INTEGRAL_LIMIT),
         .LOCK_WINDOW    (LOCK_WINDOW),
-        .LOCK_CYCLES    (LOCK_CYCLES),
         .GEAR_REVERSALS (GEAR_REVERSALS),
         .GEAR_RUN_CLEAR (GEAR_RUN_CLEAR),
         .G_STEP_COARSE  (G_STEP_COARSE),
@@ -84,6 +83,7 @@ module logic_lockstep_tb;
         .gear_preset   (gear_preset),
         .dco_norm      (dco_norm),
         .tdc_norm      (tdc_norm),
+        .lock_cycles   (lock_cycles),
         .tdc_q         (tdc_q),
         .count         (count),
         .early         (early),
@@ -131,7 +131,7 @@ module logic_lockstep_tb;
         int    outputs;
         int    fields;
         int    cycles;
-        int    value [0:6];
+        int    value [0:7];
         int    stimulus [0:3];
 
         if (!$value$plusargs("vectors=%s", vector_name) || !$value$plusargs("outputs=%s", output_name))
@@ -142,9 +142,9 @@ module logic_lockstep_tb;
         if (outputs == 0) $fatal(1, "cannot write %s", output_name);
 
         // presets, held through reset
-        fields = $fscanf(vectors, "%d %d %d %d %d %d %d\n",
-                         value[0], value[1], value[2], value[3], value[4], value[5], value[6]);
-        if (fields != 7) $fatal(1, "the preset line has %0d fields", fields);
+        fields = $fscanf(vectors, "%d %d %d %d %d %d %d %d\n",
+                         value[0], value[1], value[2], value[3], value[4], value[5], value[6], value[7]);
+        if (fields != 8) $fatal(1, "the preset line has %0d fields", fields);
         fcw         = 21'(value[0]);
         band_preset = 5'(value[1]);
         fine_preset = 8'(value[2]);
@@ -152,6 +152,7 @@ module logic_lockstep_tb;
         gear_preset = value[4][0];
         dco_norm    = 16'(value[5]);
         tdc_norm    = 16'(value[6]);
+        lock_cycles = 8'(value[7]);
 
         // A declared low start gives no falling edge, so reset is pulsed.
         #1 rst_n = 1'b0;
