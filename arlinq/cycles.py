@@ -15,12 +15,15 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import dco, dtc, fit, measure, ngspice, tables, tdc
+from . import dco, fit, measure, ngspice, progress, tables
 from .measure import MeasurementError
+from .model import agreement, analog
 
 CYCLES        = 10         # closed-loop reference cycles judged
 START_CYCLES  = 3          # logic clocks from reset to the aligning clock
 ALIGN_CLOCK   = START_CYCLES + 1
+LOCK_CYCLES   = 64         # the LOCK_CYCLES that arlinq_cosim ties to the logic
+MODEL_CYCLES  = 200        # running cycles of the rows' model, most of them to find its lock point
 ERROR_UI      = 0.15       # DCO lag placed at the aligning reference edge
 DEADBAND_UI   = 0.05       # the logic's lock window, about two fine codes of the modulator
 START_MIN_UI  = 0.1        # least start error that the run may judge
@@ -46,12 +49,14 @@ PACE_HEAD     = 0.25e-9    # start-up, while the logic's outputs leave their ope
 SHUNT         = "1e9"      # ohm on every node while the operating point is sought
 WAVES         = "cycles_waves.txt"
 SLOW_WAVES    = "cycles_slow.txt"
+RECORD_FILE   = "cycles_record.txt"
 WARM_FROM     = 1e-9       # the tank has its swing and the slow nodes have taken their jump
 WARM_RUNS     = 2          # pre-runs before one may place the run: the first starts cold
 
 LOGIC   = "rtl/arlinq_loop.sv"
+COSIM   = "rtl/arlinq_cosim.sv"
 TOP     = "arlinq_cycles_bench"
-SOURCES = (LOGIC, "rtl/arlinq_cosim.sv", "benches/cycles/arlinq_cycles_bench.sv")
+SOURCES = (LOGIC, COSIM, "benches/cycles/arlinq_cycles_bench.sv")
 RECORD  = ("time_ps", "rst_n", "running", "phr", "residue", "code", "count", "tdc_ones", "early",
            "saturated", "phase_error", "fine", "g_value", "tracking", "lock")
 # Nodes behind large resistors that the tank's swing pumps away from their rest levels
@@ -307,20 +312,39 @@ class LoopGains(NamedTuple):
     rho_acquire: float
 
 
+def parameter_defaults(path, names):
+    """Whole-number defaults of SystemVerilog int parameters, by name."""
+    path = Path(path)
+    text = measure.read_text(path)
+    values = {}
+    for name in names:
+        found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*([^,\s)]+)", text)
+        if len(found) != 1 or not found[0].isdigit():
+            raise MeasurementError(f"{path}: no single whole-number default for {name}")
+        values[name] = int(found[0])
+    return values
+
+
 def loop_gains(path=None):
     """Proportional and integral gains of both gears, from the logic's parameter defaults."""
     path = Path(path) if path else ngspice.ROOT / LOGIC
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
-    values = {}
-    for name in LoopGains._fields:
-        found = re.findall(rf"parameter\s+int\s+{name.upper()}\s*=\s*([^,\s)]+)", text)
-        if len(found) != 1 or not found[0].isdigit():
-            raise MeasurementError(f"{path}: no single whole-number default for {name.upper()}")
-        values[name] = int(found[0]) * FILTER_SCALE
-    return LoopGains(**values)
+    defaults = parameter_defaults(path, [name.upper() for name in LoopGains._fields])
+    return LoopGains(**{name: defaults[name.upper()] * FILTER_SCALE for name in LoopGains._fields})
+
+
+def logic_presets(words, logic=None, cosim=None):
+    """The run's preset words with START_CYCLES and LOCK_CYCLES as the RTL runs them.
+
+    The cycles bench gives the logic neither, so both are the defaults of the RTL, and a default
+    that has moved away from this bench's schedule is refused.
+    """
+    start = parameter_defaults(Path(logic) if logic else ngspice.ROOT / LOGIC, ["START_CYCLES"])["START_CYCLES"]
+    lock = parameter_defaults(Path(cosim) if cosim else ngspice.ROOT / COSIM, ["LOCK"])["LOCK"]
+    if start != START_CYCLES:
+        raise MeasurementError(f"the logic runs {start} start clocks, the schedule is made for {START_CYCLES}")
+    if lock != LOCK_CYCLES:
+        raise MeasurementError(f"the logic declares lock after {lock} cycles, {LOCK_CYCLES} expected")
+    return {**words, "START_CYCLES": start, "LOCK_CYCLES": lock}
 
 
 def count_phase(phr, fcw=fit.FCW):
@@ -437,6 +461,52 @@ def predicted_errors(model, start, residues, fractions, intervals, tracking, fcw
 
 
 # ------------------------------------------------------------------------------
+# Rows' model
+# ------------------------------------------------------------------------------
+
+def trajectory_difference(model, errors):
+    """Largest model-against-run difference in % of the run's first error, both in UI."""
+    model = measure._finite(model, "model phase", 2)
+    errors = measure._finite(errors, "edge errors", 2)
+    if model.size != errors.size:
+        raise MeasurementError(f"{model.size} model cycles against {errors.size} run cycles")
+    if errors[0] == 0:
+        raise MeasurementError("the run starts with no phase error")
+    return float(100 * np.max(np.abs(model - errors)) / abs(errors[0]))
+
+
+class Agreement(NamedTuple):
+    percent: float       # largest difference, % of the run's first error
+    floor: float         # one TDC LSB, % of the run's first error
+    miss: float          # UI, model's first error less the run's
+    model: np.ndarray    # UI, model's phase error over the judged cycles
+
+
+def model_agreement(parameters, words, errors, cycles=MODEL_CYCLES):
+    """The rows' model against the run's edge errors over the judged cycles.
+
+    The model starts from reset with the run's presets (words, with START_CYCLES and LOCK_CYCLES),
+    its start matched to the first error. Its phase is taken less its final mean, while the run's
+    error is zero where the detector reads zero, so the model runs for cycles running cycles, long
+    enough for that mean to be its lock point, and only its first cycles are compared.
+    """
+    errors = measure._finite(errors, "edge errors", CYCLES)
+    if cycles < errors.size + agreement.HOLD:
+        raise MeasurementError(f"{cycles} model cycles leave no {agreement.HOLD} cycles of lock after "
+                               f"{errors.size} judged ones")
+    if errors[0] == 0:
+        raise MeasurementError("the run starts with no phase error")
+    found, miss = agreement.matched_run(parameters, agreement.settings(words), float(errors[0]), cycles)
+    model = found.phase[:errors.size]
+    lsb = parameters.tdc_lsb * words["FCW"] / 65536 * parameters.reference_hz
+    if not abs(miss) <= lsb:
+        raise MeasurementError(f"the model's first error misses the run's by {miss:+.4f} UI, more than one "
+                               f"TDC LSB ({lsb:.4f} UI)")
+    return Agreement(trajectory_difference(model, errors), agreement.floor(lsb, float(errors[0])), float(miss),
+                     model)
+
+
+# ------------------------------------------------------------------------------
 # Presets
 # ------------------------------------------------------------------------------
 
@@ -451,18 +521,12 @@ class Presets(NamedTuple):
 def measure_presets(folder, corner):
     """Band, fine code, G and TDC normalisation from the block tables at this corner.
 
-    The DCO is characterised with the divider load that it has in this run. The DCO, the DTC
-    and the TDC share no deck, so they run side by side.
+    The tables are the settling run's own (the DCO with its divider load, the counter at the
+    preset codes, the DTC and the TDC), so the rows' model can be built from the same folder.
     """
-    folder = Path(folder)
-    bank, delays, quantiser = ngspice.side_by_side(
-        lambda: dco.characterise(folder / "dco", corner, load="divider"),
-        lambda: dtc.characterise(folder / "dtc", corner),
-        lambda: tdc.characterise(folder / "tdc", corner))
-    phase = tables.phase_fit(delays, quantiser, dtc.buffer_delay(folder / "dtc"))
-    fine, _, bands = tables.dco_fit(bank)
-    words = {**fit.presets(fine, phase.dtc, phase.tdc), "BAND": bank.band}
-    return Presets(bank.band, bands, fine, phase, words)
+    fitted = tables.measure_corner(folder, corner)
+    words = {**fitted.presets, "BAND": fitted.band}
+    return Presets(fitted.band, fitted.bands, fitted.fine, fitted.phase, words)
 
 
 def compile_logic(folder, words):
@@ -672,17 +736,47 @@ def loop_stop(first_fall):
     return float(reference_edge(ALIGN_CLOCK + CYCLES, first_fall)) + COUNT_SETTLE + 0.2e-9
 
 
-def loop_run(folder, corner, presets, placement, vdd, nodeset):
-    """The ten-cycle run and its figures."""
+def loop_run(folder, corner, presets, placement, vdd, nodeset, fit_folder):
+    """The ten-cycle run, its figures and its agreement with the rows' model built from fit_folder."""
+    folder = Path(folder)
     first_fall = FIRST_FALL + placement.shift
     stop = loop_stop(first_fall)
-    _, seconds = run_deck(folder, corner, presets.words, first_fall, stop, nodeset, placement.start)
-    return {**loop_figures(folder, presets, placement, vdd), "cycles_loop_cpu_seconds": seconds,
-            "cpu_seconds_per_cycle": seconds / (stop / fit.REF_PERIOD)}
+
+    # A record left by an earlier run in this folder would be printed as this run's.
+    (folder / RECORD_FILE).unlink(missing_ok=True)
+    with progress.follow(folder / RECORD_FILE):
+        _, seconds = run_deck(folder, corner, presets.words, first_fall, stop, nodeset, placement.start)
+
+    result = loop_result(folder, presets, placement, vdd)
+    figures = {**result.figures, "cycles_loop_cpu_seconds": seconds,
+               "cpu_seconds_per_cycle": seconds / (stop / fit.REF_PERIOD)}
+
+    # No row reads the agreement, so a model that cannot be built leaves its figures NaN.
+    try:
+        found = model_agreement(analog.parameters_from_blocks(fit_folder), logic_presets(presets.words),
+                                result.errors)
+    except (MeasurementError, ValueError) as error:
+        print(f"note: no agreement figures, the model could not run: {error}")
+        return {**figures, "cycles_agreement_pct": math.nan, "cycles_agreement_floor_pct": math.nan,
+                "cycles_agreement_start_miss_ui": math.nan}
+    write_table(folder / "cycles_agreement.txt", {"edge": np.arange(ALIGN_CLOCK, ALIGN_CLOCK + CYCLES),
+                                                  "error_ui": result.errors, "model_ui": found.model})
+    return {**figures, "cycles_agreement_pct": found.percent, "cycles_agreement_floor_pct": found.floor,
+            "cycles_agreement_start_miss_ui": found.miss}
+
+
+class LoopResult(NamedTuple):
+    figures: dict
+    errors: np.ndarray     # UI, edge phase error of each judged cycle, positive while the DCO lags
 
 
 def loop_figures(folder, presets, placement, vdd):
     """Figures of a finished ten-cycle run, from its waveforms and the logic's record."""
+    return loop_result(folder, presets, placement, vdd).figures
+
+
+def loop_result(folder, presets, placement, vdd):
+    """Figures and judged edge errors of a finished ten-cycle run."""
     folder = Path(folder)
     words = presets.words
     first_fall = FIRST_FALL + placement.shift
@@ -702,7 +796,7 @@ def loop_figures(folder, presets, placement, vdd):
         return measure.levels_to_states(table, threshold)
 
     # logic clocks from the aligning one on
-    record = read_record(folder / "cycles_record.txt")
+    record = read_record(folder / RECORD_FILE)
     rows = clock_rows(record, first_fall, int(judged[-1]))
     running = record["running"][rows]
     if np.any(running[:ALIGN_CLOCK - 1] != 0) or np.any(running[ALIGN_CLOCK - 1:] != 1):
@@ -798,7 +892,7 @@ def loop_figures(folder, presets, placement, vdd):
         "tank_mhz":      tank_error[1:] / 1e6,
         "model_ui":      predicted[:CYCLES],
     })
-    return {
+    return LoopResult({
         "locked":                      int(checks.passed),
         "count_errors":                count_errors,
         "correction_ok":               int(correction.verdict),
@@ -830,7 +924,7 @@ def loop_figures(folder, presets, placement, vdd):
         "cycles_gate_delay_median_ps": gate * 1e12,
         "cycles_gate_delay_min_ps":    float(np.min(gates)) * 1e12,
         "cycles_gate_delay_max_ps":    float(np.max(gates)) * 1e12,
-    }
+    }, error[:CYCLES].copy())
 
 
 def write_table(path, columns):
@@ -896,7 +990,7 @@ def main(argv=None):
         figures["cycles_fit_cpu_seconds"] = fit_seconds
         figures["cycles_fit_wall_seconds"] = fit_wall
         figures["cycles_op_cpu_seconds"] = op_seconds
-        figures.update(loop_run(folder / "loop", corner, presets, placement, vdd, nodeset))
+        figures.update(loop_run(folder / "loop", corner, presets, placement, vdd, nodeset, folder / "fit"))
     except (ngspice.SimulationError, MeasurementError, OSError) as error:
         print(f"Error: {error}")
         return 1

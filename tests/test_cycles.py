@@ -3,12 +3,16 @@
 # ==============================================================================
 
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from arlinq import cycles, dco, dtc, fit, measure, tables, tdc
+from arlinq import counter, cycles, dco, dtc, fit, measure, tables, tdc
 from arlinq.measure import MeasurementError
+from arlinq.model import agreement, analog, loop
+from arlinq.model.logic import fcw_word, g_word
 
 NS     = 1e-9
 PS     = 1e-12
@@ -543,13 +547,14 @@ def tank_times(targets, breaks, frequencies):
 
 
 def synthetic_run(folder, lag_ui, dco_gain=1.0, offset_codes=0.0, logic_sign=1, late_carry=False,
-                  late_gate=0.0):
+                  late_gate=0.0, start_step=0.0):
     """Waveforms and a logic record of a loop run that starts with a known DCO lag.
 
     The logic reads the error through an ideal TDC and sets each fine code with its tracking
     filter. The DCO answers with dco_gain times LSB and runs offset_codes fast at the preset.
     logic_sign -1 moves the code the wrong way, late_carry delays every carry of the count by one
     cycle, and late_gate delays the last CK_TDC edge, as a stop gate that slows near FREF_DLY does.
+    start_step (Hz) raises the tank at the first judged edge until the aligning clock.
     """
     first = cycles.FIRST_FALL
     clocks = np.arange(1, cycles.ALIGN_CLOCK + cycles.CYCLES)
@@ -567,7 +572,8 @@ def synthetic_run(folder, lag_ui, dco_gain=1.0, offset_codes=0.0, logic_sign=1, 
     lock = rises + DTC_ZERO + exact * STEP + TDC_START + fit.TDC_CENTRE * TDC_LSB - GATE
 
     # closed loop, one logic clock at a time
-    breaks, frequencies = [0.0], [TARGET + offset_codes * LSB]
+    breaks = [0.0, rises[cycles.ALIGN_CLOCK - 2]]
+    frequencies = [TARGET + offset_codes * LSB, TARGET + offset_codes * LSB + start_step]
     theta = (float(tank_phase(lock[cycles.ALIGN_CLOCK - 2], np.array(breaks), np.array(frequencies)))
              + 2 * lag_ui) % 2.0
     fine, readings, levels, integral = [FINE] * (cycles.ALIGN_CLOCK - 1), {}, {}, 0.0
@@ -843,21 +849,206 @@ def test_measure_presets_joins_the_block_tables(monkeypatch, tmp_path):
     middle[[14, 15, 16]] = [6.26e9, 6.2981e9, 6.33e9]
     bank = dco.DcoTable(middle, middle, middle, 15, 86, fine_codes, 6.2469e9 + 0.4e6 * fine_codes, 0.4e6,
                         3.1, 1.22, 5.5e-3, 0.4, 6.28125e9)
-    loads = []
+    calls = []
 
-    def characterise(folder, corner, load="none"):
-        loads.append(load)
+    def characterise(folder, corner, fcw=fit.FCW, load="none"):
+        calls.append(("dco", Path(folder).name, load))
         return bank
 
+    def clock_path(folder, corner=None, *, band, fine, fcw=fit.FCW):
+        calls.append(("counter", Path(folder).name, band, fine))
+        return "clock table"
+
     monkeypatch.setattr(dco, "characterise", characterise)
-    monkeypatch.setattr(dtc, "characterise", lambda folder, corner: delays)
+    monkeypatch.setattr(counter, "characterise", clock_path)
+    monkeypatch.setattr(dtc, "characterise", lambda folder, corner: calls.append(("dtc", Path(folder).name)) or delays)
     monkeypatch.setattr(dtc, "buffer_delay", lambda folder: 75 * PS)
-    monkeypatch.setattr(tdc, "characterise", lambda folder, corner: quantiser)
+    monkeypatch.setattr(tdc, "characterise", lambda folder, corner: calls.append(("tdc", Path(folder).name)) or quantiser)
     presets = cycles.measure_presets(tmp_path, None)
-    assert loads == ["divider"]
+    assert sorted(calls) == [("counter", "counter", 15, 86), ("dco", "dco", "divider"), ("dtc", "dtc"), ("tdc", "tdc")]
+    assert calls.index(("dco", "dco", "divider")) < calls.index(("counter", "counter", 15, 86))
     assert presets.phase.dtc.t0 == pytest.approx(225 * PS, abs=1e-3 * PS)
     assert presets.phase.tdc.lsb == pytest.approx(PERIOD / 79.6, abs=1e-6 * PS)
     assert presets.fine.lsb == pytest.approx(0.4e6, rel=1e-9)
     assert presets.words["BAND"] == 15
     assert presets.words["FINE"] == 86
     assert presets.words["G"] == 27167
+
+# ------------------------------------------------------------------------------
+# Rows' model
+# ------------------------------------------------------------------------------
+
+BLOCKS = Path(__file__).resolve().parent / "cases" / "model_blocks"
+
+
+@pytest.fixture(scope="module")
+def model_tables():
+    """The known block tables and the presets of a run locked at their preset code."""
+    parameters = analog.parameters_from_blocks(BLOCKS)
+    band, fine = parameters.fine_band, 86
+    fcw = fcw_word(parameters.frequency(band, fine) / (2 * parameters.reference_hz))
+    words = {"FCW": fcw, "BAND": band, "FINE": fine, "G": g_word(loop.true_g(parameters, fcw / 65536)), "GEAR": 1,
+             "DCO_NORM": round(128 * parameters.reference_hz / parameters.fine_lsb),
+             "TDC_NORM": loop.tdc_norm(parameters, fcw / 65536)}
+    return parameters, cycles.logic_presets(words)
+
+
+def model_made(parameters, words, first):
+    found, _ = agreement.matched_run(parameters, agreement.settings(words), first, cycles.MODEL_CYCLES)
+    return found.phase[:cycles.CYCLES]
+
+
+def test_logic_presets_as_the_rtl_runs_them(tmp_path):
+    words = {"FCW": 1646592, "FINE": 120}
+    assert cycles.logic_presets(words) == {**words, "START_CYCLES": 3, "LOCK_CYCLES": 64}
+    logic = tmp_path / "loop.sv"
+    cosim = tmp_path / "cosim.sv"
+    logic.write_text("    parameter int D_OFFSET       = 1,\n    parameter int START_CYCLES   = 3,\n")
+    cosim.write_text("    parameter int LOCK     = 64         // LOCK_CYCLES\n")
+    assert cycles.logic_presets(words, logic, cosim)["LOCK_CYCLES"] == 64
+    for path, text in ((logic, "    parameter int START_CYCLES   = 4,\n"), (cosim, "    parameter int LOCK = 16\n"),
+                       (cosim, "    parameter int LOCKED = 64\n"), (logic, "    parameter int START_CYCLES = x,\n")):
+        kept = path.read_text()
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            cycles.logic_presets(words, logic, cosim)
+        path.write_text(kept)
+    cosim.write_bytes(b"    parameter int LOCK = 64 // \xff\xfe\n")
+    with pytest.raises(MeasurementError, match="not a text file"):
+        cycles.logic_presets(words, logic, cosim)
+    with pytest.raises(MeasurementError, match="cannot read"):
+        cycles.logic_presets(words, logic, tmp_path / "absent.sv")
+
+
+def test_trajectory_difference_of_known_trajectories():
+    run = 0.15 * 0.9 ** np.arange(10)
+    slow = 0.15 * 0.9 ** (0.9 * np.arange(10))
+    # 0.9^(0.9 k) - 0.9^k rises up to k = 10, so the last cycle holds the worst
+    assert cycles.trajectory_difference(slow, run) == pytest.approx(100 * (0.9 ** 8.1 - 0.9 ** 9), abs=1e-9)
+    assert cycles.trajectory_difference(run, run.copy()) == 0.0
+    assert cycles.trajectory_difference(-run, run) == pytest.approx(200.0)
+    assert cycles.trajectory_difference(run, 2 * run) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, -0.03), (-0.03, 0.02), (0.03, -0.02), (-0.02, 0.03)])
+def test_trajectory_difference_takes_the_largest_either_way(first, second):
+    run = np.linspace(0.15, 0.06, 10)
+    model = run.copy()
+    model[2] += first
+    model[5] += second
+    assert cycles.trajectory_difference(model, run) == pytest.approx(100 * 0.03 / 0.15)
+
+
+@pytest.mark.parametrize("model, run", [
+    (np.ones(9), np.ones(10)),
+    (np.append(np.ones(9), np.nan), np.ones(10)),
+    (np.ones(10), np.append(np.ones(9), np.inf)),
+    (np.ones(10), np.zeros(10)),
+    (np.ones(10).reshape(2, 5), np.ones(10).reshape(2, 5)),
+    (None, np.ones(10)),
+])
+def test_trajectory_difference_refuses_bad_input(model, run):
+    with pytest.raises(MeasurementError):
+        cycles.trajectory_difference(model, run)
+
+
+def test_model_agreement_of_a_model_made_run(model_tables):
+    parameters, words = model_tables
+    lsb = parameters.tdc_lsb * words["FCW"] / 65536 * parameters.reference_hz
+    for first in (0.14, 0.3):
+        run = model_made(parameters, words, first)
+        found = cycles.model_agreement(parameters, words, run)
+        assert found.percent < 0.01
+        assert found.floor == pytest.approx(100 * lsb / run[0])
+        assert abs(found.miss) <= agreement.START_MATCH
+        np.testing.assert_allclose(found.model, run, atol=1e-9)
+
+
+def test_model_agreement_of_a_run_ten_percent_slower(model_tables):
+    parameters, words = model_tables
+    model = model_made(parameters, words, 0.14)
+    cycle = np.arange(cycles.CYCLES)
+    run = np.interp(0.9 * cycle, cycle, model)
+    found = cycles.model_agreement(parameters, words, run)
+    known = 100 * np.max(np.abs(model - run)) / 0.14
+    assert found.percent == pytest.approx(known, abs=0.01)
+    assert 3.5 < found.percent < 5.5
+
+
+def test_model_agreement_refuses_a_short_or_garbled_run(model_tables):
+    parameters, words = model_tables
+    run = model_made(parameters, words, 0.14)
+    for broken in (run[:cycles.CYCLES - 1], np.append(run[:-1], np.nan), np.zeros(cycles.CYCLES), None):
+        with pytest.raises(MeasurementError):
+            cycles.model_agreement(parameters, words, broken)
+    with pytest.raises(MeasurementError, match="cycles of lock"):
+        cycles.model_agreement(parameters, words, run, cycles=cycles.CYCLES + 10)
+    with pytest.raises(MeasurementError, match="LOCK_CYCLES"):
+        cycles.model_agreement(parameters, {name: value for name, value in words.items() if name != "LOCK_CYCLES"},
+                               run)
+
+
+def test_model_agreement_refuses_a_start_it_cannot_match(model_tables):
+    parameters, words = model_tables
+    # FINE 0 leaves the DCO far below its target, so the model never reaches a lock point
+    run = model_made(parameters, words, 0.14)
+    with pytest.raises(MeasurementError, match="misses"):
+        cycles.model_agreement(parameters, {**words, "FINE": 0}, run)
+
+
+def deck_from(source, checks):
+    """A stand-in for run_deck that copies a synthetic run into the run folder."""
+    def run_deck(folder, corner, words, first_fall, stop, nodeset, warm=None):
+        checks.append(Path(folder, cycles.RECORD_FILE).exists())
+        for name in (cycles.WAVES, cycles.RECORD_FILE):
+            shutil.copy(source / name, Path(folder) / name)
+        return None, 120.0
+    return run_deck
+
+
+def test_loop_run_follows_the_record_and_compares_the_model(monkeypatch, tmp_path, capsys):
+    source, folder = tmp_path / "source", tmp_path / "loop"
+    source.mkdir()
+    folder.mkdir()
+    presets, placement = synthetic_run(source, 0.15)
+    (folder / cycles.RECORD_FILE).write_text("time_ps phase_error fine g_value\n1 65536 99 1024\n")
+    checks, seen = [], {}
+
+    def model_agreement(parameters, words, errors):
+        seen.update(band=parameters.fine_band, words=words, errors=errors)
+        return cycles.Agreement(12.5, 8.0, 0.001, 0.9 * errors)
+
+    monkeypatch.setattr(cycles, "run_deck", deck_from(source, checks))
+    monkeypatch.setattr(cycles, "model_agreement", model_agreement)
+    figures = cycles.loop_run(folder, None, presets, placement, VDD, None, BLOCKS)
+    assert checks == [False]
+    assert figures["cycles_agreement_pct"] == 12.5 and figures["cycles_agreement_floor_pct"] == 8.0
+    assert seen["band"] == 14
+    assert seen["words"] == {**presets.words, "START_CYCLES": 3, "LOCK_CYCLES": 64}
+    assert seen["errors"].size == cycles.CYCLES
+    assert seen["errors"][0] == pytest.approx(figures["phase_error_start_ui"], abs=1e-12)
+    judged = np.genfromtxt(folder / "cycles_table.txt", names=True)["error_ui"]
+    np.testing.assert_allclose(seen["errors"], judged, atol=1e-4)
+    assert figures["cpu_seconds_per_cycle"] == pytest.approx(120.0 * fit.REF_PERIOD / cycles.loop_stop(cycles.FIRST_FALL))
+
+    # one line a logic clock of this run, none of the record left before it
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("cycle")]
+    rows = (source / cycles.RECORD_FILE).read_text().splitlines()[1:]
+    assert len(lines) == len(rows)
+    assert "fine  99" not in "\n".join(lines)
+    table = measure.read_columns(folder / "cycles_agreement.txt", ("edge", "error_ui", "model_ui"))
+    np.testing.assert_allclose(table["model_ui"], 0.9 * table["error_ui"], atol=2e-4)
+
+
+def test_loop_run_without_a_model_leaves_its_figures_nan(monkeypatch, tmp_path, capsys):
+    source, folder, tables_folder = tmp_path / "source", tmp_path / "loop", tmp_path / "fit"
+    source.mkdir()
+    folder.mkdir()
+    shutil.copytree(BLOCKS, tables_folder)
+    shutil.rmtree(tables_folder / "counter")
+    presets, placement = synthetic_run(source, 0.15)
+    monkeypatch.setattr(cycles, "run_deck", deck_from(source, []))
+    figures = cycles.loop_run(folder, None, presets, placement, VDD, None, tables_folder)
+    assert "no counter table" in capsys.readouterr().out
+    assert math.isnan(figures["cycles_agreement_pct"]) and math.isnan(figures["cycles_agreement_floor_pct"])
+    assert figures["locked"] == 1 and figures["count_errors"] == 0

@@ -102,11 +102,15 @@ slope around its preset, and the counter's stop gate and EARLY flag as a
 gate-delay table over twelve FREF_DLY leads across one CKFB period, with its
 skip boundary and aperture (note on the counter lead sweep). FREF_DLY carries
 the counter's own front end as transistors (note on the settling run FREF_DLY
-load). It starts in the tracking gear with a lead and ends 72 cycles after
-the phase error enters the lock window, or after 110 logic clocks. The slowest
-pull-in from a 0.15 UI lead or lag over FCW 24.4 to 25.6 and DCO gains from 0.8
-to 1.25 times the fit takes 22 cycles in the behavioural loop, so the 110
-leave 16 cycles of margin over the 94 needed. The ten-cycle run (folder
+load). It starts in the tracking gear with a lead, with LOCK_CYCLES preset to
+16, and ends 24 logic clocks after the logic declares lock. Its verdict needs
+the last 32 cycles within 0.05 UI on both the logic's phase error and the edges,
+no saturated TDC reading among them, the lock flag still set, and a start lead
+of at least 0.1 UI. The cycle limit is the 3 start clocks, the slowest pull-in
+of the rows' model from a 0.15 UI lead or lag on the run's own tables, and 40,
+so an edge error may enter the window up to 8 cycles after the model's (note on
+the settling run CPU time, section 3). Both loop runs print a line a reference
+cycle while they run (cycle, phase error, fine code and G). The ten-cycle run (folder
 `cycles/CORNER`) has every block as transistors and the logic by d_cosim, and
 starts in lock with a phase error. Its DCO starts warm, with the slow bias nodes
 moved by the jump that a cold pre-run showed (note on the warm start of the
@@ -143,20 +147,18 @@ that slope, where it was held to the chord of half the bank before.
 | Ten-cycle run: edge error against the loop model (UI) | 0.0057 | 0.0024 | -0.0022 | within one TDC LSB |
 | Ten-cycle run: supply power (mW) | 33.6 | 25.4 | 40.7 | at most 90 at tt |
 
-The settling bench then runs the loop model from the run's own start, built
-from its own fit (the behavioural DCO, the delay of every DTC code from its
-table, all 16 TDC thresholds, and the stop gate's delay at the lock lead), and
-prints `agreement_pct`, the largest difference of the two phase trajectories up
-to 16 cycles past the first cycle of the final in-window run, in percent of the
-run's first phase error, beside the floor of one TDC LSB. It now meets the 20 %
-at every corner. At fast it read 37.0 % in the sign-off run of commit 991dede,
-when the run started with the watched CKFB rise within 15 ps of FREF_DLY, where
-the transistor stop gate takes 50 to 131 ps against the model's constant delay.
-Since then the settling deck carries the counter's front end on FREF_DLY, which
-makes every DTC delay about 9 ps later, and the fit takes its tables from the
-shared characterisation, so the run starts elsewhere on the gate's table. Which
-of these moved the figure was not traced. The detector's reversed slope next to
-the skip boundary is still there (pending row settle-detector-gain).
+The settling bench then builds the rows' model from its own tables, through the
+same intake as the blocks bench (`arlinq.model.analog.parameters_from_blocks`),
+and runs it from the run's own start. The DCO table of a loop run holds a band
+search and the five fine runs of the preset band, so the model keeps to that
+band and follows the chord through the runs beyond them, as the behavioural DCO
+follows one line. The bench prints `agreement_pct`, the largest difference of
+the two phase trajectories up to 16 cycles past the first cycle of the final
+in-window run, each less its mean over the last 32 cycles, in percent of the
+run's first phase error, beside the floor of one TDC LSB. The model's stop gate
+is one delay, that of the largest lead, where the behavioural counter of the run
+takes the gate's table, so the detector's reversed slope next to the skip
+boundary is in the run and not in the model (pending row settle-detector-gain).
 
 The behavioural closed loop (RTL logic with behavioural blocks at typical,
 `vvp -n build/logic/arlinq_loop_tb.vvp`) passes its 12 cases. It locks from a
@@ -170,8 +172,9 @@ Its logic part is a cycle-exact copy of `rtl/arlinq_loop.sv`, compared with the
 RTL register by register in Icarus on eleven cases (`tests/test_model_logic.py`).
 Its analog part takes the band table and the five fine runs 16 codes either
 side of the preset, the delay of every DTC code, the threshold of every TDC
-level and the counter's stop-gate delay from the block tables of the same
-corner, so the DTC INL and the local fine slope are in. The TDC gain and DCO gain calibrations are not in the logic
+level, and the counter's stop-gate delay at its largest lead, divider delay, skip
+boundary and EARLY aperture from the block tables of the same corner, so the DTC
+INL and the local fine slope are in. The TDC gain and DCO gain calibrations are not in the logic
 yet, so their results are set from the measured TDC LSB and the fine LSB of the
 preset band, in the word widths of the logic's ports. Bandwidth and peaking come
 from the closed-loop transfer of the sampled type-II loop (tracking gear, 1.5
@@ -271,6 +274,36 @@ loop's walk down the codes, and the one conversion in eight that follows the
 PHR_F wrap stays in the pending list (row dtc-history). The counter's two decks
 measure different cases, and their difference is printed for the record only.
 
+At slow and fast the sweeps also run the settling run at both ends of the FCW
+range, by `make sweeps CORNER=slow BLOCK=settle-ends` and `CORNER=fast` (folders
+`run/sweeps/CORNER/settle/fcw-FCW`, not committed), at commit fd5ef4a. The two
+FCWs of a corner ran side by side, and all four at once. The figures are listed
+below, failures too.
+
+| Settling run at the FCW ends | slow 24.41 | slow 25.59 | fast 24.41 | fast 25.59 |
+|---|---|---|---|---|
+| Locked | 1 | 1 | 1 | 1 |
+| Band, fine preset | 21, 110 | 27, 185 | 16, 102 | 24, 122 |
+| G | 6.78 | 6.46 | 13.37 | 12.75 |
+| Start lead (UI) | 0.159 | 0.155 | 0.136 | 0.144 |
+| Lock time (ns) | 144 | 144 | 224 | 184 |
+| Model pull-in (cycles) | 16 | 14 | 22 | 19 |
+| Cycle limit (logic clocks) | 59 | 57 | 65 | 62 |
+| Agreement with the rows' model (%) | 9.2 | 11.2 | 23.5 | 15.7 |
+| Agreement floor, one TDC LSB (%) | 10.4 | 11.2 | 6.7 | 6.6 |
+| CPU (min) | 29.1 | 28.8 | 36.1 | 34.4 |
+
+The run locks at every end, and at slow and FCW 25.59 its clock-path fit now
+measures after the phase buffers have settled (note on the clock path measured
+before the buffers settle). At fast and FCW 24.41 the agreement reads 23.5 %,
+over the 20 % that the agreement row holds at FCW 25.125. That run took 62 of
+its 65 logic clocks. Its lock lead is 34.8 ps and its start lead 0.136 UI
+(44.6 ps), so it started with the watched CKFB rise about 10 ps before FREF_DLY,
+just inside the skip boundary, where the transistor stop gate's delay rises
+steeply and the model's stays constant (pending row settle-detector-gain). At slow and FCW 25.59 the
+counter's lead sweep slipped CKR to the next CK fall in one test and missed it in
+another (pending row counter-count-late).
+
 Every row not met yet is listed in `signoff/pending` with its reason. Every
 bench prints its CPU time as `cpu_seconds`. The divider deck writes the CPU time
 of its own ngspice process through `arlinq.cpu`, which its last control line
@@ -314,9 +347,9 @@ loop logic.
 
 | Command | What it does |
 |---|---|
-| `make loop` | settling and ten-cycle runs at the typical corner |
+| `make loop` | settling and ten-cycle runs at the typical corner (or `CORNER=slow`), each printing a line a reference cycle |
 | `make test` | pytest of the measurement code and the behavioural loop testbench |
-| `make sweeps CORNER=tt` | full sweeps of the DCO, DTC, TDC and counter at one corner, each with its difference from the short characterisation (outside CI) |
+| `make sweeps CORNER=tt` | full sweeps of the DCO, DTC, TDC and counter at one corner, each with its difference from the short characterisation, and at slow and fast the settling run at FCW 24.41 and 25.59 (outside CI); `BLOCK=settle-ends` runs one part |
 | `.ci/run` | installs what it needs, builds, tests and runs `signoff run` on every configuration |
 
 The project needs the `signoff` command, which judges every row of the

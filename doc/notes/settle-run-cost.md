@@ -88,3 +88,23 @@ The slow difference comes from the start of the clock path deck. At its first FR
 ## 5 Relative Run Folder
 
 A settling run started with a relative `--dir` stopped before its loop with "iverilog failed", because iverilog runs in the loop folder and was given the image path relative to the working folder (run/h-loop/new-settle-tt). The model compile now makes the folder absolute. Sign-off passes an absolute folder and was not affected.
+
+## 3 Lock Count of 16
+
+LOCK_CYCLES is a setting of the logic, and the settling run presets it to 16. The run stops 24 logic clocks after the logic declares lock, so the logic's error has held the window for 40 cycles at the end. The verdict needs the last 32 of them within 0.05 UI on the edges as well, which leaves 8 cycles for an edge error that enters the window late. The cycle limit is the 3 start clocks, the slowest pull-in of the rows' model from a 0.15 UI lead or lag, and 40. A transistor loop that pulls in up to 8 cycles slower than the model still gives its verdict within the limit, and one slower than that fails.
+
+The table below compares a run at tt with one of the former length, which stopped 72 cycles after the logic's error entered the window (its lock time and agreement are those of the sign-off run of commit 22f3728).
+
+| Figure at tt | LOCK_CYCLES 64, stop 72 after entry | LOCK_CYCLES 16, stop 24 after lock |
+|---|---|---|
+| model pull-in (cycles) | | 17 |
+| cycle limit (logic clocks) | 110 | 60 |
+| reference cycles simulated | 90 | 59 |
+| loop CPU (s) | 1982 | 1247 |
+| fit CPU (s) | 614 | 738 |
+| whole bench CPU (s) | 2596 | 1985 |
+| lock time (ns) | 152 | 144 |
+| agreement (%) | 9.0 | 10.0 |
+| run folder | run/int/settle-tt | run/lead/settle-tt |
+
+The run at tt was made on a machine also running a ten-cycle run and the clock chain at slow, and its fit predates the composition's loads on CKFB and the dummy buffer in the clock-path deck.
