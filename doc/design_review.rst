@@ -346,7 +346,9 @@ exists yet.
        with their difference from the short decks, and a numerical setting is
        kept when it moves no figure by more than 3 % of its limit or resolution.
      - CI stage times and the bench-time table of the README, and the sweep
-       comparison (sign-off run of commit 22f3728).
+       comparison (sign-off run of commit 22f3728). The settling run presets
+       LOCK_CYCLES to 16 and stops 24 cycles after lock (sign-off run of commit
+       abaeca3, settling-run CPU times in the README).
    * - R4-2
      - The DTC holds 40 stages where its range needs 15 at fast.
      - moderate
@@ -382,8 +384,11 @@ exists yet.
        rows' model.
      - moderate
      - The settling run builds the rows' model from its own short
-       characterisation.
-     - Agreement row on the rows' model (to come).
+       characterisation, with the intake of the blocks bench, which now takes
+       the divider delay, skip boundary and EARLY aperture from the counter
+       table.
+     - Agreement row on the rows' model (sign-off run of commit abaeca3), and
+       the ten-cycle run's agreement figure (printed, no row).
    * - R4-7
      - The model's typical bandwidth rests on the chord of half the fine bank
        (loop gain 0.905), while the ten-cycle run measured 0.83 in the loop.
@@ -406,7 +411,9 @@ exists yet.
      - moderate
      - The fit measures after the buffers have settled, and the settling run at
        the ends of the FCW range is a recorded sweep.
-     - Sweep record (to come).
+     - Sweep record of the settling run at FCW 24.41 and 25.59 at slow and fast
+       (make sweeps at commit fd5ef4a, README), and tests of a CKFB pulse
+       dropped before and inside the lead sweep.
    * - R4-10
      - The first budgets of the restructured sign-off were taken from lightly
        loaded runs and did not add up.
@@ -420,8 +427,11 @@ exists yet.
        judged.
      - serious
      - Stop 24 cycles after lock and judge 32 in-window cycles on the logic and
-       the edges.
-     - Settling-verdict tests at 31 and 32 cycles and the lock rows (to come).
+       the edges. The cycle limit is 3 start clocks, the slowest pull-in of the
+       rows' model on the run's own tables, and 40.
+     - Settling-verdict tests at 31 and 32 cycles, with an edge error a cycle
+       late and edges drifting out, and the lock and lock_tt rows (sign-off
+       run of commit abaeca3).
    * - R4-12
      - Counting the DCO gain over a 64-cycle window resolves only about 30 % a
        count.

@@ -25,7 +25,7 @@ dco (+ coil) -- CKV --> div2 --I--> phase_buf: CK000 CK180 CKFB
 
 Every block is a schematic cell of transistors with estimated wire loads, and no
 layout has been drawn. The figures below come from one `signoff run
-signoff/arlinq.toml` made by `.ci/run` in a clean clone of commit 22f3728, with
+signoff/arlinq.toml` made by `.ci/run` in a clean clone of commit abaeca3, with
 each run's folder under `build/signoff/arlinq/spec/` (not committed). Every
 figure is from schematic transistors unless the table says otherwise.
 
@@ -67,9 +67,9 @@ side by side. The figures below come from it.
 | TDC span (DTC steps) | 1.85 | 1.80 | 1.94 | at least 1.2 |
 | TDC offset (ps) | 85.6 | 118.2 | 65.1 |  |
 | TDC spot conversions read right | 8 | 8 | 8 | every one |
-| Counter stop-gate delay at the largest lead (ps) | 66.2 | 92.3 | 50.3 |  |
-| Counter skip boundary (ps) | -15.2 | -15.3 | -14.6 |  |
-| COUNT setup and hold, smaller, over the CKFB period (%) | 37.6 | 29.4 | 41.3 |  |
+| Counter stop-gate delay at the largest lead (ps) | 68.8 | 92.0 | 51.8 |  |
+| Counter skip boundary (ps) | -16.0 | -14.2 | -12.9 |  |
+| COUNT setup and hold, smaller, over the CKFB period (%) | 37.6 | 26.3 | 41.3 |  |
 | Bias current (uA) | 49.8 | 52.5 | 51.1 |  |
 
 The TDC's START passes through a replica of the counter's stop gate, so the TDC
@@ -130,13 +130,16 @@ that slope, where it was held to the chord of half the bank before.
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Settling run: locked | 1 | 1 | 1 | 1 |
-| Settling run: start lead, measured (UI) | 0.159 | 0.164 | 0.149 | at least 0.1 |
-| Settling run: lock time (ns) | 152 | 152 | 200 |  |
-| Settling run: final edge error (UI) | 0.003 | 0.002 | 0.007 | within 0.05 |
-| Settling run: agreement with the model (%) | 9.0 | 7.7 | 13.7 | at most 20 |
-| Settling run: agreement floor, one TDC LSB (%) | 7.8 | 10.4 | 6.3 |  |
-| Settling run: skip boundary of the stop gate (ps) | -15.2 | -15.3 | -14.6 |  |
-| Settling run: EARLY aperture (ps) | -8.8 | -3.7 | -11.1 |  |
+| Settling run: start lead, measured (UI) | 0.152 | 0.152 | 0.138 | at least 0.1 |
+| Settling run: lock time (ns) | 136 | 160 | 200 |  |
+| Settling run: model pull-in (cycles) | 17 | 14 | 22 |  |
+| Settling run: running logic clocks | 54 | 54 | 62 |  |
+| Settling run: cycle limit (logic clocks) | 60 | 57 | 65 |  |
+| Settling run: final edge error (UI) | 0.014 | 0.022 | 0.016 | within 0.05 |
+| Settling run: agreement with the model (%) | 9.1 | 12.5 | 19.9 | at most 20 |
+| Settling run: agreement floor, one TDC LSB (%) | 8.2 | 11.2 | 6.8 |  |
+| Settling run: skip boundary of the stop gate (ps) | -16.0 | -14.2 | -12.9 |  |
+| Settling run: EARLY aperture (ps) | -9.3 | -4.2 | -12.9 |  |
 | Settling run: fine slope at the preset (MHz) | 0.416 | 0.398 | 0.429 |  |
 | Ten-cycle run: locked | 1 | 1 | 1 | 1 |
 | Ten-cycle run: count errors | 0 | 0 | 0 | 0 |
@@ -146,6 +149,8 @@ that slope, where it was held to the chord of half the bank before.
 | Ten-cycle run: DCO frequency offset (MHz) | 0.37 | 0.47 | 1.18 | within 2 |
 | Ten-cycle run: edge error against the loop model (UI) | 0.0057 | 0.0024 | -0.0022 | within one TDC LSB |
 | Ten-cycle run: supply power (mW) | 33.6 | 25.4 | 40.7 | at most 90 at tt |
+| Ten-cycle run: agreement with the rows' model (%) | 41.6 | 4.1 | 90.8 |  |
+| Ten-cycle run: agreement floor, one TDC LSB (%) | 9.0 | 12.0 | 7.0 |  |
 
 The settling bench then builds the rows' model from its own tables, through the
 same intake as the blocks bench (`arlinq.model.analog.parameters_from_blocks`),
@@ -159,6 +164,23 @@ run's first phase error, beside the floor of one TDC LSB. The model's stop gate
 is one delay, that of the largest lead, where the behavioural counter of the run
 takes the gate's table, so the detector's reversed slope next to the skip
 boundary is in the run and not in the model (pending row settle-detector-gain).
+At tt the run stopped 24 clocks after lock. At slow and fast its error entered
+the window for good 6 and 3 cycles after the model's slowest pull-in, so the
+cycle limit ended the run with 34 and 37 cycles in the window, and the verdict
+held. The agreement meets the 20 % at every corner, at fast with no margin (19.9 %,
+against 13.7 % when the model was built from the settling fit with the gate's
+delay at the lock lead).
+
+The ten-cycle run builds the same model from its own tables and prints
+`cycles_agreement_pct`, the largest difference over its ten judged cycles in
+percent of its first error, with the model's start matched to that error (note
+on the ten-cycle run agreement with the rows' model). No row reads it. It reads
+4.1 % at slow but 41.6 % at tt and 90.8 % at fast. At tt, in a run on the same
+placement outside CI, the model's DCO at the preset lay 1.04 MHz below the
+target, from the fit's fine runs made 1 to 3 ns after the tank starts, while the
+ten-cycle deck starts warm and its DCO ran above the target, so the two drift
+apart by a few mUI a cycle. Slow and fast were not analysed. This stays open
+(pending row cycles-agreement).
 
 The behavioural closed loop (RTL logic with behavioural blocks at typical,
 `vvp -n build/logic/arlinq_loop_tb.vvp`) passes its 12 cases. It locks from a
@@ -195,11 +217,11 @@ yet.
 | Bandwidth (MHz) | 1.84 | 1.82 | 1.96 | 1.6 to 2.4 at tt, 1.2 to 3.6 |
 | Peaking (dB) | 1.00 | 1.01 | 0.95 | at most 2 |
 | Loop gain over nominal | 0.969 | 0.956 | 1.034 |  |
-| Spur at 15.6 MHz, lane clock (dBc) | -73.2 | -64.2 | -78.3 | at most -40 |
-| Spur at 15.6 MHz, DCO (dBc) | -67.1 | -58.2 | -72.3 |  |
-| Lock time (us) | 7.05 | 6.02 | 7.18 | at most 15 |
-| G error at lock (%) | 0.21 | 0.19 | 0.08 | at most 2 |
-| Worst G error at lock, FCW_F 0.05 to 0.45 (%) | 0.43 | 1.18 | 0.70 | at most 2 (project row) |
+| Spur at 15.6 MHz, lane clock (dBc) | -73.7 | -65.6 | -77.5 | at most -40 |
+| Spur at 15.6 MHz, DCO (dBc) | -67.7 | -59.5 | -71.5 |  |
+| Lock time (us) | 7.14 | 6.15 | 7.05 | at most 15 |
+| G error at lock (%) | 0.14 | 0.16 | 0.07 | at most 2 |
+| Worst G error at lock, FCW_F 0.05 to 0.45 (%) | 0.33 | 1.30 | 0.70 | at most 2 (project row) |
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
 so the phase noise and the jitter are estimates from simulated sensitivities and
@@ -313,31 +335,34 @@ normal one, so they keep a core each while the divider samples and the block
 decks fill the rest. The divider samples and the behavioural loop then wait for
 about 50 minutes, past the 30-minute time-out of a deck run, so the sign-off
 configuration triples every time-out. The table below gives the CPU time a
-corner of each bench in the sign-off run of commit 22f3728, against the budgets of
+corner of each bench in the sign-off run of commit abaeca3, against the budgets of
 the architecture, which hold under the load of a whole sign-off run.
 
 | Bench | tt | slow | fast | Budget a corner |
 |---|---|---|---|---|
-| blocks, short characterisation, noise decks and model (CPU min) | 18.1 | 17.7 | 19.0 | 25 (blocks) plus 10 (noise) |
-| divider, 30 samples (CPU min) | 20.7 | 19.6 | 20.8 | 15 |
-| divider, one sample (CPU s) | 40 to 48 | 38 to 40 | 41 to 42 | 30 |
-| settle (CPU min) | 48.3 | 45.9 | 54.0 | 45 |
-| settle, fit in three threads (CPU min) | 12.1 | 11.5 | 12.1 | |
-| settle, loop (CPU s a reference cycle) | 24.1 | 22.0 | 25.9 | |
-| cycles (CPU min) | 45.2 | 40.3 | 44.9 | 50 |
-| cycles, fit in three threads (CPU min) | 7.8 | 7.5 | 7.9 | |
-| cycles, loop (CPU s a reference cycle) | 154 | 142 | 152 | |
+| blocks, short characterisation, noise decks and model (CPU min) | 18.8 | 18.4 | 19.9 | 25 (blocks) plus 10 (noise) |
+| divider, 30 samples (CPU min) | 21.1 | 20.1 | 21.2 | 15 |
+| divider, one sample (CPU s) | 41 to 47 | 39 to 41 | 42 to 43 | 30 |
+| settle (CPU min) | 37.5 | 34.6 | 42.6 | 45 |
+| settle, fit in three threads (CPU min) | 13.6 | 13.0 | 13.6 | |
+| settle, loop (CPU s a reference cycle) | 24.7 | 22.3 | 26.3 | |
+| cycles (CPU min) | 51.0 | 46.5 | 50.8 | 50 |
+| cycles, fit in three threads (CPU min) | 13.5 | 12.9 | 13.7 | |
+| cycles, loop (CPU s a reference cycle) | 153 | 146 | 152 | |
 
-The blocks bench, with the noise decks and the model, and the ten-cycle run keep
-to their budgets at every corner. The settling run misses its 45 CPU minutes at
-every corner (45.9 to 54.0), most of it in its loop, which runs on for 72 cycles
-after the phase error has entered the lock window. A divider sample takes 38 to
-48 CPU seconds against 30, and its window step cannot be coarsened within the
-3 % rule (note on the divider window step). Both stay in `signoff/pending`. The
-sign-off run took 53.7 minutes of wall time on 8 cores (stages: set-up 2 s,
-build 21 s, tests 68 s, sign-off 3129 s) and 398 CPU minutes, against 106
-minutes and about 703 CPU minutes for the run of commit 991dede, within the cap
-of 80 minutes. The settling run at fast, the last to end, sets its length.
+The blocks bench, with the noise decks and the model, and the settling run keep
+to their budgets at every corner. The settling run now stops 24 logic clocks
+after the logic declares lock, and took 37.5, 34.6 and 42.6 CPU minutes, where
+it took 48.3, 45.9 and 54.0 when it ran on for 72 cycles after the phase error
+entered the window (sign-off run of commit 22f3728). The ten-cycle run now also
+characterises the counter, so that the rows' model can be built from its own
+tables, and its fit grew from 7.5 to 7.9 CPU minutes to 12.9 to 13.7. The bench
+then misses its 50 CPU minutes at tt and fast (51.0 and 50.8). A divider sample
+takes 39 to 47 CPU seconds against 30, and its window step cannot be coarsened
+within the 3 % rule (note on the divider window step). Both stay in
+`signoff/pending`. The sign-off run took 51.6 minutes of wall time on 8 cores
+(stages: set-up 2 s, build 22 s, tests 81 s, sign-off 2988 s), within the cap
+of 80 minutes, and its benches printed 382 CPU minutes between them.
 
 ## 2 Use
 

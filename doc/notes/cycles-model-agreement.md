@@ -25,3 +25,7 @@ The figure was computed again with the model's fine frequencies moved so that it
 ## 4 Numerical Check
 
 The model's length was checked against the 3 % rule. At 200, 300 and 400 cycles the figure read 38.6 %, 39.6 % and 39.4 %. The largest move, 1.0 point, is below a quarter of a TDC LSB (2.25 points), and above 3 % of the settling run's 20 % limit (0.6 points). The move comes from the start matching, whose miss went from -0.00036 UI to 0.00024 UI and -0.00006 UI.
+
+## 5 Sign-off Run
+
+In the sign-off run of commit abaeca3, on the kept start schedule, the figure read 41.6 %, 4.1 % and 90.8 % at tt, slow and fast, against floors of 9.0 %, 12.0 % and 7.0 %. The cause was traced at tt only, in the run above.

@@ -108,3 +108,5 @@ The table below compares a run at tt with one of the former length, which stoppe
 | run folder | run/int/settle-tt | run/lead/settle-tt |
 
 The run at tt was made on a machine also running a ten-cycle run and the clock chain at slow, and its fit predates the composition's loads on CKFB and the dummy buffer in the clock-path deck.
+
+In the sign-off run of commit abaeca3 the bench took 37.5, 34.6 and 42.6 CPU minutes at tt, slow and fast, against 48.3, 45.9 and 54.0 in that of commit 22f3728, and the runs stopped after 54, 54 and 62 of their 57, 54 and 62 allowed running clocks. At tt the run stopped 24 clocks after lock. At slow and fast the edges and the logic entered the window for good 6 and 3 cycles later than the model's slowest pull-in (cycles 20 and 25 against 14 and 22), so the limit ended the runs 6 and 2 clocks before that, with 34 and 37 cycles in the window, and both verdicts held.
