@@ -2,6 +2,7 @@
 # test_model_agreement.py : model against settling run on known trajectories
 # ==============================================================================
 
+import importlib.util
 import math
 import shutil
 from pathlib import Path
@@ -100,19 +101,18 @@ def test_relative_takes_the_final_mean():
 # The rows' model from a run's own tables
 # ------------------------------------------------------------------------------
 
-BLOCKS = Path(__file__).resolve().parent / "cases" / "model_blocks"
+CASES  = Path(__file__).resolve().parent / "cases"
+BLOCKS = CASES / "model_blocks"
+
+_spec = importlib.util.spec_from_file_location("model_blocks", CASES / "model_blocks.py")
+known = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(known)
 
 
 def band_search(folder):
     """A copy of the known tables whose DCO table holds no band ends, as a band search leaves it."""
     copy = Path(shutil.copytree(BLOCKS, folder / "blocks"))
-    path = copy / "dco" / "dco_table.txt"
-    lines = path.read_text().splitlines()
-    header = next(index for index, line in enumerate(lines) if line.split()[:2] == ["band", "low"])
-    for row in range(header + 1, header + 33):
-        words = lines[row].split()
-        lines[row] = " ".join([words[0], "nan", "nan", words[3]])
-    path.write_text("\n".join(lines) + "\n")
+    known.drop_band_ends(copy)
     return copy
 
 

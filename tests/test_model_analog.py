@@ -255,19 +255,8 @@ def test_band_table_without_both_ends_is_refused(blocks_copy):
         analog.parameters_from_blocks(blocks_copy)
 
 
-def band_search_table(folder):
-    """The known DCO table as a band search leaves it, with no band ends run."""
-    path = folder / "dco" / "dco_table.txt"
-    lines = path.read_text().splitlines()
-    header = next(index for index, line in enumerate(lines) if line.split()[:2] == ["band", "low"])
-    for row in range(header + 1, header + 33):
-        words = lines[row].split()
-        lines[row] = " ".join([words[0], "nan", "nan", words[3]])
-    path.write_text("\n".join(lines) + "\n")
-
-
 def test_band_search_table_keeps_to_its_fine_runs(blocks_copy):
-    band_search_table(blocks_copy)
+    known.drop_band_ends(blocks_copy)
     parameters = analog.parameters_from_blocks(blocks_copy)
     band = known.STEP_BAND
     np.testing.assert_array_equal(parameters.fine_codes, known.STEP_CODES)

@@ -113,6 +113,17 @@ def write_counter(folder):
     counter.write_table(folder, table)
 
 
+def drop_band_ends(folder):
+    """Rewrite the DCO table of a copied folder as a band search leaves it, with no band ends."""
+    path = Path(folder) / "dco" / dco.TABLE_FILE
+    lines = path.read_text().splitlines()
+    header = next(index for index, line in enumerate(lines) if line.split()[:2] == ["band", "low"])
+    for row in range(header + 1, header + BANDS + 1):
+        words = lines[row].split()
+        lines[row] = " ".join([words[0], "nan", "nan", words[3]])
+    path.write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     write_dco(FOLDER / "dco")
     write_dtc(FOLDER / "dtc")
