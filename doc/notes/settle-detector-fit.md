@@ -114,7 +114,7 @@ The settling run stops LOCK_CYCLES + STOP_MARGIN = 72 cycles after the logic's p
 
 With the 48 ps step and the testbench's 4 ps LSB the TDC spans only 1.33 steps, against 1.8 in the transistor TDC, and a lag of 0.15 UI then took up to 135 cycles, because readings at code 0 kept the lock flag down. Those cases are left out of the table.
 
-The run starts from a lead of 0.15 UI and measured 0.13 to 0.15 UI in earlier runs, so a start error of 0.15 UI of either sign covers it. With a pull-in of 22 cycles the run needs 94 cycles, and CYCLE_LIMIT in arlinq/settle.py is now 110, which leaves 16 cycles for a start up to about 0.2 UI and for the cycles between reset and the first in-window cycle. A run that locks stops on the count, so the limit costs CPU only in a run that does not lock, 10 reference cycles more than before.
+The run starts from a lead of 0.15 UI and measured 0.13 to 0.15 UI in earlier runs, so a start error of 0.15 UI of either sign covers it. With a pull-in of 22 cycles the run needs 94 cycles, and CYCLE_LIMIT in arlinq/settle.py is now 110, which leaves 16 cycles for a start up to about 0.2 UI and for the cycles between reset and the first in-window cycle. A run that locks stops on the count, so the limit costs CPU only in a run that does not lock, 10 reference cycles more than before. The fixed limit has since given way to one taken from the rows' model at each corner, with LOCK_CYCLES preset to 16 (note on the settling run CPU time, section 3).
 
 ## 5 Cost
 
