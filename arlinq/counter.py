@@ -22,11 +22,13 @@ WAVES_FILE  = "run0.txt"
 SAVED = ["v(tankp)", "v(tankn)", "v(ip)", "v(in)", "v(ckfb)", "v(fref_dly)", "v(ck_tdc)", "v(early)",
          "v(ckr_probe)", *(f"v(count{bit})" for bit in range(8)), *(f"v(state_probe{bit})" for bit in range(8))]
 
-# The lead grid spreads over the CKFB period and is dense where the gate
-# changes from passing to skipping (-17 to -13 ps over the corners) and where
-# EARLY flips (-12 to 0 ps).
+# Sixteen tests five CK periods apart visit every Johnson state once, so the
+# COUNT margins cover the whole count. The near leads bracket the skip boundary
+# and leave at least three passed tests more than 5 ps above it, where the
+# detector slope is read.
 LEADS_SPREAD     = (-0.45, -0.3, 0.2, 0.45)     # CKFB periods
-LEADS_NEAR       = tuple(value * 1e-12 for value in (-20.0, -16.0, -13.0, -10.0, -6.0, -2.0, 3.0, 20.0))
+LEADS_NEAR       = tuple(value * 1e-12 for value in (-24.0, -20.0, -17.0, -14.0, -11.0, -8.0, -5.0, -2.0,
+                                                     2.0, 8.0, 20.0, 35.0))
 TESTS            = len(LEADS_SPREAD) + len(LEADS_NEAR)
 
 DETECTOR_FIRST   = 3.4e-9    # the pacer's delay pulse; the CKFB period settles by about 4.3 ns at slow
@@ -39,6 +41,10 @@ DETECTOR_STEP    = "3p"
 DETECTOR_EDGE    = 30e-12
 DETECTOR_TRTOL   = 7         # ngspice's own, which the bridges would lower to 1
 EARLY_READ       = 20e-12    # EARLY is read this long before the next test
+SLOPE_EXCLUSION  = 5e-12     # tests this close to the skip boundary give no slope
+# The 3 ps step reads the gate delay to about 0.4 ps either way, which would move a slope
+# over 3 ps by 0.25, so a slope is taken over at least 10 ps.
+SLOPE_SPAN       = 10e-12
 
 
 # ------------------------------------------------------------------------------
@@ -129,7 +135,8 @@ def gate_sweep(fref_dly, ck, ck_tdc, early):
 
     The watched CK rise is the one nearest to FREF_DLY, so a lead lies within half a CK period
     either way. A test is passed when the first CK_TDC rise after FREF_DLY follows the watched
-    rise, and skipped when it follows the next one. early holds EARLY as read after each test.
+    rise by about the delay of the test with the largest lead, and skipped when it follows the
+    next rise by that delay. early holds EARLY as read after each test.
     """
     fref_dly, ck, ck_tdc = (measure._window(edges) for edges in (fref_dly, ck, ck_tdc))
     early = np.asarray(early)
@@ -147,10 +154,19 @@ def gate_sweep(fref_dly, ck, ck_tdc, early):
     if np.any(index >= ck_tdc.size) or np.any(ck_tdc[np.minimum(index, ck_tdc.size - 1)] >= following):
         raise MeasurementError("a FREF_DLY rise is followed by no CK_TDC pulse")
     stop = ck_tdc[index]
-    timed = np.searchsorted(ck, stop, side="right") - 1
-    if np.any((timed != watched) & (timed != watched + 1)):
+
+    # Judge each test against the one with the largest lead, whose decision settles long before
+    # its CK rise, because a latched gate can take close to a CK period at slow.
+    period = float(np.median(np.diff(ck)))
+    since = stop - ck[watched]
+    reference = since[np.argmax(lead)]
+    if not 0 < reference < period:
+        raise MeasurementError("the CK_TDC pulse of the largest lead does not follow its CK rise within a period")
+    passed = since < reference + period / 2
+    timed = np.where(passed, watched, watched + 1)
+    if np.any(timed >= ck.size) or np.any(np.abs(stop - ck[np.minimum(timed, ck.size - 1)] - reference) >= period / 2):
         raise MeasurementError("a CK_TDC pulse follows neither the watched CK rise nor the next")
-    return GateSweep(lead, stop - ck[timed], timed == watched, early.astype(bool), ck[timed] - fref_dly)
+    return GateSweep(lead, stop - ck[timed], passed, early.astype(bool), ck[timed] - fref_dly)
 
 
 def flip_point(lead, flags, what):
@@ -442,16 +458,62 @@ def retime_delay(table):
     return float(np.max(np.asarray(table.margins.retime)[kept]))
 
 
+def detector_slopes(sweep, boundary, exclusion=SLOPE_EXCLUSION, span=SLOPE_SPAN):
+    """Slope of the TDC interval against the lead between neighbouring tests.
+
+    The interval is the lead of the CK rise that was passed plus the gate delay. Only tests
+    that pass the same CK rise (both the watched rise or both the next) are paired, every
+    test within exclusion of the skip boundary is left out, and each test is paired with the
+    nearest later one at least span away.
+    """
+    lead = measure._finite(sweep.lead, "sweep leads", 2)
+    stop_lead = np.asarray(sweep.stop_lead, dtype=float)
+    delay = np.asarray(sweep.delay, dtype=float)
+    passed = np.asarray(sweep.passed, dtype=bool)
+    if not (stop_lead.shape == delay.shape == passed.shape == lead.shape):
+        raise MeasurementError(f"sweep columns of unequal length ({lead.size} leads)")
+    if not (np.all(np.isfinite(stop_lead)) and np.all(np.isfinite(delay)) and math.isfinite(boundary)):
+        raise MeasurementError("a sweep delay, lead or the boundary is not finite")
+    kept = np.abs(lead - boundary) >= exclusion
+    slopes = []
+    for group in (passed, ~passed):
+        chosen = np.flatnonzero(kept & group)
+        chosen = chosen[np.argsort(stop_lead[chosen])]
+        position, interval = stop_lead[chosen], stop_lead[chosen] + delay[chosen]
+        if np.any(np.diff(position) <= 0):
+            raise MeasurementError("two tests pass the same CK rise at the same lead")
+        partner = np.searchsorted(position, position + span - 1e-15)
+        first = np.flatnonzero(partner < position.size)
+        slopes.extend((interval[partner[first]] - interval[first]) / (position[partner[first]] - position[first]))
+    if not slopes:
+        raise MeasurementError(f"no two tests pass the same CK rise {span * 1e12:.0f} ps apart and more "
+                               f"than {exclusion * 1e12:.0f} ps from the boundary")
+    return np.array(slopes)
+
+
+def margin_fraction(table):
+    """Smaller of COUNT setup and hold over every test of the sweep, over the CKFB period."""
+    setup = measure._finite(table.margins.setup, "setup", 1)
+    hold = measure._finite(table.margins.hold, "hold", 1)
+    if setup.size != hold.size or setup.size != np.asarray(table.sweep.lead).size:
+        raise MeasurementError(f"{setup.size} setups and {hold.size} holds for "
+                               f"{np.asarray(table.sweep.lead).size} tests")
+    return float(min(np.min(setup), np.min(hold)) / ckfb_period(table))
+
+
 def figures(table):
     """Printed figures of a counter table."""
     period = ckfb_period(table)
+    slopes = detector_slopes(table.sweep, table.boundary)
     return {
         "counter_stop_delay_ps":    table.gate * 1e12,
         "counter_boundary_ps":      table.boundary * 1e12,
         "counter_aperture_ps":      table.aperture * 1e12,
         "counter_setup_ps":         table.setup * 1e12,
         "counter_hold_ps":          table.hold * 1e12,
-        "counter_margin_fraction":  min(table.setup, table.hold) / period,
+        "counter_margin_fraction":  margin_fraction(table),
+        "counter_slope_min":        float(np.min(slopes)),
+        "counter_slope_max":        float(np.max(slopes)),
         "counter_divider_delay_ps": table.divider * 1e12,
         "counter_retime_ps":        retime_delay(table) * 1e12,
         "counter_retime_slips":     float(np.count_nonzero(slipped(table.margins, period))),

@@ -17,11 +17,10 @@ DECK        = ngspice.ROOT / "benches" / "dtc.cir"
 SWEEP_DECK  = ngspice.ROOT / "benches" / "dtc_sweep.cir"
 WAVES       = "dtc_wave.txt"
 TABLE       = "dtc_table.txt"
-STAGES      = 40
-LINE_CODES  = 20        # codes 0 to 19 set the line
+STAGES      = 20
 TOP_CODE    = STAGES - 1
 WARM_CODE   = TOP_CODE
-ORDER       = (TOP_CODE, *range(LINE_CODES - 1, -1, -1))
+ORDER       = tuple(range(TOP_CODE, -1, -1))
 SWEEP_ORDER = tuple(range(STAGES))
 F_REF       = 125e6
 FCW         = 25.125
@@ -47,10 +46,10 @@ def ckv2_period(fcw=FCW, reference=F_REF):
 class DtcTable(NamedTuple):
     codes: np.ndarray       # converted codes, rising
     delays: np.ndarray      # s, FREF pin crossing to FREF_DLY crossing, each code
-    t0: float               # s, line through codes 0 to 19, at code 0
+    t0: float               # s, line through every code, at code 0
     step: float             # s a code, the same line
-    inl: float              # steps, largest distance of codes 0 to 19 from the line
-    top_delay: float        # s, code 39
+    inl: float              # steps, largest distance of a code from the line
+    top_delay: float        # s, code 19
     range_margin: float     # s, range less 328 ps and one step
     power: float            # W, DTC supply over the walk down from code 19
 
@@ -172,10 +171,10 @@ def buffer_delay(folder):
 
 def walk_power(found):
     """Supply power over the whole periods from the edge of code 19 to that of code 0."""
-    start = np.flatnonzero(found.codes == LINE_CODES - 1)
+    start = np.flatnonzero(found.codes == TOP_CODE)
     stop = np.flatnonzero(found.codes == 0)
     if start.size == 0 or stop.size == 0 or not start[0] < stop[-1]:
-        raise MeasurementError(f"the deck does not walk down from code {LINE_CODES - 1} to code 0")
+        raise MeasurementError(f"the deck does not walk down from code {TOP_CODE} to code 0")
     window = found.reference[[start[0], stop[-1]]] - POWER_LEAD
     return measure.mean_power(found.waves.time, found.waves.vector(CURRENT), found.vdd, *window)
 
@@ -187,7 +186,7 @@ def walk_power(found):
 def make_table(codes, delays, power):
     """A DtcTable from the delay of each converted code and the supply power.
 
-    Codes 0 to 19 and code 39 must be among those converted, each once.
+    Every code of the chain must be converted exactly once.
     """
     codes = measure._finite(codes, "DTC codes", 1)
     delays = measure._finite(delays, "DTC delays", 1)
@@ -196,9 +195,10 @@ def make_table(codes, delays, power):
     if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes >= STAGES)):
         raise MeasurementError(f"DTC codes must be whole numbers from 0 to {STAGES - 1}")
     codes = codes.astype(int)
-    if np.unique(codes).size != codes.size:
-        raise MeasurementError("a DTC code is converted twice")
-    missing = sorted((set(range(LINE_CODES)) | {TOP_CODE}) - set(codes.tolist()))
+    values, counts = np.unique(codes, return_counts=True)
+    if np.any(counts > 1):
+        raise MeasurementError(f"DTC code {', '.join(map(str, values[counts > 1]))} is converted more than once")
+    missing = sorted(set(range(STAGES)) - set(codes.tolist()))
     if missing:
         raise MeasurementError(f"no delay for DTC code {', '.join(map(str, missing))}")
     if not (np.isfinite(power) and power > 0):
@@ -208,12 +208,11 @@ def make_table(codes, delays, power):
     order = np.argsort(codes)
     codes, delays = codes[order], delays[order]
 
-    # line through codes 0 to 19
-    line = codes < LINE_CODES
-    step, t0 = np.polyfit(codes[line], delays[line], 1)
+    # line through every code
+    step, t0 = np.polyfit(codes, delays, 1)
     if not step > 0:
         raise MeasurementError("the DTC delay does not grow with the code")
-    inl = float(np.max(np.abs(delays[line] - (t0 + step * codes[line]))) / step)
+    inl = float(np.max(np.abs(delays - (t0 + step * codes))) / step)
 
     top = float(delays[codes == TOP_CODE][0])
     span = top - float(delays[codes == 0][0])
@@ -280,8 +279,7 @@ def figures(table):
     """DTC figures of a DtcTable."""
     if not isinstance(table, DtcTable):
         raise MeasurementError(f"DTC figures need a DtcTable, not {type(table).__name__}")
-    line = table.codes < LINE_CODES
-    dnl = np.diff(table.delays[line]) / table.step - 1.0
+    dnl = np.diff(table.delays) / table.step - 1.0
     values = {
         "dtc_step_ps":         table.step * 1e12,
         "dtc_t0_ps":           table.t0 * 1e12,
@@ -339,8 +337,9 @@ def sweep(folder, corner=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DTC figures of a finished benches/dtc.cir run folder, "
-                                                 "or a full sweep run at a corner.")
+                                                 "or the short characterisation or the full sweep run at a corner.")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--corner", help="run the short characterisation at this corner in folder")
     parser.add_argument("--sweep", metavar="CORNER", help="run the full sweep at this corner in folder")
     arguments = parser.parse_args(argv)
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
@@ -350,6 +349,9 @@ def main(argv=None):
     try:
         if arguments.sweep:
             values = sweep(folder, ngspice.corners()[arguments.sweep])
+            values["cpu_seconds"] = ngspice.child_seconds()
+        elif arguments.corner:
+            values = figures(characterise(folder, ngspice.corners()[arguments.corner]))
             values["cpu_seconds"] = ngspice.child_seconds()
         else:
             values = figures(measured(folder))

@@ -14,7 +14,7 @@ from .measure import MeasurementError
 F_REF        = 125e6
 FCW          = 25.125
 FINE_CODES   = 256
-DTC_STAGES   = 40
+DTC_STAGES   = 20
 TDC_LEVELS   = 16
 D_OFFSET     = 1
 TDC_CENTRE   = 8.5       # TDC levels at which the loop settles, floor bias included

@@ -14,6 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "arlinq.limits.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.limits.toml"
 CELLS = ROOT / "build" / "cells"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?\d+)?|nan|inf))(?:\s|$)")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -33,9 +34,14 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def corners():
-    """The corners of the locked limits, by name."""
-    table = tomllib.loads(LIMITS.read_text())
-    return {corner["name"]: corner for corner in table["corner"]}
+    """The corners and crossings of the locked limits, by name."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        for corner in tomllib.loads(path.read_text())["corner"]:
+            if corner["name"] in found:
+                raise SimulationError(f"{path}: corner {corner['name']} named twice")
+            found[corner["name"]] = corner
+    return found
 
 
 def corner_from_environment():

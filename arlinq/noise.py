@@ -382,8 +382,8 @@ def dtc_path(code):
     """Switching nodes of a FREF rise at one code, in order, each with the devices that move it."""
     stage = f"xdut.xstage[{code}]"
     entry = f"xdut.chain[{code + 1}]"
-    nodes = [Node("xdut.frefn", (_nmos(2e-6, 1, "xdut.frefn", "fref", "0"),)),
-             Node("xdut.frefp", (_pmos(24e-6, 12, "xdut.frefp", "xdut.frefn", "vdd"),)),
+    nodes = [Node("xdut.frefn", (_nmos(1.25e-6, 1, "xdut.frefn", "fref", "0"),)),
+             Node("xdut.frefp", (_pmos(13e-6, 7, "xdut.frefp", "xdut.frefn", "vdd"),)),
              Node(entry, (_nmos(1.5e-6, 2, entry, f"ek{code}", f"{stage}.feed"),
                           _nmos(1.5e-6, 2, f"{stage}.feed", "xdut.frefp", "0")))]
     for number in range(code, -1, -1):

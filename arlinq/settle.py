@@ -15,7 +15,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import counter, fit, measure, ngspice, progress, tables
-from .model import agreement, analog
+from .model import agreement, analog, loop, spectrum, transfer
 from .measure import MeasurementError
 
 LEAD_UI      = 0.15
@@ -26,6 +26,7 @@ STOP_AFTER   = 24         # logic clocks after the logic declares lock
 JUDGED       = 32         # final cycles in the window on the logic's error and the edges
 START_CYCLES = 3
 MODEL_CYCLES = 300        # model runs that set the cycle limit
+HARMONICS    = 3          # of the fractional tone, fitted with it
 RESET_TIME   = 10e-9
 LOGIC_DELAY  = 1e-12      # d_cosim output delay
 INPUT_DELAY  = 1e-12      # adc_bridge rise and fall delay
@@ -145,6 +146,51 @@ def model_pull_in(parameters, presets, lead=LEAD_UI, cycles=MODEL_CYCLES):
     return max(agreement.pull_in(parameters, logic, sign * lead, cycles) for sign in (-1.0, 1.0))
 
 
+def model_limit(tables_folder, presets, lead=LEAD_UI):
+    """The rows' model from a run's own tables, its stop-gate table included, with its slowest
+    pull-in and the cycle limit that this sets."""
+    parameters = analog.parameters_from_blocks(tables_folder)
+    pull_in = model_pull_in(parameters, presets, lead)
+    return parameters, pull_in, cycle_limit(pull_in)
+
+
+# ------------------------------------------------------------------------------
+# Spur of the in-lock pattern
+# ------------------------------------------------------------------------------
+
+def run_gain(fitted):
+    """Loop gain of the run against the logic's calibration.
+
+    It is the behavioural DCO's slope over the one that DCO_NORM assumes, times the TDC LSB
+    that TDC_NORM assumes over the fitted one, times the slope of lead + gate(lead) at the
+    lock lead of the transistor counter's table.
+    """
+    presets, local, tdc = fitted.presets, fitted.local, fitted.phase.tdc
+    if local is None:
+        raise MeasurementError("the corner fit has no local fine slope")
+    fcw = presets["FCW"] / 65536
+    dco_ratio = local.slope / (loop.DCO_NORM_SCALE * fit.F_REF / presets["DCO_NORM"])
+    tdc_ratio = (presets["TDC_NORM"] / loop.TDC_NORM_SCALE) / (tdc.lsb * fcw * fit.F_REF)
+    timing = stop_timing(fitted)
+    table = fitted.clock.table
+    return dco_ratio * tdc_ratio * analog.interval_slope(table.lead, table.delay, timing.margin)
+
+
+def pattern_spur(error, gain, fcw, judged=JUDGED, harmonics=HARMONICS):
+    """Lane-clock spur (dBc) implied by the last judged cycles of a logic phase error (UI).
+
+    The tone at the fractional offset is fitted with its harmonics and a line. The error the
+    logic reads is the detector's own error over 1 + L, so |L| times the fitted tone is the
+    output phase tone. Returns the level, the tone in UI and |L|.
+    """
+    error = measure._finite(error, "logic phase error", judged)
+    offset = (fcw % 1.0) * fit.F_REF
+    tone = spectrum.fitted_tone(error[-judged:], offset, fit.F_REF, harmonics)
+    alpha, rho = loop.tracking_gains()
+    magnitude = float(np.abs(transfer.open_loop(offset, alpha, rho, loop.LATENCY, gain, fit.F_REF)))
+    return spectrum.level_dbc(magnitude * tone.amplitude), tone.amplitude, magnitude
+
+
 # ------------------------------------------------------------------------------
 # Model and deck
 # ------------------------------------------------------------------------------
@@ -159,16 +205,17 @@ class StopTiming(NamedTuple):
     margin: float      # s, CK after FREF_DLY at the transistor counter, in lock
 
 
-def lock_lead(table, interval, span=fit.ckfb_period() / 2):
+def lock_lead(table, interval, span=fit.ckfb_period() / 2, boundary=None):
     """Lead d of the watched CK rise at which the TDC reads interval, so d + gate(d) = interval.
 
-    The root is found by bisection within span. At slow d + gate(d) falls from the boundary to
-    about +10 ps, below the mid-scale interval, so the root found is the one on the rising side.
+    The root is found by bisection within span, from the boundary up when one is given, since
+    the gate passes no rise below it. At slow d + gate(d) falls from the boundary to about
+    +10 ps, below the mid-scale interval, so the root found is the one on the rising side.
     """
     def excess(lead):
         return lead + float(counter.table_delay(table, lead)) - interval
 
-    low, high = -span, span
+    low, high = -span if boundary is None else max(-span, boundary), span
     if not excess(low) < 0 < excess(high):
         raise MeasurementError(f"no lead within {span * 1e12:.0f} ps gives a TDC interval of {interval * 1e12:.1f} ps")
     for _ in range(60):
@@ -195,7 +242,7 @@ def stop_timing(fitted):
     delay = np.asarray(table.delay) - path
     excess = max(0.0, -float(np.min(delay)))
     interval = phase.tdc.offset + fit.TDC_CENTRE * phase.tdc.lsb
-    margin = lock_lead(table, interval)
+    margin = lock_lead(table, interval, boundary=clock.boundary)
     lock_delay = phase.dtc.t0 + fit.D_OFFSET * phase.dtc.step + margin
     return StopTiming(np.asarray(table.lead) - seen, np.maximum(delay, 0.0), clock.boundary - seen,
                       clock.aperture - seen, excess, lock_delay, margin)
@@ -328,9 +375,7 @@ def run(folder, corner, fitted, tables_folder, lead=LEAD_UI):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     presets = model_parameters(fitted, lead)
-    parameters = analog.parameters_from_blocks(tables_folder)
-    pull_in = model_pull_in(parameters, presets, lead)
-    limit = cycle_limit(pull_in)
+    _, pull_in, limit = model_limit(tables_folder, presets, lead)
     print(f"note: the model pulls in within {pull_in} cycles, so the run may take {limit} logic clocks.", flush=True)
     image = compile_model(folder, presets, gate_include(folder, stop_timing(fitted)))
 
@@ -402,18 +447,59 @@ def outcome(folder, tables_folder, fitted, vdd, limit, lead=LEAD_UI):
     # one converts the edge that this clock reads, so it counts among the codes in use.
     # A model that cannot be built leaves the agreement figures out, so their row fails on its
     # own and the lock verdict of the run still stands.
+    model, parameters = None, None
     if result.lock_index >= 0:
         converting = record["dtc_code"][np.flatnonzero(running)[0] - 1:]
         try:
-            found, _ = agreement.from_tables(tables_folder, model_parameters(fitted, lead), result.edge_error,
-                                             result.lock_index, converting, JUDGED)
+            found, model = agreement.from_tables(tables_folder, model_parameters(fitted, lead), result.edge_error,
+                                                 result.lock_index, converting, JUDGED)
+            parameters = analog.parameters_from_blocks(tables_folder)
         except (MeasurementError, ValueError) as error:
             print(f"note: no agreement figures, the model could not run: {error}")
+            model = None
         else:
             figures.update(found)
     else:
         figures.update({"agreement_pct": math.nan, "agreement_floor_pct": math.nan, "agreement_cycles": 0})
+    figures.update(spur_figures(fitted, logic_error, model, parameters))
     return figures, reference.size
+
+
+def spur_figures(fitted, logic_error, model=None, parameters=None):
+    """Spur implied by the run's in-lock pattern, and beside it the matched model's and the rows'.
+
+    The matched model's spur takes the same window and the same |L|, so the two differ by their
+    patterns alone. Figures that cannot be made read NaN, so their rows fail, and a note says why.
+    """
+    fcw = fitted.presets["FCW"] / 65536
+    gain = run_gain(fitted)
+    figures = {
+        "settle_spur_pattern_dbc":    math.nan,
+        "settle_spur_pattern_ui":     math.nan,
+        "settle_spur_loop_gain":      gain,
+        "settle_spur_open_loop":      math.nan,
+        "settle_spur_model_dbc":      math.nan,
+        "settle_spur_model_rows_dbc": math.nan,
+        "settle_spur_agreement_db":   math.nan,
+    }
+    try:
+        pattern, tone, magnitude = pattern_spur(logic_error, gain, fcw)
+    except ValueError as error:
+        print(f"note: no spur figures: {error}")
+        return figures
+    figures.update({"settle_spur_pattern_dbc": pattern, "settle_spur_pattern_ui": tone,
+                    "settle_spur_open_loop": magnitude})
+    if model is None or parameters is None:
+        return figures
+    try:
+        matched = pattern_spur(model.trace.phase_error, gain, fcw)[0]
+        rows = loop.spur(parameters, fcw)[0]
+    except (MeasurementError, ValueError) as error:
+        print(f"note: no model spur figures: {error}")
+        return figures
+    figures.update({"settle_spur_model_dbc": matched, "settle_spur_model_rows_dbc": rows,
+                    "settle_spur_agreement_db": pattern - matched})
+    return figures
 
 
 def fitted_figures(fitted):

@@ -31,11 +31,9 @@ ven    enable 0 {vdd}
 * ------------------------------------------------------------------------------
 
 xarlinq fref rst_n enable enable enable band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4
-+       fine3 fine2 fine1 fine0 ek39 ek38 ek37 ek36 ek35 ek34 ek33 ek32 ek31 ek30 ek29 ek28
-+       ek27 ek26 ek25 ek24 ek23 ek22 ek21 ek20 ek19 ek18 ek17 ek16 ek15 ek14 ek13 ek12 ek11
-+       ek10 ek9 ek8 ek7 ek6 ek5 ek4 ek3 ek2 ek1 ek0 eb39 eb38 eb37 eb36 eb35 eb34 eb33 eb32
-+       eb31 eb30 eb29 eb28 eb27 eb26 eb25 eb24 eb23 eb22 eb21 eb20 eb19 eb18 eb17 eb16 eb15
-+       eb14 eb13 eb12 eb11 eb10 eb9 eb8 eb7 eb6 eb5 eb4 eb3 eb2 eb1 eb0 q15 q14 q13 q12 q11
++       fine3 fine2 fine1 fine0 ek19 ek18 ek17 ek16 ek15 ek14 ek13 ek12 ek11 ek10 ek9 ek8
++       ek7 ek6 ek5 ek4 ek3 ek2 ek1 ek0 eb19 eb18 eb17 eb16 eb15 eb14 eb13 eb12 eb11 eb10 eb9
++       eb8 eb7 eb6 eb5 eb4 eb3 eb2 eb1 eb0 q15 q14 q13 q12 q11
 +       q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 count7 count6 count5 count4 count3 count2 count1
 +       count0 early ref_ok ck000 ck090 ck180 ck270 vdda VDDD 0 arlinq
 
@@ -77,54 +75,25 @@ ain    [clk rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 count7 c
 alogic [d_clk d_rst_n d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3
 +      d_q2 d_q1 d_q0 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0
 +      d_early d_ref_ok]
-+      [d_ek39 d_ek38 d_ek37 d_ek36 d_ek35 d_ek34 d_ek33 d_ek32 d_ek31 d_ek30 d_ek29 d_ek28
-+      d_ek27 d_ek26 d_ek25 d_ek24 d_ek23 d_ek22 d_ek21 d_ek20 d_ek19 d_ek18 d_ek17 d_ek16
-+      d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8 d_ek7 d_ek6 d_ek5 d_ek4 d_ek3
-+      d_ek2 d_ek1 d_ek0 d_eb39 d_eb38 d_eb37 d_eb36 d_eb35 d_eb34 d_eb33 d_eb32 d_eb31 d_eb30
-+      d_eb29 d_eb28 d_eb27 d_eb26 d_eb25 d_eb24 d_eb23 d_eb22 d_eb21 d_eb20 d_eb19 d_eb18
-+      d_eb17 d_eb16 d_eb15 d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5
-+      d_eb4 d_eb3 d_eb2 d_eb1 d_eb0 d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6
++      [d_ek19 d_ek18 d_ek17 d_ek16 d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8
++      d_ek7 d_ek6 d_ek5 d_ek4 d_ek3 d_ek2 d_ek1 d_ek0 d_eb19 d_eb18 d_eb17 d_eb16 d_eb15
++      d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5 d_eb4 d_eb3 d_eb2
++      d_eb1 d_eb0 d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6
 +      d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_lock d_tracking d_saturated
 +      d_running] loop_logic
 
-aout   [d_ek39 d_ek38 d_ek37 d_ek36 d_ek35 d_ek34 d_ek33 d_ek32 d_ek31 d_ek30 d_ek29 d_ek28
-+      d_ek27 d_ek26 d_ek25 d_ek24 d_ek23 d_ek22 d_ek21 d_ek20 d_ek19 d_ek18 d_ek17 d_ek16
-+      d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8 d_ek7 d_ek6 d_ek5 d_ek4 d_ek3
-+      d_ek2 d_ek1 d_ek0 d_eb39 d_eb38 d_eb37 d_eb36 d_eb35 d_eb34 d_eb33 d_eb32 d_eb31 d_eb30
-+      d_eb29 d_eb28 d_eb27 d_eb26 d_eb25 d_eb24 d_eb23 d_eb22 d_eb21 d_eb20 d_eb19 d_eb18
-+      d_eb17 d_eb16 d_eb15 d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5
-+      d_eb4 d_eb3 d_eb2 d_eb1 d_eb0 d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6
+aout   [d_ek19 d_ek18 d_ek17 d_ek16 d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8
++      d_ek7 d_ek6 d_ek5 d_ek4 d_ek3 d_ek2 d_ek1 d_ek0 d_eb19 d_eb18 d_eb17 d_eb16 d_eb15
++      d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5 d_eb4 d_eb3 d_eb2
++      d_eb1 d_eb0 d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6
 +      d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0]
-+      [l_ek39 l_ek38 l_ek37 l_ek36 l_ek35 l_ek34 l_ek33 l_ek32 l_ek31 l_ek30 l_ek29 l_ek28
-+      l_ek27 l_ek26 l_ek25 l_ek24 l_ek23 l_ek22 l_ek21 l_ek20 l_ek19 l_ek18 l_ek17 l_ek16
-+      l_ek15 l_ek14 l_ek13 l_ek12 l_ek11 l_ek10 l_ek9 l_ek8 l_ek7 l_ek6 l_ek5 l_ek4 l_ek3
-+      l_ek2 l_ek1 l_ek0 l_eb39 l_eb38 l_eb37 l_eb36 l_eb35 l_eb34 l_eb33 l_eb32 l_eb31 l_eb30
-+      l_eb29 l_eb28 l_eb27 l_eb26 l_eb25 l_eb24 l_eb23 l_eb22 l_eb21 l_eb20 l_eb19 l_eb18
-+      l_eb17 l_eb16 l_eb15 l_eb14 l_eb13 l_eb12 l_eb11 l_eb10 l_eb9 l_eb8 l_eb7 l_eb6 l_eb5
-+      l_eb4 l_eb3 l_eb2 l_eb1 l_eb0 l_band4 l_band3 l_band2 l_band1 l_band0 l_fine7 l_fine6
++      [l_ek19 l_ek18 l_ek17 l_ek16 l_ek15 l_ek14 l_ek13 l_ek12 l_ek11 l_ek10 l_ek9 l_ek8
++      l_ek7 l_ek6 l_ek5 l_ek4 l_ek3 l_ek2 l_ek1 l_ek0 l_eb19 l_eb18 l_eb17 l_eb16 l_eb15
++      l_eb14 l_eb13 l_eb12 l_eb11 l_eb10 l_eb9 l_eb8 l_eb7 l_eb6 l_eb5 l_eb4 l_eb3 l_eb2
++      l_eb1 l_eb0 l_band4 l_band3 l_band2 l_band1 l_band0 l_fine7 l_fine6
 +      l_fine5 l_fine4 l_fine3 l_fine2 l_fine1 l_fine0] logic_out
 
 * The logic's output cells, seen through their own resistance.
-rek39   l_ek39   ek39   {rlogic}
-rek38   l_ek38   ek38   {rlogic}
-rek37   l_ek37   ek37   {rlogic}
-rek36   l_ek36   ek36   {rlogic}
-rek35   l_ek35   ek35   {rlogic}
-rek34   l_ek34   ek34   {rlogic}
-rek33   l_ek33   ek33   {rlogic}
-rek32   l_ek32   ek32   {rlogic}
-rek31   l_ek31   ek31   {rlogic}
-rek30   l_ek30   ek30   {rlogic}
-rek29   l_ek29   ek29   {rlogic}
-rek28   l_ek28   ek28   {rlogic}
-rek27   l_ek27   ek27   {rlogic}
-rek26   l_ek26   ek26   {rlogic}
-rek25   l_ek25   ek25   {rlogic}
-rek24   l_ek24   ek24   {rlogic}
-rek23   l_ek23   ek23   {rlogic}
-rek22   l_ek22   ek22   {rlogic}
-rek21   l_ek21   ek21   {rlogic}
-rek20   l_ek20   ek20   {rlogic}
 rek19   l_ek19   ek19   {rlogic}
 rek18   l_ek18   ek18   {rlogic}
 rek17   l_ek17   ek17   {rlogic}
@@ -145,26 +114,6 @@ rek3    l_ek3    ek3    {rlogic}
 rek2    l_ek2    ek2    {rlogic}
 rek1    l_ek1    ek1    {rlogic}
 rek0    l_ek0    ek0    {rlogic}
-reb39   l_eb39   eb39   {rlogic}
-reb38   l_eb38   eb38   {rlogic}
-reb37   l_eb37   eb37   {rlogic}
-reb36   l_eb36   eb36   {rlogic}
-reb35   l_eb35   eb35   {rlogic}
-reb34   l_eb34   eb34   {rlogic}
-reb33   l_eb33   eb33   {rlogic}
-reb32   l_eb32   eb32   {rlogic}
-reb31   l_eb31   eb31   {rlogic}
-reb30   l_eb30   eb30   {rlogic}
-reb29   l_eb29   eb29   {rlogic}
-reb28   l_eb28   eb28   {rlogic}
-reb27   l_eb27   eb27   {rlogic}
-reb26   l_eb26   eb26   {rlogic}
-reb25   l_eb25   eb25   {rlogic}
-reb24   l_eb24   eb24   {rlogic}
-reb23   l_eb23   eb23   {rlogic}
-reb22   l_eb22   eb22   {rlogic}
-reb21   l_eb21   eb21   {rlogic}
-reb20   l_eb20   eb20   {rlogic}
 reb19   l_eb19   eb19   {rlogic}
 reb18   l_eb18   eb18   {rlogic}
 reb17   l_eb17   eb17   {rlogic}

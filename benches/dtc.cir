@@ -1,10 +1,10 @@
-dtc testbench: codes 0 to 19 and 39, one a reference edge, with the loop's drivers and loads
+dtc testbench: every code from 19 down to 0, one a reference edge, with the loop's drivers and loads
 * ==============================================================================
-* dtc.cir : DTC short characterisation, codes 0 to 19 and 39
+* dtc.cir : DTC short characterisation, codes 19 down to 0
 * ==============================================================================
 
 * The truncation and relative tolerances are those of the earlier all-code
-* testbench, on which a tenfold looser truncation bound moved code 39 by 4.4 ps.
+* testbench, on which a tenfold looser truncation bound moved its top code by 4.4 ps.
 * KLU and the 1 ns step limit move no delay by more than 0.06 ps.
 .options method=trap trtol=1 reltol=1e-4 klu
 
@@ -46,99 +46,54 @@ Vset  low VSS  pwl(0 {vdd} {ton} {vdd} {ton+tedge} 0 {toff} 0 {toff+tedge} {vdd}
 Xline LINE low VDDD VSS sg13g2_inv_1
 .ends
 
-* a line that stays low
-.subckt dtc_idle LINE VDDD VSS
-Vset  high VSS {vdd}
-Xline LINE high VDDD VSS sg13g2_inv_1
-.ends
+* Edge 0 carries code 19 and is not measured, because the first edge after the
+* operating point converts about 3 ps late. Edges 1 to 20 then walk down from
+* code 19 to code 0, so each code below 19 follows a higher code whose edge ran
+* through its own stage, as in the loop, where the code falls by about G/8 a
+* reference period at FCW 25.125 and wraps back up once in eight. Code 19 has
+* no higher code and follows the warm-up edge at its own code.
+XK19 ek19 VDDD 0 dtc_drive first=0  last=1
+XK18 ek18 VDDD 0 dtc_drive first=2  last=2
+XK17 ek17 VDDD 0 dtc_drive first=3  last=3
+XK16 ek16 VDDD 0 dtc_drive first=4  last=4
+XK15 ek15 VDDD 0 dtc_drive first=5  last=5
+XK14 ek14 VDDD 0 dtc_drive first=6  last=6
+XK13 ek13 VDDD 0 dtc_drive first=7  last=7
+XK12 ek12 VDDD 0 dtc_drive first=8  last=8
+XK11 ek11 VDDD 0 dtc_drive first=9  last=9
+XK10 ek10 VDDD 0 dtc_drive first=10 last=10
+XK9  ek9  VDDD 0 dtc_drive first=11 last=11
+XK8  ek8  VDDD 0 dtc_drive first=12 last=12
+XK7  ek7  VDDD 0 dtc_drive first=13 last=13
+XK6  ek6  VDDD 0 dtc_drive first=14 last=14
+XK5  ek5  VDDD 0 dtc_drive first=15 last=15
+XK4  ek4  VDDD 0 dtc_drive first=16 last=16
+XK3  ek3  VDDD 0 dtc_drive first=17 last=17
+XK2  ek2  VDDD 0 dtc_drive first=18 last=18
+XK1  ek1  VDDD 0 dtc_drive first=19 last=19
+XK0  ek0  VDDD 0 dtc_drive first=20 last=20
 
-* Edge 0 carries code 39 and is not measured, because the first edge after the
-* operating point converts about 3 ps late. Edge 1 converts code 39 again for
-* the range, and edges 2 to 21 walk down from code 19 to code 0. Each of these
-* codes thus follows a higher code whose edge ran through its own stage, as in
-* the loop, where the code falls by about G/8 a reference period at FCW 25.125
-* and wraps back up once in eight.
-XK39 ek39 VDDD 0 dtc_drive first=0  last=1
-XK38 ek38 VDDD 0 dtc_idle
-XK37 ek37 VDDD 0 dtc_idle
-XK36 ek36 VDDD 0 dtc_idle
-XK35 ek35 VDDD 0 dtc_idle
-XK34 ek34 VDDD 0 dtc_idle
-XK33 ek33 VDDD 0 dtc_idle
-XK32 ek32 VDDD 0 dtc_idle
-XK31 ek31 VDDD 0 dtc_idle
-XK30 ek30 VDDD 0 dtc_idle
-XK29 ek29 VDDD 0 dtc_idle
-XK28 ek28 VDDD 0 dtc_idle
-XK27 ek27 VDDD 0 dtc_idle
-XK26 ek26 VDDD 0 dtc_idle
-XK25 ek25 VDDD 0 dtc_idle
-XK24 ek24 VDDD 0 dtc_idle
-XK23 ek23 VDDD 0 dtc_idle
-XK22 ek22 VDDD 0 dtc_idle
-XK21 ek21 VDDD 0 dtc_idle
-XK20 ek20 VDDD 0 dtc_idle
-XK19 ek19 VDDD 0 dtc_drive first=2  last=2
-XK18 ek18 VDDD 0 dtc_drive first=3  last=3
-XK17 ek17 VDDD 0 dtc_drive first=4  last=4
-XK16 ek16 VDDD 0 dtc_drive first=5  last=5
-XK15 ek15 VDDD 0 dtc_drive first=6  last=6
-XK14 ek14 VDDD 0 dtc_drive first=7  last=7
-XK13 ek13 VDDD 0 dtc_drive first=8  last=8
-XK12 ek12 VDDD 0 dtc_drive first=9  last=9
-XK11 ek11 VDDD 0 dtc_drive first=10 last=10
-XK10 ek10 VDDD 0 dtc_drive first=11 last=11
-XK9  ek9  VDDD 0 dtc_drive first=12 last=12
-XK8  ek8  VDDD 0 dtc_drive first=13 last=13
-XK7  ek7  VDDD 0 dtc_drive first=14 last=14
-XK6  ek6  VDDD 0 dtc_drive first=15 last=15
-XK5  ek5  VDDD 0 dtc_drive first=16 last=16
-XK4  ek4  VDDD 0 dtc_drive first=17 last=17
-XK3  ek3  VDDD 0 dtc_drive first=18 last=18
-XK2  ek2  VDDD 0 dtc_drive first=19 last=19
-XK1  ek1  VDDD 0 dtc_drive first=20 last=20
-XK0  ek0  VDDD 0 dtc_drive first=21 last=21
+XB19 eb19 VDDD 0 dtc_drive first=0  last=1
+XB18 eb18 VDDD 0 dtc_drive first=0  last=2
+XB17 eb17 VDDD 0 dtc_drive first=0  last=3
+XB16 eb16 VDDD 0 dtc_drive first=0  last=4
+XB15 eb15 VDDD 0 dtc_drive first=0  last=5
+XB14 eb14 VDDD 0 dtc_drive first=0  last=6
+XB13 eb13 VDDD 0 dtc_drive first=0  last=7
+XB12 eb12 VDDD 0 dtc_drive first=0  last=8
+XB11 eb11 VDDD 0 dtc_drive first=0  last=9
+XB10 eb10 VDDD 0 dtc_drive first=0  last=10
+XB9  eb9  VDDD 0 dtc_drive first=0  last=11
+XB8  eb8  VDDD 0 dtc_drive first=0  last=12
+XB7  eb7  VDDD 0 dtc_drive first=0  last=13
+XB6  eb6  VDDD 0 dtc_drive first=0  last=14
+XB5  eb5  VDDD 0 dtc_drive first=0  last=15
+XB4  eb4  VDDD 0 dtc_drive first=0  last=16
+XB3  eb3  VDDD 0 dtc_drive first=0  last=17
+XB2  eb2  VDDD 0 dtc_drive first=0  last=18
+XB1  eb1  VDDD 0 dtc_drive first=0  last=19
+XB0  eb0  VDDD 0 dtc_drive first=0  last=20
 
-XB39 eb39 VDDD 0 dtc_drive first=0  last=1
-XB38 eb38 VDDD 0 dtc_drive first=0  last=1
-XB37 eb37 VDDD 0 dtc_drive first=0  last=1
-XB36 eb36 VDDD 0 dtc_drive first=0  last=1
-XB35 eb35 VDDD 0 dtc_drive first=0  last=1
-XB34 eb34 VDDD 0 dtc_drive first=0  last=1
-XB33 eb33 VDDD 0 dtc_drive first=0  last=1
-XB32 eb32 VDDD 0 dtc_drive first=0  last=1
-XB31 eb31 VDDD 0 dtc_drive first=0  last=1
-XB30 eb30 VDDD 0 dtc_drive first=0  last=1
-XB29 eb29 VDDD 0 dtc_drive first=0  last=1
-XB28 eb28 VDDD 0 dtc_drive first=0  last=1
-XB27 eb27 VDDD 0 dtc_drive first=0  last=1
-XB26 eb26 VDDD 0 dtc_drive first=0  last=1
-XB25 eb25 VDDD 0 dtc_drive first=0  last=1
-XB24 eb24 VDDD 0 dtc_drive first=0  last=1
-XB23 eb23 VDDD 0 dtc_drive first=0  last=1
-XB22 eb22 VDDD 0 dtc_drive first=0  last=1
-XB21 eb21 VDDD 0 dtc_drive first=0  last=1
-XB20 eb20 VDDD 0 dtc_drive first=0  last=1
-XB19 eb19 VDDD 0 dtc_drive first=0  last=2
-XB18 eb18 VDDD 0 dtc_drive first=0  last=3
-XB17 eb17 VDDD 0 dtc_drive first=0  last=4
-XB16 eb16 VDDD 0 dtc_drive first=0  last=5
-XB15 eb15 VDDD 0 dtc_drive first=0  last=6
-XB14 eb14 VDDD 0 dtc_drive first=0  last=7
-XB13 eb13 VDDD 0 dtc_drive first=0  last=8
-XB12 eb12 VDDD 0 dtc_drive first=0  last=9
-XB11 eb11 VDDD 0 dtc_drive first=0  last=10
-XB10 eb10 VDDD 0 dtc_drive first=0  last=11
-XB9  eb9  VDDD 0 dtc_drive first=0  last=12
-XB8  eb8  VDDD 0 dtc_drive first=0  last=13
-XB7  eb7  VDDD 0 dtc_drive first=0  last=14
-XB6  eb6  VDDD 0 dtc_drive first=0  last=15
-XB5  eb5  VDDD 0 dtc_drive first=0  last=16
-XB4  eb4  VDDD 0 dtc_drive first=0  last=17
-XB3  eb3  VDDD 0 dtc_drive first=0  last=18
-XB2  eb2  VDDD 0 dtc_drive first=0  last=19
-XB1  eb1  VDDD 0 dtc_drive first=0  last=20
-XB0  eb0  VDDD 0 dtc_drive first=0  last=21
 * ------------------------------------------------------------------------------
 * Code monitor
 * ------------------------------------------------------------------------------
@@ -146,22 +101,16 @@ XB0  eb0  VDDD 0 dtc_drive first=0  last=21
 * Counts of the EB and EK lines that are high, read at each FREF edge to name
 * the code that edge converts. They only sense the lines and load nothing.
 BCODE code 0 V = (v(eb0)+v(eb1)+v(eb2)+v(eb3)+v(eb4)+v(eb5)+v(eb6)+v(eb7)+v(eb8)+v(eb9)
-+ +v(eb10)+v(eb11)+v(eb12)+v(eb13)+v(eb14)+v(eb15)+v(eb16)+v(eb17)+v(eb18)+v(eb19)
-+ +v(eb20)+v(eb21)+v(eb22)+v(eb23)+v(eb24)+v(eb25)+v(eb26)+v(eb27)+v(eb28)+v(eb29)
-+ +v(eb30)+v(eb31)+v(eb32)+v(eb33)+v(eb34)+v(eb35)+v(eb36)+v(eb37)+v(eb38)+v(eb39))/v(vdd)
++ +v(eb10)+v(eb11)+v(eb12)+v(eb13)+v(eb14)+v(eb15)+v(eb16)+v(eb17)+v(eb18)+v(eb19))/v(vdd)
 BKEY  key  0 V = (v(ek0)+v(ek1)+v(ek2)+v(ek3)+v(ek4)+v(ek5)+v(ek6)+v(ek7)+v(ek8)+v(ek9)
-+ +v(ek10)+v(ek11)+v(ek12)+v(ek13)+v(ek14)+v(ek15)+v(ek16)+v(ek17)+v(ek18)+v(ek19)
-+ +v(ek20)+v(ek21)+v(ek22)+v(ek23)+v(ek24)+v(ek25)+v(ek26)+v(ek27)+v(ek28)+v(ek29)
-+ +v(ek30)+v(ek31)+v(ek32)+v(ek33)+v(ek34)+v(ek35)+v(ek36)+v(ek37)+v(ek38)+v(ek39))/v(vdd)
++ +v(ek10)+v(ek11)+v(ek12)+v(ek13)+v(ek14)+v(ek15)+v(ek16)+v(ek17)+v(ek18)+v(ek19))/v(vdd)
 
 * ------------------------------------------------------------------------------
 * Device
 * ------------------------------------------------------------------------------
 
 XDUT frefb
-+ ek39 ek38 ek37 ek36 ek35 ek34 ek33 ek32 ek31 ek30 ek29 ek28 ek27 ek26 ek25 ek24 ek23 ek22 ek21 ek20
 + ek19 ek18 ek17 ek16 ek15 ek14 ek13 ek12 ek11 ek10 ek9  ek8  ek7  ek6  ek5  ek4  ek3  ek2  ek1  ek0
-+ eb39 eb38 eb37 eb36 eb35 eb34 eb33 eb32 eb31 eb30 eb29 eb28 eb27 eb26 eb25 eb24 eb23 eb22 eb21 eb20
 + eb19 eb18 eb17 eb16 eb15 eb14 eb13 eb12 eb11 eb10 eb9  eb8  eb7  eb6  eb5  eb4  eb3  eb2  eb1  eb0
 + fref_dly vdd 0 dtc
 
@@ -178,7 +127,6 @@ XDUT frefb
 VLOAD    vload 0 {vdd}
 VSTOP    stop  0 0
 VCK      ck    0 0
-VCKB     ckb   0 {vdd}
 
 * TDC
 XREPLICA fref_dly start_gated vload 0 tdc_replica
@@ -192,7 +140,7 @@ XWFAST   fast0       0 cparasitic C=1f
 
 * counter: retiming flop, stop gate and the watchdog's edge detector
 XRETIME  fref_dly ck ckr vload 0 counter_retime
-XSTOPG   fref_dly ck ckb passed ck_tdc vload 0 counter_stop
+XSTOPG   fref_dly ck passed ck_tdc vload 0 counter_stop
 XLATE    fref_late fref_dly vload 0 sg13g2_dlygate4sd3_1
 XLATEB   fref_late_b fref_late vload 0 sg13g2_inv_1
 XEDGE    edge_b fref_dly fref_late_b vload 0 sg13g2_nand2_1
@@ -205,12 +153,12 @@ XWCKR    ckr      0 cparasitic C=6f
 * Run and tables
 * ------------------------------------------------------------------------------
 
-* 22 FREF edges, the last 4 ns before the end. arlinq/dtc.py computes every
+* 21 FREF edges, the last 4 ns before the end. arlinq/dtc.py computes every
 * figure from dtc_wave.txt.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 176.5n 0 1n
+tran 10p 168.5n 0 1n
 wrdata dtc_wave.txt v(fref) v(frefb) v(fref_dly) v(code) v(key) v(vdd) i(vdd)
 .endc
 

@@ -39,26 +39,6 @@ Vset  drive VSS  {vdd * high}
 Rout  drive OUT  {rcontrol}
 .ends
 
-XK39 ek39 0 dtc_level high={key(39)}
-XK38 ek38 0 dtc_level high={key(38)}
-XK37 ek37 0 dtc_level high={key(37)}
-XK36 ek36 0 dtc_level high={key(36)}
-XK35 ek35 0 dtc_level high={key(35)}
-XK34 ek34 0 dtc_level high={key(34)}
-XK33 ek33 0 dtc_level high={key(33)}
-XK32 ek32 0 dtc_level high={key(32)}
-XK31 ek31 0 dtc_level high={key(31)}
-XK30 ek30 0 dtc_level high={key(30)}
-XK29 ek29 0 dtc_level high={key(29)}
-XK28 ek28 0 dtc_level high={key(28)}
-XK27 ek27 0 dtc_level high={key(27)}
-XK26 ek26 0 dtc_level high={key(26)}
-XK25 ek25 0 dtc_level high={key(25)}
-XK24 ek24 0 dtc_level high={key(24)}
-XK23 ek23 0 dtc_level high={key(23)}
-XK22 ek22 0 dtc_level high={key(22)}
-XK21 ek21 0 dtc_level high={key(21)}
-XK20 ek20 0 dtc_level high={key(20)}
 XK19 ek19 0 dtc_level high={key(19)}
 XK18 ek18 0 dtc_level high={key(18)}
 XK17 ek17 0 dtc_level high={key(17)}
@@ -80,26 +60,6 @@ XK2  ek2  0 dtc_level high={key(2)}
 XK1  ek1  0 dtc_level high={key(1)}
 XK0  ek0  0 dtc_level high={key(0)}
 
-XB39 eb39 0 dtc_level high={enabled(39)}
-XB38 eb38 0 dtc_level high={enabled(38)}
-XB37 eb37 0 dtc_level high={enabled(37)}
-XB36 eb36 0 dtc_level high={enabled(36)}
-XB35 eb35 0 dtc_level high={enabled(35)}
-XB34 eb34 0 dtc_level high={enabled(34)}
-XB33 eb33 0 dtc_level high={enabled(33)}
-XB32 eb32 0 dtc_level high={enabled(32)}
-XB31 eb31 0 dtc_level high={enabled(31)}
-XB30 eb30 0 dtc_level high={enabled(30)}
-XB29 eb29 0 dtc_level high={enabled(29)}
-XB28 eb28 0 dtc_level high={enabled(28)}
-XB27 eb27 0 dtc_level high={enabled(27)}
-XB26 eb26 0 dtc_level high={enabled(26)}
-XB25 eb25 0 dtc_level high={enabled(25)}
-XB24 eb24 0 dtc_level high={enabled(24)}
-XB23 eb23 0 dtc_level high={enabled(23)}
-XB22 eb22 0 dtc_level high={enabled(22)}
-XB21 eb21 0 dtc_level high={enabled(21)}
-XB20 eb20 0 dtc_level high={enabled(20)}
 XB19 eb19 0 dtc_level high={enabled(19)}
 XB18 eb18 0 dtc_level high={enabled(18)}
 XB17 eb17 0 dtc_level high={enabled(17)}
@@ -126,9 +86,7 @@ XB0  eb0  0 dtc_level high={enabled(0)}
 * ------------------------------------------------------------------------------
 
 XDUT fref
-+ ek39 ek38 ek37 ek36 ek35 ek34 ek33 ek32 ek31 ek30 ek29 ek28 ek27 ek26 ek25 ek24 ek23 ek22 ek21 ek20
 + ek19 ek18 ek17 ek16 ek15 ek14 ek13 ek12 ek11 ek10 ek9  ek8  ek7  ek6  ek5  ek4  ek3  ek2  ek1  ek0
-+ eb39 eb38 eb37 eb36 eb35 eb34 eb33 eb32 eb31 eb30 eb29 eb28 eb27 eb26 eb25 eb24 eb23 eb22 eb21 eb20
 + eb19 eb18 eb17 eb16 eb15 eb14 eb13 eb12 eb11 eb10 eb9  eb8  eb7  eb6  eb5  eb4  eb3  eb2  eb1  eb0
 + fref_dly vdd 0 dtc
 

@@ -1,10 +1,10 @@
 dtc_sweep testbench: every code in rising order, one a reference edge, with the loop's drivers and loads
 * ==============================================================================
-* dtc_sweep.cir : DTC full sweep, codes 0 to 39 in rising order
+* dtc_sweep.cir : DTC full sweep, codes 0 to 19 in rising order
 * ==============================================================================
 
 * The truncation and relative tolerances are those of the earlier all-code
-* testbench, on which a tenfold looser truncation bound moved code 39 by 4.4 ps.
+* testbench, on which a tenfold looser truncation bound moved its top code by 4.4 ps.
 * KLU and the 1 ns step limit move no delay by more than 0.06 ps.
 .options method=trap trtol=1 reltol=1e-4 klu
 
@@ -46,36 +46,10 @@ Vset  low VSS  pwl(0 {vdd} {ton} {vdd} {ton+tedge} 0 {toff} 0 {toff+tedge} {vdd}
 Xline LINE low VDDD VSS sg13g2_inv_1
 .ends
 
-* a line that stays low
-.subckt dtc_idle LINE VDDD VSS
-Vset  high VSS {vdd}
-Xline LINE high VDDD VSS sg13g2_inv_1
-.ends
-
-* Edge 0 carries code 39 and is not measured, because the first edge after the
+* Edge 0 carries code 19 and is not measured, because the first edge after the
 * operating point converts about 3 ps late. Edge k then converts code k - 1,
 * so each code follows the code below it, whose edge did not reach its stage.
-XK39 ek39 VDDD 0 dtc_drive first=0  last=0  again=40
-XK38 ek38 VDDD 0 dtc_drive first=39 last=39
-XK37 ek37 VDDD 0 dtc_drive first=38 last=38
-XK36 ek36 VDDD 0 dtc_drive first=37 last=37
-XK35 ek35 VDDD 0 dtc_drive first=36 last=36
-XK34 ek34 VDDD 0 dtc_drive first=35 last=35
-XK33 ek33 VDDD 0 dtc_drive first=34 last=34
-XK32 ek32 VDDD 0 dtc_drive first=33 last=33
-XK31 ek31 VDDD 0 dtc_drive first=32 last=32
-XK30 ek30 VDDD 0 dtc_drive first=31 last=31
-XK29 ek29 VDDD 0 dtc_drive first=30 last=30
-XK28 ek28 VDDD 0 dtc_drive first=29 last=29
-XK27 ek27 VDDD 0 dtc_drive first=28 last=28
-XK26 ek26 VDDD 0 dtc_drive first=27 last=27
-XK25 ek25 VDDD 0 dtc_drive first=26 last=26
-XK24 ek24 VDDD 0 dtc_drive first=25 last=25
-XK23 ek23 VDDD 0 dtc_drive first=24 last=24
-XK22 ek22 VDDD 0 dtc_drive first=23 last=23
-XK21 ek21 VDDD 0 dtc_drive first=22 last=22
-XK20 ek20 VDDD 0 dtc_drive first=21 last=21
-XK19 ek19 VDDD 0 dtc_drive first=20 last=20
+XK19 ek19 VDDD 0 dtc_drive first=0  last=0  again=20
 XK18 ek18 VDDD 0 dtc_drive first=19 last=19
 XK17 ek17 VDDD 0 dtc_drive first=18 last=18
 XK16 ek16 VDDD 0 dtc_drive first=17 last=17
@@ -96,26 +70,6 @@ XK2  ek2  VDDD 0 dtc_drive first=3  last=3
 XK1  ek1  VDDD 0 dtc_drive first=2  last=2
 XK0  ek0  VDDD 0 dtc_drive first=1  last=1
 
-XB39 eb39 VDDD 0 dtc_drive first=0  last=0  again=40
-XB38 eb38 VDDD 0 dtc_drive first=0  last=0  again=39
-XB37 eb37 VDDD 0 dtc_drive first=0  last=0  again=38
-XB36 eb36 VDDD 0 dtc_drive first=0  last=0  again=37
-XB35 eb35 VDDD 0 dtc_drive first=0  last=0  again=36
-XB34 eb34 VDDD 0 dtc_drive first=0  last=0  again=35
-XB33 eb33 VDDD 0 dtc_drive first=0  last=0  again=34
-XB32 eb32 VDDD 0 dtc_drive first=0  last=0  again=33
-XB31 eb31 VDDD 0 dtc_drive first=0  last=0  again=32
-XB30 eb30 VDDD 0 dtc_drive first=0  last=0  again=31
-XB29 eb29 VDDD 0 dtc_drive first=0  last=0  again=30
-XB28 eb28 VDDD 0 dtc_drive first=0  last=0  again=29
-XB27 eb27 VDDD 0 dtc_drive first=0  last=0  again=28
-XB26 eb26 VDDD 0 dtc_drive first=0  last=0  again=27
-XB25 eb25 VDDD 0 dtc_drive first=0  last=0  again=26
-XB24 eb24 VDDD 0 dtc_drive first=0  last=0  again=25
-XB23 eb23 VDDD 0 dtc_drive first=0  last=0  again=24
-XB22 eb22 VDDD 0 dtc_drive first=0  last=0  again=23
-XB21 eb21 VDDD 0 dtc_drive first=0  last=0  again=22
-XB20 eb20 VDDD 0 dtc_drive first=0  last=0  again=21
 XB19 eb19 VDDD 0 dtc_drive first=0  last=0  again=20
 XB18 eb18 VDDD 0 dtc_drive first=0  last=0  again=19
 XB17 eb17 VDDD 0 dtc_drive first=0  last=0  again=18
@@ -135,7 +89,7 @@ XB4  eb4  VDDD 0 dtc_drive first=0  last=0  again=5
 XB3  eb3  VDDD 0 dtc_drive first=0  last=0  again=4
 XB2  eb2  VDDD 0 dtc_drive first=0  last=0  again=3
 XB1  eb1  VDDD 0 dtc_drive first=0  last=0  again=2
-XB0  eb0  VDDD 0 dtc_drive first=0  last=40
+XB0  eb0  VDDD 0 dtc_drive first=0  last=20
 * ------------------------------------------------------------------------------
 * Code monitor
 * ------------------------------------------------------------------------------
@@ -143,22 +97,16 @@ XB0  eb0  VDDD 0 dtc_drive first=0  last=40
 * Counts of the EB and EK lines that are high, read at each FREF edge to name
 * the code that edge converts. They only sense the lines and load nothing.
 BCODE code 0 V = (v(eb0)+v(eb1)+v(eb2)+v(eb3)+v(eb4)+v(eb5)+v(eb6)+v(eb7)+v(eb8)+v(eb9)
-+ +v(eb10)+v(eb11)+v(eb12)+v(eb13)+v(eb14)+v(eb15)+v(eb16)+v(eb17)+v(eb18)+v(eb19)
-+ +v(eb20)+v(eb21)+v(eb22)+v(eb23)+v(eb24)+v(eb25)+v(eb26)+v(eb27)+v(eb28)+v(eb29)
-+ +v(eb30)+v(eb31)+v(eb32)+v(eb33)+v(eb34)+v(eb35)+v(eb36)+v(eb37)+v(eb38)+v(eb39))/v(vdd)
++ +v(eb10)+v(eb11)+v(eb12)+v(eb13)+v(eb14)+v(eb15)+v(eb16)+v(eb17)+v(eb18)+v(eb19))/v(vdd)
 BKEY  key  0 V = (v(ek0)+v(ek1)+v(ek2)+v(ek3)+v(ek4)+v(ek5)+v(ek6)+v(ek7)+v(ek8)+v(ek9)
-+ +v(ek10)+v(ek11)+v(ek12)+v(ek13)+v(ek14)+v(ek15)+v(ek16)+v(ek17)+v(ek18)+v(ek19)
-+ +v(ek20)+v(ek21)+v(ek22)+v(ek23)+v(ek24)+v(ek25)+v(ek26)+v(ek27)+v(ek28)+v(ek29)
-+ +v(ek30)+v(ek31)+v(ek32)+v(ek33)+v(ek34)+v(ek35)+v(ek36)+v(ek37)+v(ek38)+v(ek39))/v(vdd)
++ +v(ek10)+v(ek11)+v(ek12)+v(ek13)+v(ek14)+v(ek15)+v(ek16)+v(ek17)+v(ek18)+v(ek19))/v(vdd)
 
 * ------------------------------------------------------------------------------
 * Device
 * ------------------------------------------------------------------------------
 
 XDUT frefb
-+ ek39 ek38 ek37 ek36 ek35 ek34 ek33 ek32 ek31 ek30 ek29 ek28 ek27 ek26 ek25 ek24 ek23 ek22 ek21 ek20
 + ek19 ek18 ek17 ek16 ek15 ek14 ek13 ek12 ek11 ek10 ek9  ek8  ek7  ek6  ek5  ek4  ek3  ek2  ek1  ek0
-+ eb39 eb38 eb37 eb36 eb35 eb34 eb33 eb32 eb31 eb30 eb29 eb28 eb27 eb26 eb25 eb24 eb23 eb22 eb21 eb20
 + eb19 eb18 eb17 eb16 eb15 eb14 eb13 eb12 eb11 eb10 eb9  eb8  eb7  eb6  eb5  eb4  eb3  eb2  eb1  eb0
 + fref_dly vdd 0 dtc
 
@@ -175,7 +123,6 @@ XDUT frefb
 VLOAD    vload 0 {vdd}
 VSTOP    stop  0 0
 VCK      ck    0 0
-VCKB     ckb   0 {vdd}
 
 * TDC
 XREPLICA fref_dly start_gated vload 0 tdc_replica
@@ -189,7 +136,7 @@ XWFAST   fast0       0 cparasitic C=1f
 
 * counter: retiming flop, stop gate and the watchdog's edge detector
 XRETIME  fref_dly ck ckr vload 0 counter_retime
-XSTOPG   fref_dly ck ckb passed ck_tdc vload 0 counter_stop
+XSTOPG   fref_dly ck passed ck_tdc vload 0 counter_stop
 XLATE    fref_late fref_dly vload 0 sg13g2_dlygate4sd3_1
 XLATEB   fref_late_b fref_late vload 0 sg13g2_inv_1
 XEDGE    edge_b fref_dly fref_late_b vload 0 sg13g2_nand2_1
@@ -202,12 +149,12 @@ XWCKR    ckr      0 cparasitic C=6f
 * Run and tables
 * ------------------------------------------------------------------------------
 
-* 41 FREF edges, the last 4 ns before the end. arlinq/dtc.py computes every
+* 21 FREF edges, the last 4 ns before the end. arlinq/dtc.py computes every
 * figure from dtc_wave.txt.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 328.5n 0 1n
+tran 10p 168.5n 0 1n
 wrdata dtc_wave.txt v(fref) v(frefb) v(fref_dly) v(code) v(key) v(vdd) i(vdd)
 .endc
 

@@ -33,19 +33,12 @@ xfref  FREFB fref VDDD 0 sg13g2_buf_4
 * The logic's output cells on EK and EB are kit inverters fed the complement.
 * Their output stage is that of sg13g2_buf_1, and they carry half its devices.
 
-aek   [ d_ek39 d_ek38 d_ek37 d_ek36 d_ek35 d_ek34 d_ek33 d_ek32 d_ek31 d_ek30 d_ek29 d_ek28
-+      d_ek27 d_ek26 d_ek25 d_ek24 d_ek23 d_ek22 d_ek21 d_ek20 d_ek19 d_ek18 d_ek17 d_ek16
-+      d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8 d_ek7 d_ek6 d_ek5 d_ek4 d_ek3 d_ek2
-+      d_ek1 d_ek0 d_eb39 d_eb38 d_eb37 d_eb36 d_eb35 d_eb34 d_eb33 d_eb32 d_eb31 d_eb30 d_eb29
-+      d_eb28 d_eb27 d_eb26 d_eb25 d_eb24 d_eb23 d_eb22 d_eb21 d_eb20 d_eb19 d_eb18 d_eb17
-+      d_eb16 d_eb15 d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5 d_eb4
-+      d_eb3 d_eb2 d_eb1 d_eb0]
-+     [ ek_n39 ek_n38 ek_n37 ek_n36 ek_n35 ek_n34 ek_n33 ek_n32 ek_n31
-+      ek_n30 ek_n29 ek_n28 ek_n27 ek_n26 ek_n25 ek_n24 ek_n23 ek_n22 ek_n21
-+      ek_n20 ek_n19 ek_n18 ek_n17 ek_n16 ek_n15 ek_n14 ek_n13 ek_n12 ek_n11
-+      ek_n10 ek_n9 ek_n8 ek_n7 ek_n6 ek_n5 ek_n4 ek_n3 ek_n2 ek_n1 ek_n0
-+      eb_n39 eb_n38 eb_n37 eb_n36 eb_n35 eb_n34 eb_n33 eb_n32 eb_n31 eb_n30
-+      eb_n29 eb_n28 eb_n27 eb_n26 eb_n25 eb_n24 eb_n23 eb_n22 eb_n21 eb_n20
+aek   [ d_ek19 d_ek18 d_ek17 d_ek16 d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8
++      d_ek7 d_ek6 d_ek5 d_ek4 d_ek3 d_ek2 d_ek1 d_ek0 d_eb19 d_eb18 d_eb17 d_eb16 d_eb15
++      d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5 d_eb4 d_eb3 d_eb2
++      d_eb1 d_eb0]
++     [ ek_n19 ek_n18 ek_n17 ek_n16 ek_n15 ek_n14 ek_n13 ek_n12 ek_n11 ek_n10
++      ek_n9 ek_n8 ek_n7 ek_n6 ek_n5 ek_n4 ek_n3 ek_n2 ek_n1 ek_n0
 +      eb_n19 eb_n18 eb_n17 eb_n16 eb_n15 eb_n14 eb_n13 eb_n12 eb_n11 eb_n10
 +      eb_n9 eb_n8 eb_n7 eb_n6 eb_n5 eb_n4 eb_n3 eb_n2 eb_n1 eb_n0] code_out
 
@@ -69,26 +62,6 @@ xek16 ek16 ek_n16 VDDD 0 sg13g2_inv_1
 xek17 ek17 ek_n17 VDDD 0 sg13g2_inv_1
 xek18 ek18 ek_n18 VDDD 0 sg13g2_inv_1
 xek19 ek19 ek_n19 VDDD 0 sg13g2_inv_1
-xek20 ek20 ek_n20 VDDD 0 sg13g2_inv_1
-xek21 ek21 ek_n21 VDDD 0 sg13g2_inv_1
-xek22 ek22 ek_n22 VDDD 0 sg13g2_inv_1
-xek23 ek23 ek_n23 VDDD 0 sg13g2_inv_1
-xek24 ek24 ek_n24 VDDD 0 sg13g2_inv_1
-xek25 ek25 ek_n25 VDDD 0 sg13g2_inv_1
-xek26 ek26 ek_n26 VDDD 0 sg13g2_inv_1
-xek27 ek27 ek_n27 VDDD 0 sg13g2_inv_1
-xek28 ek28 ek_n28 VDDD 0 sg13g2_inv_1
-xek29 ek29 ek_n29 VDDD 0 sg13g2_inv_1
-xek30 ek30 ek_n30 VDDD 0 sg13g2_inv_1
-xek31 ek31 ek_n31 VDDD 0 sg13g2_inv_1
-xek32 ek32 ek_n32 VDDD 0 sg13g2_inv_1
-xek33 ek33 ek_n33 VDDD 0 sg13g2_inv_1
-xek34 ek34 ek_n34 VDDD 0 sg13g2_inv_1
-xek35 ek35 ek_n35 VDDD 0 sg13g2_inv_1
-xek36 ek36 ek_n36 VDDD 0 sg13g2_inv_1
-xek37 ek37 ek_n37 VDDD 0 sg13g2_inv_1
-xek38 ek38 ek_n38 VDDD 0 sg13g2_inv_1
-xek39 ek39 ek_n39 VDDD 0 sg13g2_inv_1
 xeb0  eb0  eb_n0  VDDD 0 sg13g2_inv_1
 xeb1  eb1  eb_n1  VDDD 0 sg13g2_inv_1
 xeb2  eb2  eb_n2  VDDD 0 sg13g2_inv_1
@@ -109,35 +82,13 @@ xeb16 eb16 eb_n16 VDDD 0 sg13g2_inv_1
 xeb17 eb17 eb_n17 VDDD 0 sg13g2_inv_1
 xeb18 eb18 eb_n18 VDDD 0 sg13g2_inv_1
 xeb19 eb19 eb_n19 VDDD 0 sg13g2_inv_1
-xeb20 eb20 eb_n20 VDDD 0 sg13g2_inv_1
-xeb21 eb21 eb_n21 VDDD 0 sg13g2_inv_1
-xeb22 eb22 eb_n22 VDDD 0 sg13g2_inv_1
-xeb23 eb23 eb_n23 VDDD 0 sg13g2_inv_1
-xeb24 eb24 eb_n24 VDDD 0 sg13g2_inv_1
-xeb25 eb25 eb_n25 VDDD 0 sg13g2_inv_1
-xeb26 eb26 eb_n26 VDDD 0 sg13g2_inv_1
-xeb27 eb27 eb_n27 VDDD 0 sg13g2_inv_1
-xeb28 eb28 eb_n28 VDDD 0 sg13g2_inv_1
-xeb29 eb29 eb_n29 VDDD 0 sg13g2_inv_1
-xeb30 eb30 eb_n30 VDDD 0 sg13g2_inv_1
-xeb31 eb31 eb_n31 VDDD 0 sg13g2_inv_1
-xeb32 eb32 eb_n32 VDDD 0 sg13g2_inv_1
-xeb33 eb33 eb_n33 VDDD 0 sg13g2_inv_1
-xeb34 eb34 eb_n34 VDDD 0 sg13g2_inv_1
-xeb35 eb35 eb_n35 VDDD 0 sg13g2_inv_1
-xeb36 eb36 eb_n36 VDDD 0 sg13g2_inv_1
-xeb37 eb37 eb_n37 VDDD 0 sg13g2_inv_1
-xeb38 eb38 eb_n38 VDDD 0 sg13g2_inv_1
-xeb39 eb39 eb_n39 VDDD 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * DTC and TDC
 * ------------------------------------------------------------------------------
 
-xdtc   FREFB ek39 ek38 ek37 ek36 ek35 ek34 ek33 ek32 ek31 ek30 ek29 ek28 ek27 ek26 ek25 ek24
-+      ek23 ek22 ek21 ek20 ek19 ek18 ek17 ek16 ek15 ek14 ek13 ek12 ek11 ek10 ek9 ek8 ek7 ek6 ek5 ek4
-+      ek3 ek2 ek1 ek0 eb39 eb38 eb37 eb36 eb35 eb34 eb33 eb32 eb31 eb30 eb29 eb28 eb27 eb26 eb25 eb24
-+      eb23 eb22 eb21 eb20 eb19 eb18 eb17 eb16 eb15 eb14 eb13 eb12 eb11 eb10 eb9 eb8 eb7 eb6 eb5 eb4
+xdtc   FREFB ek19 ek18 ek17 ek16 ek15 ek14 ek13 ek12 ek11 ek10 ek9 ek8 ek7 ek6 ek5 ek4
++      ek3 ek2 ek1 ek0 eb19 eb18 eb17 eb16 eb15 eb14 eb13 eb12 eb11 eb10 eb9 eb8 eb7 eb6 eb5 eb4
 +      eb3 eb2 eb1 eb0 FREF_DLY VDD 0 dtc
 
 xtdc   FREF_DLY STOP q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 VDD 0 tdc
@@ -198,13 +149,10 @@ ain   [ fref rst_n fref_dly tdc_q15 tdc_q14 tdc_q13 tdc_q12 tdc_q11 tdc_q10 tdc_
 
 alogic [ d_fref d_rst_n d_fref_dly d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5
 +       d_q4 d_q3 d_q2 d_q1 d_q0]
-+      [ d_ek39 d_ek38 d_ek37 d_ek36 d_ek35 d_ek34 d_ek33 d_ek32 d_ek31 d_ek30 d_ek29 d_ek28
-+       d_ek27 d_ek26 d_ek25 d_ek24 d_ek23 d_ek22 d_ek21 d_ek20 d_ek19 d_ek18 d_ek17 d_ek16
-+       d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8 d_ek7 d_ek6 d_ek5 d_ek4 d_ek3
-+       d_ek2 d_ek1 d_ek0 d_eb39 d_eb38 d_eb37 d_eb36 d_eb35 d_eb34 d_eb33 d_eb32 d_eb31 d_eb30
-+       d_eb29 d_eb28 d_eb27 d_eb26 d_eb25 d_eb24 d_eb23 d_eb22 d_eb21 d_eb20 d_eb19 d_eb18
-+       d_eb17 d_eb16 d_eb15 d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5
-+       d_eb4 d_eb3 d_eb2 d_eb1 d_eb0 d_ck_tdc d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7
++      [ d_ek19 d_ek18 d_ek17 d_ek16 d_ek15 d_ek14 d_ek13 d_ek12 d_ek11 d_ek10 d_ek9 d_ek8
++       d_ek7 d_ek6 d_ek5 d_ek4 d_ek3 d_ek2 d_ek1 d_ek0 d_eb19 d_eb18 d_eb17 d_eb16 d_eb15
++       d_eb14 d_eb13 d_eb12 d_eb11 d_eb10 d_eb9 d_eb8 d_eb7 d_eb6 d_eb5 d_eb4 d_eb3 d_eb2
++       d_eb1 d_eb0 d_ck_tdc d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7
 +       d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_lock d_tracking d_saturated
 +       d_ref_ok d_done] loop_model
 

@@ -9,11 +9,9 @@
 //   list     vector           bits  nodes, in order
 //   -------  ---------------  ----  ------------------------------------------
 //   input    in_vec[27:0]       28  clk rst_n tdc_q[15:0] count[7:0] early ref_ok
-//   output   out_vec_0[19:0]    20  dtc_ek[39:20]
-//   output   out_vec_1[19:0]    20  dtc_ek[19:0]
-//   output   out_vec_2[19:0]    20  dtc_eb[39:20]
-//   output   out_vec_3[19:0]    20  dtc_eb[19:0]
-//   output   out_vec_4[16:0]    17  band[4:0] fine[7:0] lock tracking
+//   output   out_vec_0[19:0]    20  dtc_ek[19:0]
+//   output   out_vec_1[19:0]    20  dtc_eb[19:0]
+//   output   out_vec_2[16:0]    17  band[4:0] fine[7:0] lock tracking
 //                                   tdc_saturated running
 //
 // The Icarus and Verilator shims of d_cosim pack each port into one 32-bit
@@ -32,7 +30,7 @@ module arlinq_cosim #(
     parameter int FCW      = 1646592,   // 25.125
     parameter int BAND     = 14,
     parameter int FINE     = 86,
-    parameter int G        = 27168,     // 26.53
+    parameter int G        = 9485,      // 9.26
     parameter int GEAR     = 1,
     parameter int DCO_NORM = 40000,     // 625
     parameter int TDC_NORM = 823,       // 1/79.6
@@ -41,13 +39,11 @@ module arlinq_cosim #(
     input  logic [27:0] in_vec,
     output logic [19:0] out_vec_0,
     output logic [19:0] out_vec_1,
-    output logic [19:0] out_vec_2,
-    output logic [19:0] out_vec_3,
-    output logic [16:0] out_vec_4
+    output logic [16:0] out_vec_2
 );
 
-    logic [39:0] dtc_ek;
-    logic [39:0] dtc_eb;
+    logic [19:0] dtc_ek;
+    logic [19:0] dtc_eb;
     logic [4:0]  band;
     logic [7:0]  fine;
     logic        lock;
@@ -83,10 +79,8 @@ module arlinq_cosim #(
         .running       (running)
     );
 
-    assign out_vec_0 = dtc_ek[39:20];
-    assign out_vec_1 = dtc_ek[19:0];
-    assign out_vec_2 = dtc_eb[39:20];
-    assign out_vec_3 = dtc_eb[19:0];
-    assign out_vec_4 = {band, fine, lock, tracking, tdc_saturated, running};
+    assign out_vec_0 = dtc_ek;
+    assign out_vec_1 = dtc_eb;
+    assign out_vec_2 = {band, fine, lock, tracking, tdc_saturated, running};
 
 endmodule

@@ -38,14 +38,14 @@ module arlinq_loop #(
     input  logic               early,
     input  logic               ref_ok,
 
-    output logic [39:0]        dtc_ek,
-    output logic [39:0]        dtc_eb,
+    output logic [19:0]        dtc_ek,
+    output logic [19:0]        dtc_eb,
     output logic [4:0]         band,
     output logic [7:0]         fine,
 
     output logic signed [23:0] phase_error,
     output logic [15:0]        g_value,
-    output logic [5:0]         dtc_code,
+    output logic [4:0]         dtc_code,
     output logic               tracking,
     output logic               lock,
     output logic               tdc_saturated,
@@ -92,7 +92,7 @@ module arlinq_loop #(
     logic [15:0]        phr_ahead;        // PHR_F of the next edge
     logic               carry_previous;
     logic [3:0]         count_expected;
-    logic [5:0]         code_ahead;
+    logic [4:0]         code_ahead;
     logic signed [23:0] residue_ahead;    // DTC codes, 2^-16
     logic signed [19:0] residue_ui;       // UI, 2^-16
     logic [15:0]        g_recip;          // 1/G, 0.16
@@ -198,9 +198,9 @@ module arlinq_loop #(
     wire [33:0] dtc_exact   = {1'b0, dtc_product} + (34'(D_OFFSET) << 26);
     wire [33:0] dtc_round   = dtc_exact + (34'd1 << 25);
     wire [7:0]  dtc_whole   = dtc_round[33:26];
-    wire [5:0]  dtc_clamped = (dtc_whole > 8'd39) ? 6'd39 : dtc_whole[5:0];
+    wire [4:0]  dtc_clamped = (dtc_whole > 8'd19) ? 5'd19 : dtc_whole[4:0];
 
-    wire signed [35:0] dtc_residue = $signed({4'd0, dtc_clamped, 26'd0}) - $signed({2'b00, dtc_exact});
+    wire signed [35:0] dtc_residue = $signed({5'd0, dtc_clamped, 26'd0}) - $signed({2'b00, dtc_exact});
     wire signed [23:0] residue_codes = dtc_residue[33:10];
 
     wire signed [40:0] residue_product = residue_ahead * $signed({1'b0, g_recip});
@@ -289,8 +289,8 @@ module arlinq_loop #(
             code_ahead           <= '0;
             residue_ahead        <= '0;
             dtc_code             <= '0;
-            dtc_ek               <= 40'd1;
-            dtc_eb               <= 40'd1;
+            dtc_ek               <= 20'd1;
+            dtc_eb               <= 20'd1;
             residue_ui           <= '0;
             g_value              <= 16'd1024;
             g_recip              <= 16'h8000;
@@ -325,9 +325,9 @@ module arlinq_loop #(
             residue_ahead  <= residue_codes;
             dtc_code       <= code_ahead;
             residue_ui     <= residue_product[35:16];
-            for (int j = 0; j < 40; j++) begin
-                dtc_ek[j] <= (6'(j) == code_ahead);
-                dtc_eb[j] <= (6'(j) <= code_ahead);
+            for (int j = 0; j < 20; j++) begin
+                dtc_ek[j] <= (5'(j) == code_ahead);
+                dtc_eb[j] <= (5'(j) <= code_ahead);
             end
 
             if (aligning)

@@ -6,15 +6,15 @@
 * output cells and input pins, on their own supply VDDD, so that VDD carries
 * the analog blocks alone.
 
-* A call of this subcircuit has 131 nodes. ngspice reads a node past about the
-* hundredth as a parameter of the same name, so the supplies must not be given
-* a parameter's name (vdd) at the call.
+* A call of this subcircuit has 91 nodes. ngspice reads a node past about the
+* hundredth as a parameter of the same name, so a wider call must not give the
+* supplies a parameter's name (vdd).
 
 .subckt arlinq fref rst_n en_bias en_dco en_div
 + band[4] band[3] band[2] band[1] band[0]
 + fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0]
-+ dtc_ek[39] dtc_ek[38] dtc_ek[37] dtc_ek[36] dtc_ek[35] dtc_ek[34] dtc_ek[33] dtc_ek[32] dtc_ek[31] dtc_ek[30] dtc_ek[29] dtc_ek[28] dtc_ek[27] dtc_ek[26] dtc_ek[25] dtc_ek[24] dtc_ek[23] dtc_ek[22] dtc_ek[21] dtc_ek[20] dtc_ek[19] dtc_ek[18] dtc_ek[17] dtc_ek[16] dtc_ek[15] dtc_ek[14] dtc_ek[13] dtc_ek[12] dtc_ek[11] dtc_ek[10] dtc_ek[9] dtc_ek[8] dtc_ek[7] dtc_ek[6] dtc_ek[5] dtc_ek[4] dtc_ek[3] dtc_ek[2] dtc_ek[1] dtc_ek[0]
-+ dtc_eb[39] dtc_eb[38] dtc_eb[37] dtc_eb[36] dtc_eb[35] dtc_eb[34] dtc_eb[33] dtc_eb[32] dtc_eb[31] dtc_eb[30] dtc_eb[29] dtc_eb[28] dtc_eb[27] dtc_eb[26] dtc_eb[25] dtc_eb[24] dtc_eb[23] dtc_eb[22] dtc_eb[21] dtc_eb[20] dtc_eb[19] dtc_eb[18] dtc_eb[17] dtc_eb[16] dtc_eb[15] dtc_eb[14] dtc_eb[13] dtc_eb[12] dtc_eb[11] dtc_eb[10] dtc_eb[9] dtc_eb[8] dtc_eb[7] dtc_eb[6] dtc_eb[5] dtc_eb[4] dtc_eb[3] dtc_eb[2] dtc_eb[1] dtc_eb[0]
++ dtc_ek[19] dtc_ek[18] dtc_ek[17] dtc_ek[16] dtc_ek[15] dtc_ek[14] dtc_ek[13] dtc_ek[12] dtc_ek[11] dtc_ek[10] dtc_ek[9] dtc_ek[8] dtc_ek[7] dtc_ek[6] dtc_ek[5] dtc_ek[4] dtc_ek[3] dtc_ek[2] dtc_ek[1] dtc_ek[0]
++ dtc_eb[19] dtc_eb[18] dtc_eb[17] dtc_eb[16] dtc_eb[15] dtc_eb[14] dtc_eb[13] dtc_eb[12] dtc_eb[11] dtc_eb[10] dtc_eb[9] dtc_eb[8] dtc_eb[7] dtc_eb[6] dtc_eb[5] dtc_eb[4] dtc_eb[3] dtc_eb[2] dtc_eb[1] dtc_eb[0]
 + tdc_q[15] tdc_q[14] tdc_q[13] tdc_q[12] tdc_q[11] tdc_q[10] tdc_q[9] tdc_q[8] tdc_q[7] tdc_q[6] tdc_q[5] tdc_q[4] tdc_q[3] tdc_q[2] tdc_q[1] tdc_q[0]
 + count[7] count[6] count[5] count[4] count[3] count[2] count[1] count[0]
 + early ref_ok CK000 CK090 CK180 CK270 VDD VDDD VSS
@@ -35,8 +35,8 @@ xb090  QP QN CK090 VDD VSS phase_buf
 xb270  QN QP CK270 VDD VSS phase_buf
 xbdum  QP QN CKDUM VDD VSS phase_buf
 
-xdtc   FREFB EK[39] EK[38] EK[37] EK[36] EK[35] EK[34] EK[33] EK[32] EK[31] EK[30] EK[29] EK[28] EK[27] EK[26] EK[25] EK[24] EK[23] EK[22] EK[21] EK[20] EK[19] EK[18] EK[17] EK[16] EK[15] EK[14] EK[13] EK[12] EK[11] EK[10] EK[9] EK[8] EK[7] EK[6] EK[5] EK[4] EK[3] EK[2] EK[1] EK[0]
-+      EB[39] EB[38] EB[37] EB[36] EB[35] EB[34] EB[33] EB[32] EB[31] EB[30] EB[29] EB[28] EB[27] EB[26] EB[25] EB[24] EB[23] EB[22] EB[21] EB[20] EB[19] EB[18] EB[17] EB[16] EB[15] EB[14] EB[13] EB[12] EB[11] EB[10] EB[9] EB[8] EB[7] EB[6] EB[5] EB[4] EB[3] EB[2] EB[1] EB[0] FREF_DLY VDD VSS dtc
+xdtc   FREFB EK[19] EK[18] EK[17] EK[16] EK[15] EK[14] EK[13] EK[12] EK[11] EK[10] EK[9] EK[8] EK[7] EK[6] EK[5] EK[4] EK[3] EK[2] EK[1] EK[0]
++      EB[19] EB[18] EB[17] EB[16] EB[15] EB[14] EB[13] EB[12] EB[11] EB[10] EB[9] EB[8] EB[7] EB[6] EB[5] EB[4] EB[3] EB[2] EB[1] EB[0] FREF_DLY VDD VSS dtc
 xcnt   CKFB FREF_DLY RSTNA COUNTA[7] COUNTA[6] COUNTA[5] COUNTA[4] COUNTA[3] COUNTA[2] COUNTA[1] COUNTA[0] EARLYA CK_TDC REF_OKA VDD VSS counter
 xtdc   FREF_DLY CK_TDC QA[15] QA[14] QA[13] QA[12] QA[11] QA[10] QA[9] QA[8] QA[7] QA[6] QA[5] QA[4] QA[3] QA[2] QA[1] QA[0] VDD VSS tdc
 
@@ -101,26 +101,6 @@ xek16 EK[16] dtc_ek[16] VDDD VSS sg13g2_buf_1
 xek17 EK[17] dtc_ek[17] VDDD VSS sg13g2_buf_1
 xek18 EK[18] dtc_ek[18] VDDD VSS sg13g2_buf_1
 xek19 EK[19] dtc_ek[19] VDDD VSS sg13g2_buf_1
-xek20 EK[20] dtc_ek[20] VDDD VSS sg13g2_buf_1
-xek21 EK[21] dtc_ek[21] VDDD VSS sg13g2_buf_1
-xek22 EK[22] dtc_ek[22] VDDD VSS sg13g2_buf_1
-xek23 EK[23] dtc_ek[23] VDDD VSS sg13g2_buf_1
-xek24 EK[24] dtc_ek[24] VDDD VSS sg13g2_buf_1
-xek25 EK[25] dtc_ek[25] VDDD VSS sg13g2_buf_1
-xek26 EK[26] dtc_ek[26] VDDD VSS sg13g2_buf_1
-xek27 EK[27] dtc_ek[27] VDDD VSS sg13g2_buf_1
-xek28 EK[28] dtc_ek[28] VDDD VSS sg13g2_buf_1
-xek29 EK[29] dtc_ek[29] VDDD VSS sg13g2_buf_1
-xek30 EK[30] dtc_ek[30] VDDD VSS sg13g2_buf_1
-xek31 EK[31] dtc_ek[31] VDDD VSS sg13g2_buf_1
-xek32 EK[32] dtc_ek[32] VDDD VSS sg13g2_buf_1
-xek33 EK[33] dtc_ek[33] VDDD VSS sg13g2_buf_1
-xek34 EK[34] dtc_ek[34] VDDD VSS sg13g2_buf_1
-xek35 EK[35] dtc_ek[35] VDDD VSS sg13g2_buf_1
-xek36 EK[36] dtc_ek[36] VDDD VSS sg13g2_buf_1
-xek37 EK[37] dtc_ek[37] VDDD VSS sg13g2_buf_1
-xek38 EK[38] dtc_ek[38] VDDD VSS sg13g2_buf_1
-xek39 EK[39] dtc_ek[39] VDDD VSS sg13g2_buf_1
 xeb0 EB[0] dtc_eb[0] VDDD VSS sg13g2_buf_1
 xeb1 EB[1] dtc_eb[1] VDDD VSS sg13g2_buf_1
 xeb2 EB[2] dtc_eb[2] VDDD VSS sg13g2_buf_1
@@ -141,26 +121,6 @@ xeb16 EB[16] dtc_eb[16] VDDD VSS sg13g2_buf_1
 xeb17 EB[17] dtc_eb[17] VDDD VSS sg13g2_buf_1
 xeb18 EB[18] dtc_eb[18] VDDD VSS sg13g2_buf_1
 xeb19 EB[19] dtc_eb[19] VDDD VSS sg13g2_buf_1
-xeb20 EB[20] dtc_eb[20] VDDD VSS sg13g2_buf_1
-xeb21 EB[21] dtc_eb[21] VDDD VSS sg13g2_buf_1
-xeb22 EB[22] dtc_eb[22] VDDD VSS sg13g2_buf_1
-xeb23 EB[23] dtc_eb[23] VDDD VSS sg13g2_buf_1
-xeb24 EB[24] dtc_eb[24] VDDD VSS sg13g2_buf_1
-xeb25 EB[25] dtc_eb[25] VDDD VSS sg13g2_buf_1
-xeb26 EB[26] dtc_eb[26] VDDD VSS sg13g2_buf_1
-xeb27 EB[27] dtc_eb[27] VDDD VSS sg13g2_buf_1
-xeb28 EB[28] dtc_eb[28] VDDD VSS sg13g2_buf_1
-xeb29 EB[29] dtc_eb[29] VDDD VSS sg13g2_buf_1
-xeb30 EB[30] dtc_eb[30] VDDD VSS sg13g2_buf_1
-xeb31 EB[31] dtc_eb[31] VDDD VSS sg13g2_buf_1
-xeb32 EB[32] dtc_eb[32] VDDD VSS sg13g2_buf_1
-xeb33 EB[33] dtc_eb[33] VDDD VSS sg13g2_buf_1
-xeb34 EB[34] dtc_eb[34] VDDD VSS sg13g2_buf_1
-xeb35 EB[35] dtc_eb[35] VDDD VSS sg13g2_buf_1
-xeb36 EB[36] dtc_eb[36] VDDD VSS sg13g2_buf_1
-xeb37 EB[37] dtc_eb[37] VDDD VSS sg13g2_buf_1
-xeb38 EB[38] dtc_eb[38] VDDD VSS sg13g2_buf_1
-xeb39 EB[39] dtc_eb[39] VDDD VSS sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Logic inputs

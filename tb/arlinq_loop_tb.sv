@@ -18,7 +18,7 @@ module arlinq_loop_tb;
     localparam real DIV_DELAY_PS  = 45.0;
     localparam real GATE_DELAY_PS = 35.0;
     localparam real T0_PS         = 150.0;
-    localparam real STEP_PS       = 12.0;
+    localparam real STEP_PS       = 24.5;     // fast, so G started 30% high reaches code 18
     localparam real LSB_PS        = 4.0;
     localparam real TDC_OFFSET_PS = 35.0;     // covers the stop-gate delay
     localparam int  D_OFFSET      = 1;
@@ -49,8 +49,8 @@ module arlinq_loop_tb;
     logic [15:0] tdc_norm    = '0;
 
     wire         clk = ~fref;
-    wire [39:0]  dtc_ek;
-    wire [39:0]  dtc_eb;
+    wire [19:0]  dtc_ek;
+    wire [19:0]  dtc_eb;
     wire [4:0]   band;
     wire [7:0]   fine;
     wire         ckv;
@@ -63,7 +63,7 @@ module arlinq_loop_tb;
     wire [15:0]  tdc_q;
     wire signed [23:0] phase_error;
     wire [15:0]  g_value;
-    wire [5:0]   dtc_code;
+    wire [4:0]   dtc_code;
     wire         tracking;
     wire         lock;
     wire         tdc_saturated;
@@ -358,18 +358,18 @@ module arlinq_loop_tb;
         trace = $test$plusargs("trace");
 
         //        name                 FCW      track  G     lead   step   cycles  time  drift  frozen
-        run_case("track_lead_0p15",    25.125,  1,     1.0,  0.15,  12.0,  3000,   0,    0,     0);
-        run_case("g_high_lead_0p20",   25.125,  0,     1.3,  0.20,  12.0,  3000,   1,    0,     0);
-        run_case("g_high_lag_0p20",    25.125,  0,     1.3, -0.20,  12.0,  3000,   1,    0,     0);
-        run_case("g_high_lead_0p45",   25.125,  0,     1.3,  0.45,  12.0,  3000,   1,    0,     0);
-        run_case("g_high_lag_0p45",    25.125,  0,     1.3, -0.45,  12.0,  3000,   1,    0,     0);
-        run_case("g_low_lead_0p20",    25.125,  0,     0.7,  0.20,  12.0,  3000,   1,    0,     0);
-        run_case("g_low_lag_0p20",     25.125,  0,     0.7, -0.20,  12.0,  3000,   1,    0,     0);
-        run_case("g_low_lead_0p45",    25.125,  0,     0.7,  0.45,  12.0,  3000,   1,    0,     0);
-        run_case("g_low_lag_0p45",     25.125,  0,     0.7, -0.45,  12.0,  3000,   1,    0,     0);
-        run_case("dtc_clamp_g_high",   25.125,  0,     1.3,  0.20,   9.0,  3000,   1,    0,     0);
-        run_case("integer_fcw",        25.0,    0,     1.0,  0.15,  12.0,  3000,   0,    0,     1);
-        run_case("near_integer_drift", 25.0025, 1,     1.0,  0.15,  12.0,  62000,  0,    1,     0);
+        run_case("track_lead_0p15",    25.125,  1,     1.0,  0.15,  24.5,  3000,   0,    0,     0);
+        run_case("g_high_lead_0p20",   25.125,  0,     1.3,  0.20,  24.5,  3000,   1,    0,     0);
+        run_case("g_high_lag_0p20",    25.125,  0,     1.3, -0.20,  24.5,  3000,   1,    0,     0);
+        run_case("g_high_lead_0p45",   25.125,  0,     1.3,  0.45,  24.5,  3000,   1,    0,     0);
+        run_case("g_high_lag_0p45",    25.125,  0,     1.3, -0.45,  24.5,  3000,   1,    0,     0);
+        run_case("g_low_lead_0p20",    25.125,  0,     0.7,  0.20,  24.5,  3000,   1,    0,     0);
+        run_case("g_low_lag_0p20",     25.125,  0,     0.7, -0.20,  24.5,  3000,   1,    0,     0);
+        run_case("g_low_lead_0p45",    25.125,  0,     0.7,  0.45,  24.5,  3000,   1,    0,     0);
+        run_case("g_low_lag_0p45",     25.125,  0,     0.7, -0.45,  24.5,  3000,   1,    0,     0);
+        run_case("dtc_clamp_g_high",   25.125,  0,     1.3,  0.20,  19.0,  3000,   1,    0,     0);
+        run_case("integer_fcw",        25.0,    0,     1.0,  0.15,  24.5,  3000,   0,    0,     1);
+        run_case("near_integer_drift", 25.0025, 1,     1.0,  0.15,  24.5,  62000,  0,    1,     0);
 
         // A mistyped case name must not read as a clean run.
         cases = passed + failed;

@@ -65,8 +65,8 @@ module arlinq_models_tb;
     // ------------------------------------------------------------------------
 
     logic        fref  = 1'b0;
-    logic [39:0] ek    = 40'd1;
-    logic [39:0] eb    = 40'd1;
+    logic [19:0] ek    = 20'd1;
+    logic [19:0] eb    = 20'd1;
     logic        start = 1'b0;
     logic        stop  = 1'b0;
     wire         fref_dly;
@@ -90,8 +90,8 @@ module arlinq_models_tb;
     always @(posedge fref_dly) dly_rise = $realtime;
 
     task automatic check_dtc(input int code);
-        ek = 40'd1 << code;
-        eb = (40'd2 << code) - 40'd1;
+        ek = 20'd1 << code;
+        eb = (20'd2 << code) - 20'd1;
         #1000 fref = 1'b1;
         fref_rise = $realtime;
         #2000 fref = 1'b0;
@@ -176,7 +176,7 @@ module arlinq_models_tb;
         // DTC transfer
         check_dtc(0);
         check_dtc(17);
-        check_dtc(39);
+        check_dtc(19);
 
         // TDC transfer
         check_tdc(OFFSET_PS - 2.0, 0);

@@ -93,6 +93,17 @@ def test_gate_sweep_refuses_missing_or_misplaced_pulses():
         counter.gate_sweep(fref_dly, ck[:5], stop, early)                    # CK ends inside the sweep
 
 
+def test_gate_sweep_judges_a_slow_gate_by_its_settled_delay():
+    # at slow the gate takes nearly a CK period, and near the boundary its tail passes the next rise
+    slow = lambda lead: 0.95 * CK_PERIOD + 40 * PS * np.exp(-(lead + 11 * PS) / (2 * PS))
+    fref_dly, ck, stop = sweep_edges(LEADS, delay=slow)
+    sweep = counter.gate_sweep(fref_dly, ck, stop, np.ones(LEADS.size, dtype=int))
+    np.testing.assert_array_equal(sweep.passed, LEADS >= -11 * PS)
+    assert np.max(sweep.delay) > CK_PERIOD
+    with pytest.raises(MeasurementError, match="largest lead"):
+        counter.gate_sweep(fref_dly, ck, stop + 0.1 * CK_PERIOD, np.ones(LEADS.size, dtype=int))
+
+
 def test_gate_sweep_swapped_edges_change_the_lead_sign():
     fref_dly, ck, stop = sweep_edges(np.array([20.0, 40.0]) * PS)
     early = np.ones(2, dtype=int)
@@ -451,7 +462,10 @@ def test_missing_or_binary_table_is_refused(tmp_path):
 
 @pytest.mark.parametrize("setup, hold", [(100 * PS, 80 * PS), (80 * PS, 100 * PS)])
 def test_figures_of_a_table(setup, hold):
-    table = known_table()._replace(frequency=6.25e9, setup=setup, hold=hold)
+    table = known_table()
+    margins = table.margins._replace(setup=np.full(LEADS.size, 150 * PS), hold=np.full(LEADS.size, 150 * PS))
+    margins.setup[3], margins.hold[5] = setup, hold
+    table = table._replace(frequency=6.25e9, setup=setup, hold=hold, margins=margins)
     found = counter.figures(table)
     assert found["counter_setup_ps"] == pytest.approx(setup / PS, abs=1e-9)
     assert found["counter_hold_ps"] == pytest.approx(hold / PS, abs=1e-9)
@@ -481,3 +495,146 @@ def test_sweep_refuses_a_deck_without_its_stop_delay(monkeypatch, tmp_path):
     monkeypatch.setattr(counter.ngspice, "run_bench", lambda body, folder, corner: {"counter_fmax_ok": 1.0})
     with pytest.raises(MeasurementError):
         counter.sweep(tmp_path, {"vdd": 1.2})
+
+
+# ------------------------------------------------------------------------------
+# Detector slope
+# ------------------------------------------------------------------------------
+
+def slope_sweep(leads_ps, delay_ps, passed, period_ps=318.0):
+    lead = np.asarray(leads_ps, dtype=float) * PS
+    passed = np.asarray(passed, dtype=bool)
+    stop_lead = np.where(passed, lead, lead + period_ps * PS)
+    return counter.GateSweep(lead, np.asarray(delay_ps, dtype=float) * PS, passed, passed.copy(), stop_lead)
+
+
+SLOPE_LEADS = np.array([-140.0, -60.0, -24.0, -20.0, -17.0, -14.0, -11.0, -8.0, -5.0, -2.0, 2.0, 8.0, 20.0, 35.0, 64.0, 143.0])
+SLOPE_PASSED = SLOPE_LEADS > -12.5
+
+
+def test_slope_of_a_gate_timed_by_ck_alone_is_one():
+    sweep = slope_sweep(SLOPE_LEADS, np.full(SLOPE_LEADS.size, 150.0), SLOPE_PASSED)
+    slopes = counter.detector_slopes(sweep, -12.5 * PS)
+    np.testing.assert_allclose(slopes, 1.0, atol=1e-9)
+    # seven passed pairs from -5 ps up, and skipped pairs from -140 and -60 ps (-24 has no partner)
+    assert slopes.size == 9
+
+
+def test_slope_pairs_each_test_with_the_next_one_a_span_away():
+    leads = np.array([20.0, 23.0, 26.0, 29.0, 32.0, 45.0])
+    delay = np.array([150.0, 150.4, 149.6, 150.4, 149.6, 150.0])      # 0.4 ps of read noise
+    slopes = counter.detector_slopes(slope_sweep(leads, delay, np.ones(6, dtype=bool)), 0.0)
+    # 20-32, 23-45, 26-45, 29-45, 32-45; over 3 ps the same noise would read 0.73 to 1.27
+    np.testing.assert_allclose(slopes, [1 - 0.4 / 12, 1 - 0.4 / 22, 1 + 0.4 / 19, 1 - 0.4 / 16, 1 + 0.4 / 13], atol=1e-9)
+
+
+def test_slope_reads_a_kink_above_the_boundary():
+    # the delay sags by 0.4 ps a ps below 20 ps, as a gate partly timed by FREF_DLY would
+    delay = 150.0 + 0.4 * np.maximum(0.0, 20.0 - SLOPE_LEADS)
+    slopes = counter.detector_slopes(slope_sweep(SLOPE_LEADS, delay, SLOPE_PASSED), -12.5 * PS)
+    assert np.min(slopes) == pytest.approx(0.6, abs=1e-9)
+    assert np.max(slopes) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_reversed_slope_fails_the_range():
+    delay = 220.0 - 1.8 * SLOPE_LEADS
+    found = counter.detector_slopes(slope_sweep(SLOPE_LEADS, delay, SLOPE_PASSED), -12.5 * PS)
+    assert np.min(found) == pytest.approx(-0.8, abs=1e-9)
+    assert not (0.9 <= np.min(found) and np.max(found) <= 1.1)
+
+
+@pytest.mark.parametrize("distance, counted", [(4.9, False), (5.1, True)])
+def test_slope_leaves_out_tests_near_the_boundary(distance, counted):
+    leads = np.array([-100.0, -60.0, distance, 20.0, 40.0])
+    delay = np.array([150.0, 150.0, 400.0, 150.0, 150.0])
+    slopes = counter.detector_slopes(slope_sweep(leads, delay, leads > 0), 0.0)
+    assert (np.min(slopes) < 0) == counted
+    assert slopes.size == (3 if counted else 2)
+    assert slopes.size == 3 or np.all(slopes == pytest.approx(1.0, abs=1e-9))
+
+
+def test_slope_pairs_only_tests_that_pass_the_same_rise():
+    # a skipped and a passed test sit next to each other across the excluded band
+    leads = np.array([-30.0, -20.0, 20.0, 30.0])
+    slopes = counter.detector_slopes(slope_sweep(leads, [150.0, 150.0, 150.0, 150.0], leads > 0), 0.0)
+    np.testing.assert_allclose(slopes, [1.0, 1.0], atol=1e-9)
+
+
+def test_slope_of_the_project_case():
+    table = counter.read_table(CASES / "counter_table")
+    found = counter.figures(table)
+    # passed tests at 10 and 100 ps; the one at -14 ps lies within 5 ps of the boundary
+    assert found["counter_slope_min"] == pytest.approx(60.0 / 90.0, abs=1e-9)
+    assert found["counter_slope_max"] == pytest.approx(60.0 / 90.0, abs=1e-9)
+
+
+def test_slope_refuses_a_sweep_without_pairs():
+    leads = np.array([-40.0, -2.0, 3.0, 40.0])
+    with pytest.raises(MeasurementError, match="no two tests"):
+        counter.detector_slopes(slope_sweep(leads, [150.0] * 4, leads > 0), 0.0)
+    leads = np.array([-40.0, 30.0, 36.0])                                  # the two passed tests lie 6 ps apart
+    with pytest.raises(MeasurementError, match="10 ps apart"):
+        counter.detector_slopes(slope_sweep(leads, [150.0] * 3, leads > 0), 0.0)
+
+
+@pytest.mark.parametrize("column", ["delay", "stop_lead"])
+def test_slope_refuses_a_garbled_sweep(column):
+    sweep = slope_sweep(SLOPE_LEADS, np.full(SLOPE_LEADS.size, 150.0), SLOPE_PASSED)
+    broken = getattr(sweep, column).copy()
+    broken[-3] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        counter.detector_slopes(sweep._replace(**{column: broken}), -12.5 * PS)
+    with pytest.raises(MeasurementError, match="unequal length"):
+        counter.detector_slopes(sweep._replace(**{column: broken[:-1]}), -12.5 * PS)
+
+
+def test_slope_refuses_a_missing_sweep(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        counter.figures(counter.read_table(tmp_path))
+    with pytest.raises(MeasurementError):
+        counter.detector_slopes(slope_sweep([], [], []), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# COUNT margin over the sweep
+# ------------------------------------------------------------------------------
+
+def margin_table(setup_ps, hold_ps, frequency=6.4e9):
+    table = known_table()
+    size = len(setup_ps)
+    lead = np.linspace(-100, 100, size) * PS
+    sweep = table.sweep._replace(lead=lead)
+    margins = table.margins._replace(lead=lead, setup=np.asarray(setup_ps) * PS, hold=np.asarray(hold_ps) * PS)
+    return table._replace(frequency=frequency, sweep=sweep, margins=margins)
+
+
+@pytest.mark.parametrize("setup, hold, expected", [
+    ([120.0, 90.0, 130.0], [110.0, 100.0, 140.0], 90.0 / 312.5),    # setup smaller
+    ([120.0, 95.0, 130.0], [110.0, 100.0, 80.0], 80.0 / 312.5),     # hold smaller, in another test
+])
+def test_margin_fraction_takes_the_smaller_side_over_every_test(setup, hold, expected):
+    assert counter.margin_fraction(margin_table(setup, hold)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_margin_fraction_of_known_edges():
+    # J changes at 0, 312.5 and 625 ps; CKR rises at 390 ps, then at 900 ps
+    changes = np.array([0.0, 312.5, 625.0, 937.5]) * PS
+    setup, hold = counter.retime_margins(np.array([390.0, 900.0]) * PS, changes)
+    np.testing.assert_allclose(setup, np.array([77.5, 275.0]) * PS, atol=1e-18)
+    np.testing.assert_allclose(hold, np.array([235.0, 37.5]) * PS, atol=1e-18)
+    fraction = counter.margin_fraction(margin_table(setup / PS, hold / PS))
+    assert fraction == pytest.approx(37.5 / 312.5, rel=1e-9)
+    assert fraction < 0.25
+
+
+def test_margin_fraction_is_zero_for_a_test_that_never_sampled():
+    assert counter.margin_fraction(margin_table([120.0, 0.0, 130.0], [110.0, 0.0, 140.0])) == 0.0
+
+
+def test_margin_fraction_refuses_a_garbled_sweep():
+    with pytest.raises(MeasurementError):
+        counter.margin_fraction(margin_table([120.0, np.nan, 130.0], [110.0, 100.0, 140.0]))
+    table = margin_table([120.0, 90.0, 130.0], [110.0, 100.0, 140.0])
+    with pytest.raises(MeasurementError, match="for"):
+        counter.margin_fraction(table._replace(margins=table.margins._replace(hold=table.margins.hold[:2])))
+

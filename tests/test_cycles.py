@@ -483,7 +483,7 @@ def test_start_levels_hold_the_presets():
     assert [levels[f"band{bit}"] for bit in range(5)] == [1, 0, 0, 0, 1]
     assert sum(levels[f"fine{bit}"] << bit for bit in range(8)) == 158
     assert levels["ek0"] == levels["eb0"] == 1
-    assert not any(levels[f"ek{bit}"] or levels[f"eb{bit}"] for bit in range(1, 40))
+    assert not any(levels[f"ek{bit}"] or levels[f"eb{bit}"] for bit in range(1, 20))
     with pytest.raises(MeasurementError):
         cycles.start_levels({"BAND": 32, "FINE": 10})
     with pytest.raises(MeasurementError):
@@ -839,8 +839,8 @@ def test_read_operating_point_refuses_garbled_files(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_measure_presets_joins_the_block_tables(monkeypatch, tmp_path):
-    codes = np.array([*range(20), 39])
-    delays = dtc.make_table(codes, 150 * PS + PERIOD / 26.53 * codes, 0.35e-3)
+    codes = np.arange(20)
+    delays = dtc.make_table(codes, 150 * PS + PERIOD / 13.0 * codes, 0.35e-3)
     thresholds = 30 * PS + PERIOD / 79.6 * np.arange(1, 17)
     quantiser = tdc.TdcTable(thresholds, PERIOD / 79.6, 30 * PS, 16 * PERIOD / 79.6, 30 * PS, 0.7e-9, 0.25e-3,
                              np.zeros((8, 3)), thresholds, np.zeros(2))
@@ -872,7 +872,7 @@ def test_measure_presets_joins_the_block_tables(monkeypatch, tmp_path):
     assert presets.fine.lsb == pytest.approx(0.4e6, rel=1e-9)
     assert presets.words["BAND"] == 15
     assert presets.words["FINE"] == 86
-    assert presets.words["G"] == 27167
+    assert presets.words["G"] == 13312
 
 # ------------------------------------------------------------------------------
 # Rows' model

@@ -48,39 +48,39 @@ def test_committed_case_matches_its_generator(tmp_path):
     assert (tmp_path / dtc.WAVES).read_text() == (KNOWN / dtc.WAVES).read_text()
 
 
-def test_known_delays_of_the_converted_codes():
+def test_known_delays_of_every_code():
     table = dtc.measured(KNOWN)
-    assert list(table.codes) == [*range(20), 39]
+    assert list(table.codes) == list(range(20))
     expected = known.known_delays()[table.codes] / PS
     assert table.delays / PS == pytest.approx(expected, abs=1e-6)
-    assert table.top_delay / PS == pytest.approx(540.0, abs=1e-6)
+    assert table.top_delay / PS == pytest.approx(625.0, abs=1e-6)
     assert table.power == pytest.approx(known.known_walk_power(), rel=1e-9)
 
 
 def test_straight_transfer_gives_its_line(tmp_path):
     table = run_case(tmp_path, known.known_delays(bows=()))
     assert table.t0 / PS == pytest.approx(150.0, abs=1e-6)
-    assert table.step / PS == pytest.approx(10.0, abs=1e-6)
+    assert table.step / PS == pytest.approx(25.0, abs=1e-6)
     assert table.inl == pytest.approx(0.0, abs=1e-6)
-    assert table.range_margin / PS == pytest.approx(390.0 - 328.0 - 10.0, abs=1e-6)
+    assert table.range_margin / PS == pytest.approx(475.0 - 328.0 - 25.0, abs=1e-6)
 
 
-def test_line_takes_codes_0_to_19_alone(tmp_path):
-    delays = known.known_delays(bows=((13, 2.5 * PS), (39, 7.0 * PS)))
+def test_line_takes_every_code(tmp_path):
+    delays = known.known_delays(bows=((13, 6.0 * PS), (19, 9.0 * PS)))
     table = run_case(tmp_path, delays)
-    t0, slope = straight(range(20), delays[:20])
+    t0, slope = straight(range(20), delays)
     assert table.t0 / PS == pytest.approx(t0 / PS, abs=1e-6)
     assert table.step / PS == pytest.approx(slope / PS, abs=1e-6)
-    residual = delays[13] - (t0 + slope * 13)
-    assert table.inl == pytest.approx(residual / slope, abs=1e-6)
-    assert table.top_delay / PS == pytest.approx(547.0, abs=1e-6)
-    assert table.range_margin / PS == pytest.approx(547.0 - 150.0 - 328.0 - slope / PS, abs=1e-6)
+    residual = delays - (t0 + slope * np.arange(20))
+    assert table.inl == pytest.approx(np.max(np.abs(residual)) / slope, abs=1e-6)
+    assert table.top_delay / PS == pytest.approx(634.0, abs=1e-6)
+    assert table.range_margin / PS == pytest.approx(634.0 - 150.0 - 328.0 - slope / PS, abs=1e-6)
 
 
 def test_g_counts_steps_in_the_ckv2_period_of_fcw_25_125(tmp_path):
     values = dtc.figures(run_case(tmp_path, known.known_delays(bows=())))
     assert dtc.ckv2_period() / PS == pytest.approx(318.408, abs=0.001)
-    assert values["dtc_g"] == pytest.approx(31.8408, abs=1e-4)
+    assert values["dtc_g"] == pytest.approx(12.73632, abs=1e-4)
 
 
 def test_doubled_step_doubles_step_and_range_and_halves_g(tmp_path):
@@ -88,40 +88,40 @@ def test_doubled_step_doubles_step_and_range_and_halves_g(tmp_path):
     double = dtc.figures(run_case(tmp_path / "double", known.known_delays(step=2 * known.STEP, bows=())))
     assert double["dtc_step_ps"] == pytest.approx(2 * single["dtc_step_ps"], rel=1e-9)
     assert double["dtc_g"] == pytest.approx(single["dtc_g"] / 2, rel=1e-9)
-    assert double["dtc_range_ps"] == pytest.approx(780.0, abs=1e-6)
-    assert double["dtc_range_margin_ps"] == pytest.approx(780.0 - 328.0 - 20.0, abs=1e-6)
+    assert double["dtc_range_ps"] == pytest.approx(950.0, abs=1e-6)
+    assert double["dtc_range_margin_ps"] == pytest.approx(950.0 - 328.0 - 50.0, abs=1e-6)
 
 
 def test_short_range_gives_negative_margin(tmp_path):
-    table = run_case(tmp_path, known.known_delays(step=8 * PS, bows=()))
-    assert table.range_margin / PS == pytest.approx(312.0 - 328.0 - 8.0, abs=1e-6)
+    table = run_case(tmp_path, known.known_delays(step=17 * PS, bows=()))
+    assert table.range_margin / PS == pytest.approx(323.0 - 328.0 - 17.0, abs=1e-6)
 
 
 # Each worst is tried with the larger value on either side of the smaller one.
 @pytest.mark.parametrize("bows", [
-    ((5, 2.0 * PS), (15, -4.0 * PS)),
-    ((5, -4.0 * PS), (15, 2.0 * PS)),
-    ((5, 4.0 * PS), (15, -2.0 * PS)),
+    ((5, 5.0 * PS), (15, -10.0 * PS)),
+    ((5, -10.0 * PS), (15, 5.0 * PS)),
+    ((5, 10.0 * PS), (15, -5.0 * PS)),
 ])
 def test_worst_inl_and_dnl_in_both_orders(tmp_path, bows):
     delays = known.known_delays(bows=bows)
     table = run_case(tmp_path, delays)
-    t0, slope = straight(range(20), delays[:20])
-    residual = delays[:20] - (t0 + slope * np.arange(20))
+    t0, slope = straight(range(20), delays)
+    residual = delays - (t0 + slope * np.arange(20))
     assert table.inl == pytest.approx(np.max(np.abs(residual)) / slope, abs=1e-9)
     assert table.inl > 0.3
-    steps = np.diff(delays[:20]) / slope - 1.0
+    steps = np.diff(delays) / slope - 1.0
     assert dtc.figures(table)["dtc_dnl_max_steps"] == pytest.approx(np.max(np.abs(steps)), abs=1e-9)
 
 
 def test_delay_that_falls_back_a_step_is_not_monotonic(tmp_path):
-    assert dtc.figures(run_case(tmp_path, known.known_delays(bows=((10, -11 * PS),))))["dtc_monotonic"] == 0.0
-    assert dtc.figures(run_case(tmp_path, known.known_delays(bows=((10, -9 * PS),))))["dtc_monotonic"] == 1.0
+    assert dtc.figures(run_case(tmp_path, known.known_delays(bows=((10, -26 * PS),))))["dtc_monotonic"] == 0.0
+    assert dtc.figures(run_case(tmp_path, known.known_delays(bows=((10, -24 * PS),))))["dtc_monotonic"] == 1.0
 
 
 def test_first_edge_is_paired_but_not_measured(tmp_path):
     table = run_case(tmp_path, warm_delay=700 * PS)
-    assert table.top_delay / PS == pytest.approx(540.0, abs=1e-6)
+    assert table.top_delay / PS == pytest.approx(625.0, abs=1e-6)
     with pytest.raises(MeasurementError, match="FREF edge 0"):
         run_case(tmp_path, warm_delay=known.PERIOD + 1 * NS)
 
@@ -129,7 +129,6 @@ def test_first_edge_is_paired_but_not_measured(tmp_path):
 def test_power_is_read_over_the_walk_down():
     table = dtc.measured(KNOWN)
     assert table.power * 1e3 == pytest.approx(0.765, abs=1e-9)
-    assert abs(table.power - known.known_power()) > 1e-6
 
 
 # ------------------------------------------------------------------------------
@@ -139,8 +138,8 @@ def test_power_is_read_over_the_walk_down():
 def test_figures_name_the_converted_codes():
     values = dtc.figures(dtc.measured(KNOWN))
     delays = sorted(name for name in values if name.startswith("dtc_delay_ps_"))
-    assert delays == sorted(f"dtc_delay_ps_{code}" for code in [*range(20), 39])
-    assert values["dtc_delay_ps_13"] == pytest.approx(282.5, abs=1e-6)
+    assert delays == sorted(f"dtc_delay_ps_{code}" for code in range(20))
+    assert values["dtc_delay_ps_13"] == pytest.approx(481.25, abs=1e-6)
     assert values["dtc_power_mw"] == pytest.approx(0.765, abs=1e-9)
 
 
@@ -149,19 +148,49 @@ def test_figures_refuse_a_folder():
         dtc.figures(KNOWN)
 
 
-def test_code_delays_measured_where_converted_and_from_the_line_elsewhere(tmp_path):
-    delays = known.known_delays(bows=((39, 5.0 * PS),))
+def test_code_delays_are_the_measured_delays(tmp_path):
+    delays = known.known_delays(bows=((19, 5.0 * PS),))
     every = dtc.code_delays(run_case(tmp_path, delays))
-    assert every.size == 40
-    assert every[:20] / PS == pytest.approx(delays[:20] / PS, abs=1e-6)
-    assert every[20:39] / PS == pytest.approx(150.0 + 10.0 * np.arange(20, 39), abs=1e-6)
-    assert every[39] / PS == pytest.approx(545.0, abs=1e-6)
+    assert every.size == 20
+    assert every / PS == pytest.approx(delays / PS, abs=1e-6)
 
 
 def test_code_delays_refuse_a_code_beyond_the_chain():
     table = dtc.measured(KNOWN)
-    with pytest.raises(MeasurementError, match="code 39"):
-        dtc.code_delays(table, stages=20)
+    with pytest.raises(MeasurementError, match="code 19"):
+        dtc.code_delays(table, stages=10)
+
+
+# ------------------------------------------------------------------------------
+# Every code once
+# ------------------------------------------------------------------------------
+
+def test_table_without_a_code_fails():
+    delays = known.known_delays()
+    codes = np.delete(np.arange(20), 7)
+    with pytest.raises(MeasurementError, match="no delay for DTC code 7$"):
+        dtc.make_table(codes, delays[codes], 1e-3)
+
+
+def test_table_with_a_code_twice_fails():
+    delays = known.known_delays()
+    codes = np.append(np.arange(20), 7)
+    with pytest.raises(MeasurementError, match="DTC code 7 is converted more than once"):
+        dtc.make_table(codes, delays[codes], 1e-3)
+
+
+def test_table_with_a_code_twice_in_place_of_another_fails():
+    delays = known.known_delays()
+    codes = np.arange(20)
+    codes[8] = 7
+    with pytest.raises(MeasurementError, match="DTC code 7 is converted more than once"):
+        dtc.make_table(codes, delays[codes], 1e-3)
+
+
+def test_table_with_a_code_past_the_chain_fails():
+    codes = np.arange(21)
+    with pytest.raises(MeasurementError, match="from 0 to 19"):
+        dtc.make_table(codes, 150 * PS + 25 * PS * codes, 1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -176,13 +205,18 @@ def test_codes_out_of_the_deck_order_fail(tmp_path):
 
 
 def test_missing_code_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="20 measured edges"):
+    with pytest.raises(MeasurementError, match="19 measured edges"):
         run_case(tmp_path, sequence=[code for code in known.SHORT if code != 7])
+
+
+def test_code_converted_twice_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="where the deck sets"):
+        run_case(tmp_path, sequence=[*known.SHORT[:9], known.SHORT[8], *known.SHORT[10:]])
 
 
 def test_warm_up_at_another_code_fails(tmp_path):
     with pytest.raises(MeasurementError, match="warm-up"):
-        run_case(tmp_path, sequence=(19, *known.SHORT[1:]))
+        run_case(tmp_path, sequence=(18, *known.SHORT[1:]))
 
 
 def test_code_lines_with_two_keys_fail(tmp_path):
@@ -192,12 +226,12 @@ def test_code_lines_with_two_keys_fail(tmp_path):
 
 def test_codes_are_read_from_the_lines():
     time = np.array([0.0, 1.0, 1.1, 2.0, 2.1, 3.0])
-    code = np.array([1.0, 1.0, 3.0, 3.0, 40.0, 40.0])
+    code = np.array([1.0, 1.0, 3.0, 3.0, 20.0, 20.0])
     key = np.ones_like(time)
-    assert list(dtc.edge_codes(time, code, key, np.array([0.5, 1.5, 2.5]))) == [0, 2, 39]
+    assert list(dtc.edge_codes(time, code, key, np.array([0.5, 1.5, 2.5]))) == [0, 2, 19]
     with pytest.raises(MeasurementError):
         dtc.edge_codes(time, code, key, np.array([1.03]))
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="outside 0 to 19"):
         dtc.edge_codes(time, code + 1, key, np.array([2.5]))
 
 
@@ -344,7 +378,7 @@ def test_missing_table_fails(tmp_path):
     (lambda lines: lines[:5] + [lines[5].split()[0] + " nan"] + lines[6:], "not finite"),
     (lambda lines: lines[:5] + [lines[5].replace("e-", "x-")] + lines[6:], "not a number"),
     (lambda lines: lines[:9] + lines[10:], "no delay for DTC code 7"),
-    (lambda lines: lines + [lines[9]], "twice"),
+    (lambda lines: lines + [lines[9]], "DTC code 7 is converted more than once"),
     (lambda lines: lines[:5] + [lines[5].split()[0] + " -1e-10"] + lines[6:], "not positive"),
     (lambda lines: [lines[0].split()[0] + " 0"] + lines[1:], "no supply power"),
     (lambda lines: lines[:2], "not a DTC table"),
@@ -376,12 +410,12 @@ def sweep_delays(tmp_path, shifts):
 
 
 # The larger difference is tried on either side of the smaller one and with
-# either sign. Code 25 is not in the short table, so its shift is not counted.
+# either sign.
 @pytest.mark.parametrize("shifts, worst", [
-    (((5, 0.3 * PS), (12, -0.7 * PS), (25, 9.0 * PS)), 0.7),
-    (((5, -0.7 * PS), (12, 0.3 * PS), (25, 9.0 * PS)), 0.7),
-    (((5, 0.7 * PS), (12, -0.3 * PS), (25, -9.0 * PS)), 0.7),
-    (((39, -1.5 * PS), (0, 0.2 * PS)), 1.5),
+    (((5, 0.3 * PS), (12, -0.7 * PS)), 0.7),
+    (((5, -0.7 * PS), (12, 0.3 * PS)), 0.7),
+    (((5, 0.7 * PS), (12, -0.3 * PS)), 0.7),
+    (((19, -1.5 * PS), (0, 0.2 * PS)), 1.5),
 ])
 def test_sweep_difference_in_both_orders(tmp_path, shifts, worst):
     values = dtc.sweep_figures(dtc.measured(KNOWN), sweep_delays(tmp_path, shifts))
@@ -389,9 +423,9 @@ def test_sweep_difference_in_both_orders(tmp_path, shifts, worst):
 
 
 def test_sweep_transfer_is_end_point(tmp_path):
-    values = dtc.sweep_figures(dtc.measured(KNOWN), sweep_delays(tmp_path, ((39, 3.9 * PS),)))
-    assert values["dtc_sweep_range_ps"] == pytest.approx(393.9, abs=1e-6)
-    assert values["dtc_sweep_step_ps"] == pytest.approx(10.1, abs=1e-6)
+    values = dtc.sweep_figures(dtc.measured(KNOWN), sweep_delays(tmp_path, ((19, 3.8 * PS),)))
+    assert values["dtc_sweep_range_ps"] == pytest.approx(478.8, abs=1e-6)
+    assert values["dtc_sweep_step_ps"] == pytest.approx(25.2, abs=1e-6)
 
 
 def test_sweep_in_another_order_fails(tmp_path):
@@ -401,8 +435,8 @@ def test_sweep_in_another_order_fails(tmp_path):
 
 
 def test_sweep_shorter_than_the_table_fails():
-    with pytest.raises(MeasurementError, match="code 39"):
-        dtc.sweep_figures(dtc.measured(KNOWN), known.known_delays()[:30])
+    with pytest.raises(MeasurementError, match="code 19"):
+        dtc.sweep_figures(dtc.measured(KNOWN), known.known_delays()[:15])
 
 
 # ------------------------------------------------------------------------------
@@ -412,8 +446,21 @@ def test_sweep_shorter_than_the_table_fails():
 def test_main_prints_figures(capsys):
     assert dtc.main([str(KNOWN)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "dtc_delay_ps_39 = 540" in lines
-    assert len(lines) == 9 + 21
+    assert "dtc_delay_ps_19 = 625" in lines
+    assert len(lines) == 9 + 20
+
+
+def test_main_characterises_at_a_corner(monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(dtc.ngspice, "corners", lambda: {"fast": {"name": "fast"}})
+    monkeypatch.setattr(dtc, "characterise", lambda folder, corner: calls.append((folder, corner)) or dtc.measured(KNOWN))
+    assert dtc.main(["somewhere", "--corner", "fast"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert calls == [("somewhere", {"name": "fast"})]
+    assert "dtc_delay_ps_19 = 625" in lines
+    assert lines[-1].startswith("cpu_seconds = ")
+    assert dtc.main(["somewhere", "--corner", "ff"]) == 1
+    assert capsys.readouterr().out.startswith("Error:")
 
 
 def test_main_fails_on_missing_waves(tmp_path, capsys):
@@ -429,7 +476,7 @@ def test_buffer_delay_from_its_input_to_the_dtc_pin(tmp_path):
     time, columns = known.waves(known.known_delays(), known.SHORT, buffer=75 * PS)
     known.write(tmp_path / dtc.WAVES, time, columns, names=("v(fref)", *known.NAMES))
     assert dtc.buffer_delay(tmp_path) / PS == pytest.approx(75.0, abs=1e-6)
-    assert dtc.measured(tmp_path).top_delay / PS == pytest.approx(540.0, abs=1e-6)
+    assert dtc.measured(tmp_path).top_delay / PS == pytest.approx(625.0, abs=1e-6)
 
 
 def test_buffer_with_swapped_ends_fails(tmp_path):

@@ -40,6 +40,7 @@ DTC_T0     = 200 * PS
 TDC_OFFSET = 20 * PS
 TDC_LSB    = 5 * PS              # thresholds at 25, 30, ... 100 ps
 STOP       = 30 * PS
+DTC_CODES  = 20
 
 
 def ideal(target, dtc_step=10 * PS, boundary=0.0, aperture=0.0):
@@ -49,8 +50,8 @@ def ideal(target, dtc_step=10 * PS, boundary=0.0, aperture=0.0):
     return AnalogParameters(
         band_low=low, band_high=low + 255 * FINE_LSB, fine_codes=[0, 255],
         fine_frequencies=[low[CENTRE], low[CENTRE] + 255 * FINE_LSB], fine_band=CENTRE,
-        dtc_delays=DTC_T0 + dtc_step * np.arange(40),
-        tdc_thresholds=TDC_OFFSET + TDC_LSB * np.arange(1, 17), stop_delay=STOP,
+        dtc_delays=DTC_T0 + dtc_step * np.arange(DTC_CODES),
+        tdc_thresholds=TDC_OFFSET + TDC_LSB * np.arange(1, 17), gate_lead=[0.0], gate_delay=[STOP],
         divider_delay=45 * PS, boundary=boundary, aperture=aperture)
 
 
@@ -162,7 +163,7 @@ def test_count_excludes_an_edge_after_the_retiming_fall():
 
 def test_codes_out_of_range_are_refused():
     part = AnalogPart(ideal(6.25e9), 0.0)
-    for codes in ((40, 16, 128), (-1, 16, 128), (0, 32, 128), (0, 16, 256)):
+    for codes in ((DTC_CODES, 16, 128), (-1, 16, 128), (0, 32, 128), (0, 16, 256)):
         with pytest.raises(ValueError):
             part.cycle(*codes)
 
@@ -179,11 +180,11 @@ def test_fine_shape_keeps_local_slopes():
 
 
 @pytest.mark.parametrize("change", [
-    {"dtc_delays": np.arange(39) * PS},
+    {"dtc_delays": [300 * PS]},
     {"tdc_thresholds": np.arange(16)[::-1] * PS + PS},
     {"band_high": np.zeros(32)},
     {"fine_codes": [0, 128], "fine_frequencies": [0.0, 1.0]},
-    {"dtc_delays": np.full(40, np.nan)},
+    {"dtc_delays": np.full(DTC_CODES, np.nan)},
 ])
 def test_bad_tables_are_refused(change):
     with pytest.raises(MeasurementError):
@@ -211,14 +212,19 @@ def test_intake_reads_the_known_folder():
     assert parameters.fine_frequencies[1:-1] == pytest.approx(known.step_frequencies(), rel=1e-12)
     assert parameters.fine_frequencies[0] == pytest.approx(known.BAND_LOW[known.STEP_BAND], rel=1e-12)
     assert parameters.fine_frequencies[-1] == pytest.approx(known.BAND_HIGH[known.STEP_BAND], rel=1e-12)
-    converted = known.DTC_CODES
-    assert parameters.dtc_delays[converted] / PS == pytest.approx(known.dtc_delays() / PS, abs=1e-6)
-    line = np.polyfit(converted[:20], known.dtc_delays()[:20], 1)
-    assert parameters.dtc_delays[25] / PS == pytest.approx(np.polyval(line, 25) / PS, abs=1e-6)
+    assert parameters.dtc_codes == known.DTC_CODES.size == 20
+    assert parameters.dtc_delays / PS == pytest.approx(known.dtc_delays() / PS, abs=1e-6)
     assert parameters.tdc_thresholds / PS == pytest.approx(known.tdc_thresholds() / PS, abs=1e-6)
     assert parameters.stop_delay / PS == pytest.approx(known.STOP_DELAY_PS, abs=1e-9)
     assert parameters.divider_delay / PS == pytest.approx(240.0, abs=1e-9)
-    assert (parameters.boundary / PS, parameters.aperture / PS) == pytest.approx((-25.0, -12.0), abs=1e-9)
+    assert (parameters.boundary / PS, parameters.aperture / PS) == pytest.approx((6.0, 6.0), abs=1e-9)
+
+    # skipped tests give the far end of the gate table, a CKFB period later
+    sweep = known.gate_sweep()
+    assert parameters.gate_lead / PS == pytest.approx(np.sort(sweep.stop_lead) / PS, abs=1e-6)
+    assert parameters.gate_lead[0] / PS == pytest.approx(8.0, abs=1e-6)
+    assert parameters.gate(8 * PS) / PS == pytest.approx(55.0, abs=1e-6)
+    assert parameters.gate(10 * PS) / PS == pytest.approx(54.0, abs=1e-6)
     assert parameters.fine_lsb == pytest.approx(114e6 / 255)
     assert parameters.tdc_lsb / PS == pytest.approx(5.0, abs=1e-9)
     assert parameters.dtc_step / PS == pytest.approx(30.0, abs=0.2)

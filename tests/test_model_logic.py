@@ -21,7 +21,7 @@ RTL     = ROOT / "rtl" / "arlinq_loop.sv"
 F_REF   = 125e6
 K_FINE  = 0.4e6
 LSB     = 4e-12
-STEP    = 12e-12
+STEP    = 24.5e-12
 FCW     = 25.125
 SEED    = 20261221
 
@@ -131,7 +131,7 @@ def case_near_high():
 
 
 def case_integer():
-    return presets(25.0, g_preset=g_word(26.5)), random_inputs(np.random.default_rng(SEED + 5), 300)
+    return presets(25.0, g_preset=g_word(13.0)), random_inputs(np.random.default_rng(SEED + 5), 300)
 
 
 def case_lock():
@@ -273,7 +273,7 @@ def test_cases_reach_their_rules(harness):
     assert not any(running[:31]) and running[32]
     assert 0xFFFF in column(harness, "reference_lost", "loop.g_recip")
 
-    assert max(column(harness, "dtc_clamp", "dtc_code")) == 39
+    assert max(column(harness, "dtc_clamp", "dtc_code")) == 19
     assert {0, 255} <= set(column(harness, "random_extreme", "fine"))
     assert {1 << 22, -(1 << 22)} <= set(column(harness, "parameters_near", "loop.integral"))
 
@@ -294,14 +294,14 @@ def test_inverted_error_sign_fails_lockstep(harness):
 
 def expected_code(phr, g_value, d_offset):
     exact = (1 - Fraction(phr, 65536)) * Fraction(g_value, 1024) + d_offset
-    return min(39, int(exact + Fraction(1, 2)))
+    return min(19, int(exact + Fraction(1, 2)))
 
 
 # With REF_OK low the loop never starts, so G stays at its preset and the
 # code after edge k is that of PHR_F = (k - 1) FCW_F. Edge 2 still carries the
 # code computed with the reset G.
-@pytest.mark.parametrize("fcw, g_value, d_offset", [(FCW, 26.53, 1), (25 + 0x1234 / 65536, 26.5, 1),
-                                                    (25.0, 26.5, 2), (25.7, 25.94, 0)])
+@pytest.mark.parametrize("fcw, g_value, d_offset", [(FCW, 13.0, 1), (25 + 0x1234 / 65536, 9.26, 1),
+                                                    (25.0, 9.5, 2), (25.7, 6.6, 0)])
 def test_dtc_code_of_each_edge(fcw, g_value, d_offset):
     settings = presets(fcw, g_preset=g_word(g_value), d_offset=d_offset)
     fraction = settings.fcw % 65536

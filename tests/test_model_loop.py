@@ -2,6 +2,7 @@
 # test_model_loop.py : closed-loop rows of the sampled model
 # ==============================================================================
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -17,6 +18,7 @@ CASES = Path(__file__).parent / "cases" / "model_blocks"
 REFERENCE = 125e6
 FINE_LSB  = 0.4e6
 DTC_STEP  = 34e-12
+DTC_CODES = 20
 TDC_LSB   = 4e-12
 
 
@@ -27,8 +29,8 @@ def uniform(dtc_delays=None, fine_lsb=FINE_LSB):
         band_low=low, band_high=low + 255 * fine_lsb,
         fine_codes=np.array([0.0, 255.0]), fine_frequencies=np.array([low[16], low[16] + 255 * fine_lsb]),
         fine_band=16,
-        dtc_delays=300e-12 + DTC_STEP * np.arange(40) if dtc_delays is None else dtc_delays,
-        tdc_thresholds=90e-12 + TDC_LSB * np.arange(16), stop_delay=60e-12,
+        dtc_delays=300e-12 + DTC_STEP * np.arange(DTC_CODES) if dtc_delays is None else dtc_delays,
+        tdc_thresholds=90e-12 + TDC_LSB * np.arange(16), gate_lead=[0.0], gate_delay=[60e-12],
         divider_delay=45e-12)
 
 
@@ -50,7 +52,7 @@ def test_g_is_the_period_in_dtc_steps():
 
 def test_g_refuses_a_falling_dtc():
     with pytest.raises(MeasurementError):
-        loop.true_g(uniform(dtc_delays=1.7e-9 - DTC_STEP * np.arange(40)), 25.125)
+        loop.true_g(uniform(dtc_delays=1.7e-9 - DTC_STEP * np.arange(DTC_CODES)), 25.125)
 
 
 def test_preset_band_is_nearest_at_mid_scale():
@@ -71,8 +73,8 @@ def test_gain_follows_the_local_fine_slope():
     parameters = uniform()
     steps = np.array([0.4, 0.6, 0.4]) * 1e6
     codes = np.array([0.0, 64.0, 192.0, 255.0])
-    bowed = analog.AnalogParameters(**{**parameters.__dict__, "fine_codes": codes,
-                                       "fine_frequencies": 6e9 + np.concatenate([[0], np.cumsum(steps * np.diff(codes))])})
+    bowed = dataclasses.replace(parameters, fine_codes=codes,
+                                fine_frequencies=6e9 + np.concatenate([[0], np.cumsum(steps * np.diff(codes))]))
     chord = np.sum(steps * np.diff(codes)) / 255
     assert loop.loop_gain(bowed, 25.125, 100)[1] == pytest.approx(0.6e6 / chord, rel=1e-3)
     assert loop.loop_gain(bowed, 25.125, 30)[1] == pytest.approx(0.4e6 / chord, rel=1e-3)
@@ -92,7 +94,8 @@ def test_loop_locks_and_calibrates_g_from_either_side():
 def test_g_off_by_two_fails_the_g_error(monkeypatch):
     honest = loop.true_g
     monkeypatch.setattr(loop, "true_g", lambda parameters, fcw, d_offset=1: 2 * honest(parameters, fcw, d_offset))
-    starts = loop.acquisition(uniform(), 25.125)
+    # A doubled G sets codes up to 25, so this line is longer than the DTC.
+    starts = loop.acquisition(uniform(dtc_delays=300e-12 + DTC_STEP * np.arange(2 * DTC_CODES)), 25.125)
     assert max(start["g_error"] for start in starts) > 0.3
 
 
@@ -113,7 +116,7 @@ def test_inverted_phase_error_never_locks(monkeypatch):
 # ------------------------------------------------------------------------------
 
 def test_dtc_inl_raises_the_spur():
-    codes = np.arange(40)
+    codes = np.arange(DTC_CODES)
     bowed = 300e-12 + DTC_STEP * codes + 4e-12 * np.sin(2 * np.pi * codes / 10.0)
     clean, _, _ = loop.spur(uniform())
     dirty, dco_side, _ = loop.spur(uniform(dtc_delays=bowed))

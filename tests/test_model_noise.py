@@ -14,6 +14,7 @@ from arlinq.model import noise
 REFERENCE = 125e6
 FCW       = 25.125
 DTC_STEP  = 32e-12
+DTC_CODES = 20
 TDC_LSB   = 4e-12
 ALPHA     = 307 / 4096
 RHO       = 4 / 4096
@@ -26,8 +27,8 @@ def uniform(tdc_lsb=TDC_LSB):
     return analog.AnalogParameters(
         band_low=low, band_high=low + 255 * 0.4e6,
         fine_codes=np.array([0.0, 255.0]), fine_frequencies=np.array([low[16], low[16] + 255 * 0.4e6]),
-        fine_band=16, dtc_delays=300e-12 + DTC_STEP * np.arange(40),
-        tdc_thresholds=90e-12 + tdc_lsb * np.arange(16), stop_delay=60e-12,
+        fine_band=16, dtc_delays=300e-12 + DTC_STEP * np.arange(DTC_CODES),
+        tdc_thresholds=90e-12 + tdc_lsb * np.arange(16), gate_lead=[0.0], gate_delay=[60e-12],
         divider_delay=45e-12)
 
 

@@ -26,3 +26,10 @@ def test_normal_priority_keeps_the_niceness_without_permission(monkeypatch):
 
     monkeypatch.setattr(ngspice.os, "nice", nice)
     assert ngspice.normal_priority() == 10
+
+
+def test_corners_hold_the_crossings():
+    found = ngspice.corners()
+    assert {"tt", "slow", "fast", "slow_cold", "fast_hot"} <= set(found)
+    assert (found["slow_cold"]["process"], found["slow_cold"]["vdd"], found["slow_cold"]["temp"]) == ("ss", 1.14, -40)
+    assert ".temp -40" in ngspice.header(found["slow_cold"])

@@ -3,11 +3,14 @@
 # ==============================================================================
 
 import subprocess
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from arlinq import counter, fit, ngspice, settle, tables
+from arlinq.model import agreement, analog, loop
 from arlinq.measure import MeasurementError, Waveforms
 
 PS = 1e-12
@@ -85,12 +88,12 @@ def test_latest_before():
 
 def test_presets_known_words():
     fine = fit.FineFit(6.2469e9, 0.4e6, 0.0)
-    dtc = fit.DtcFit(150 * PS, fit.ckfb_period() / 26.53, 0.0)
+    dtc = fit.DtcFit(150 * PS, fit.ckfb_period() / 17.5, 0.0)
     tdc = fit.TdcFit(fit.ckfb_period() / 79.6, 30 * PS, 10)
     words = fit.presets(fine, dtc, tdc)
     assert words["FCW"] == 1646592
     assert words["FINE"] == 86
-    assert words["G"] == 27167
+    assert words["G"] == 17920
     assert words["DCO_NORM"] == 40000
     assert words["TDC_NORM"] == 823
     with pytest.raises(MeasurementError):
@@ -316,6 +319,13 @@ def test_lock_lead_on_the_rising_side_of_a_slow_gate():
     assert settle.lock_lead(slow, 140 * PS) > 4.5 * PS
 
 
+def test_lock_lead_keeps_to_leads_the_gate_passes():
+    assert settle.lock_lead(TABLE, 131 * PS, boundary=-12 * PS) == pytest.approx(-5 * PS, abs=1e-15)
+    assert settle.lock_lead(TABLE, 154 * PS, boundary=6 * PS) == pytest.approx(50 * PS, abs=1e-15)
+    with pytest.raises(MeasurementError):
+        settle.lock_lead(TABLE, 131 * PS, boundary=0.0)
+
+
 def test_stop_timing_takes_the_deck_path_out_of_the_table():
     fitted = fitted_corner()
     timing = settle.stop_timing(fitted)
@@ -378,6 +388,113 @@ def test_gate_include_holds_the_table(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Model limit and spur
+# ------------------------------------------------------------------------------
+
+BLOCKS = Path(__file__).resolve().parent / "cases" / "model_blocks"
+WORDS  = {"FCW": 1646592, "BAND": 14, "FINE": 86, "G": 10868, "GEAR": 1, "DCO_NORM": 40000, "TDC_NORM": 823}
+
+
+def test_model_limit_runs_the_model_with_the_gate_table(monkeypatch):
+    seen = []
+
+    def pull_in(parameters, logic, first_error, cycles):
+        seen.append((parameters, first_error, cycles))
+        return 30 if first_error > 0 else 41
+
+    monkeypatch.setattr(agreement, "pull_in", pull_in)
+    parameters, found, limit = settle.model_limit(BLOCKS, {**WORDS, "START_CYCLES": 3, "LOCK_CYCLES": 16})
+    assert (found, limit) == (41, settle.cycle_limit(41))
+    assert sorted(first for _, first, _ in seen) == [-settle.LEAD_UI, settle.LEAD_UI]
+    table = counter.read_table(BLOCKS / "counter").table
+    for used, _, cycles in seen:
+        assert used is parameters and cycles == settle.MODEL_CYCLES
+        np.testing.assert_array_equal(used.gate_lead, table.lead)
+        np.testing.assert_array_equal(used.gate_delay, table.delay)
+        assert used.boundary == pytest.approx(6 * PS, abs=1e-18)
+
+
+def test_run_gain_of_the_fitted_corner():
+    fitted = fitted_corner()
+    fitted = fitted._replace(presets={**fitted.presets, "DCO_NORM": 40000, "TDC_NORM": 823})
+    # DCO 0.36 against 0.4 MHz, TDC 823 / 65536 UI against 4 ps at 3.140625 GHz, and the
+    # table rising 0.6 ps a ps at the lock lead of 50 ps
+    expected = 0.9 * (823 / 65536) / (4e-12 * 25.125 * 125e6) * 0.6
+    assert settle.run_gain(fitted) == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        settle.run_gain(fitted._replace(local=None))
+
+
+def eight_cycle_pattern(fundamental, cycles=40):
+    cycle = np.arange(cycles)
+    angle = 2 * np.pi * cycle / 8
+    return fundamental * np.sin(angle + 0.4) + 0.3 * fundamental * np.sin(2 * angle) + 2e-4 * cycle - 0.02
+
+
+def test_pattern_spur_of_a_known_pattern():
+    # |L| at 15.625 MHz: |alpha + rho / (1 - 1/z)| cos(pi / 8) / (2 sin(pi / 8)), times the gain
+    inverse = np.exp(-1j * np.pi / 4)
+    alpha, rho = 307 / 4096, 4 / 4096
+    for gain in (0.8, 1.0):
+        magnitude = abs(gain * (alpha + rho / (1 - inverse)) * inverse * (0.5 + 0.5 * inverse) / (1 - inverse))
+        level, tone, found = settle.pattern_spur(eight_cycle_pattern(0.0142), gain, 25.125)
+        assert tone == pytest.approx(0.0142, abs=1e-12)
+        assert found == pytest.approx(magnitude, rel=1e-12)
+        assert level == pytest.approx(20 * np.log10(np.pi * 0.0142 * magnitude), abs=1e-9)
+    # the case of the review at slow: 0.0142 UI gives about -48 dBc
+    assert settle.pattern_spur(eight_cycle_pattern(0.0142), 1.0, 25.125)[0] == pytest.approx(-47.9, abs=0.1)
+
+
+def test_pattern_spur_reads_only_the_judged_cycles():
+    quiet = eight_cycle_pattern(0.0035)
+    loud = np.concatenate((eight_cycle_pattern(0.05, 24), quiet[-settle.JUDGED:]))
+    assert settle.pattern_spur(loud, 1.0, 25.125)[1] == pytest.approx(0.0035, abs=1e-12)
+
+
+def test_pattern_spur_refuses_a_short_or_garbled_record():
+    with pytest.raises(MeasurementError):
+        settle.pattern_spur(eight_cycle_pattern(0.01, settle.JUDGED - 1), 1.0, 25.125)
+    with pytest.raises(MeasurementError):
+        settle.pattern_spur(np.append(eight_cycle_pattern(0.01)[:-1], np.nan), 1.0, 25.125)
+    with pytest.raises(ValueError):
+        settle.pattern_spur(eight_cycle_pattern(0.01), 1.0, 25.0)
+
+
+def uniform_tables():
+    low = 5.6e9 + 40e6 * np.arange(32)
+    return analog.AnalogParameters(
+        band_low=low, band_high=low + 255 * 0.4e6, fine_codes=[0.0, 255.0],
+        fine_frequencies=[low[16], low[16] + 255 * 0.4e6], fine_band=16, dtc_delays=300 * PS + 34 * PS * np.arange(20),
+        tdc_thresholds=90 * PS + 4 * PS * np.arange(16), gate_lead=[0.0], gate_delay=[60 * PS], divider_delay=45 * PS)
+
+
+def test_spur_figures_set_the_run_beside_the_model():
+    fitted = fitted_corner()
+    fitted = fitted._replace(presets={**fitted.presets, "DCO_NORM": 40000, "TDC_NORM": 823})
+    model = agreement.ModelRun(None, 0.0, SimpleNamespace(phase_error=eight_cycle_pattern(0.0035, 60)))
+    parameters = uniform_tables()
+    found = settle.spur_figures(fitted, eight_cycle_pattern(0.0142), model, parameters)
+    gain = settle.run_gain(fitted)
+    assert found["settle_spur_loop_gain"] == pytest.approx(gain, rel=1e-12)
+    assert found["settle_spur_pattern_dbc"] == pytest.approx(settle.pattern_spur(eight_cycle_pattern(0.0142), gain,
+                                                                                 25.125)[0], abs=1e-9)
+    assert found["settle_spur_pattern_ui"] == pytest.approx(0.0142, abs=1e-12)
+    assert found["settle_spur_agreement_db"] == pytest.approx(20 * np.log10(0.0142 / 0.0035), abs=1e-9)
+    assert found["settle_spur_model_dbc"] == pytest.approx(found["settle_spur_pattern_dbc"]
+                                                           - found["settle_spur_agreement_db"], abs=1e-9)
+    assert found["settle_spur_model_rows_dbc"] == pytest.approx(loop.spur(parameters, 25.125)[0], abs=1e-9)
+
+    # without the model only the run's own figures stand, and an integer FCW has none
+    alone = settle.spur_figures(fitted, eight_cycle_pattern(0.0142))
+    assert alone["settle_spur_pattern_dbc"] == found["settle_spur_pattern_dbc"]
+    assert all(np.isnan(alone[name]) for name in ("settle_spur_model_dbc", "settle_spur_model_rows_dbc",
+                                                  "settle_spur_agreement_db"))
+    integer = fitted._replace(presets={**fitted.presets, "FCW": 25 * 65536})
+    assert np.isnan(settle.spur_figures(integer, eight_cycle_pattern(0.0142), model, parameters)
+                    ["settle_spur_pattern_dbc"])
+
+
+# ------------------------------------------------------------------------------
 # Counter model
 # ------------------------------------------------------------------------------
 
@@ -387,13 +504,16 @@ module bench;
     logic ck = 1'b0, fref = 1'b0, rstn = 1'b0;
     wire [7:0] count;
     wire early, ck_tdc, ref_ok;
-    real leads [0:5] = '{30.0, 0.0, -4.0, -8.0, -11.0, -14.0};
+    real leads [0:5] = '{@LEADS@};
     real rise = 0.0;
-    arlinq_counter_model #(.GATE_DELAY_PS(100.0), .BOUNDARY_PS(-12.0), .APERTURE_PS(-5.0),
+    real arrival = 0.0;
+    arlinq_counter_model #(.GATE_DELAY_PS(100.0), .BOUNDARY_PS(@BOUNDARY@), .APERTURE_PS(@APERTURE@),
                            .EARLY_DELAY_PS(500.0)) counter (ck, fref, rstn, count, early, ck_tdc, ref_ok);
     always #160 ck = ~ck;
     always @(posedge ck) rise = $realtime;
+    always @(posedge fref) arrival = $realtime;
     always @(posedge ck_tdc) $display("stop = %0.3f", $realtime - rise);
+    always @(posedge ck_tdc) $display("passed = %0.3f", rise - arrival);
     initial begin
         #100 rstn = 1'b1;
         for (int test = 0; test < 6; test++) begin
@@ -407,9 +527,10 @@ endmodule
 """
 
 
-def run_model(tmp_path, table_text):
+def run_model(tmp_path, table_text, boundary=-12.0, aperture=-5.0, leads=(30.0, 0.0, -4.0, -8.0, -11.0, -14.0)):
     bench = tmp_path / "bench.sv"
-    bench.write_text(MODEL_BENCH)
+    bench.write_text(MODEL_BENCH.replace("@LEADS@", ", ".join(f"{lead:.1f}" for lead in leads))
+                     .replace("@BOUNDARY@", f"{boundary:.1f}").replace("@APERTURE@", f"{aperture:.1f}"))
     command = ["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp")]
     if table_text is not None:
         (tmp_path / "gate.svh").write_text(table_text)
@@ -422,22 +543,38 @@ def run_model(tmp_path, table_text):
                           stderr=subprocess.STDOUT, timeout=60)
     lines = done.stdout.splitlines()
     return ([float(line.split("=")[1]) for line in lines if line.startswith("stop")],
-            [int(line.split("=")[1]) for line in lines if line.startswith("early")])
+            [int(line.split("=")[1]) for line in lines if line.startswith("early")],
+            [float(line.split("=")[1]) for line in lines if line.startswith("passed")])
 
 
 def test_counter_model_follows_table_boundary_and_aperture(tmp_path):
     fitted = fitted_corner(counter.GateTable(np.array([-9.0, 11.0, 51.0]) * PS, np.array([150.0, 120.0, 100.0]) * PS))
     timing = settle.stop_timing(fitted)._replace(delay=np.array([150.0, 120.0, 100.0]) * PS)
-    stops, early = run_model(tmp_path, settle.gate_include(tmp_path, timing).read_text())
+    stops, early, passed = run_model(tmp_path, settle.gate_include(tmp_path, timing).read_text())
     # leads 30, 0, -4, -8, -11 pass the watched rise; -14 passes the next at the held end
     np.testing.assert_allclose(stops, [110.0, 135.0, 141.0, 147.0, 150.0, 100.0], atol=1e-3)
+    np.testing.assert_allclose(passed, [30.0, 0.0, -4.0, -8.0, -11.0, 306.0], atol=1e-3)
     assert early == [1, 1, 1, 0, 0, 0]
 
 
 def test_counter_model_without_a_table_keeps_one_delay(tmp_path):
-    stops, early = run_model(tmp_path, None)
+    stops, early, _ = run_model(tmp_path, None)
     np.testing.assert_allclose(stops, [100.0] * 6, atol=1e-3)
     assert early == [1, 1, 1, 0, 0, 0]
+
+
+def test_counter_model_with_a_positive_boundary_skips_rises_inside_it(tmp_path):
+    # leads 30 and 8 pass their rise; 5, 2 and 0 lie inside the 6 ps boundary and -4 came
+    # while CK was high, so each passes the next rise, a period later
+    table = settle.StopTiming(np.array([6.0, 16.0, 400.0]) * PS, np.array([110.0, 100.0, 100.0]) * PS,
+                              6 * PS, 6 * PS, 0.0, 0.0, 0.0)
+    stops, early, passed = run_model(tmp_path, settle.gate_include(tmp_path, table).read_text(), boundary=6.0,
+                                     aperture=6.0, leads=(30.0, 8.0, 5.0, 2.0, 0.0, -4.0))
+    np.testing.assert_allclose(passed, [30.0, 8.0, 325.0, 322.0, 320.0, 316.0], atol=1e-3)
+    np.testing.assert_allclose(stops, [100.0, 108.0, 100.0, 100.0, 100.0, 100.0], atol=1e-3)
+    assert early == [1, 1, 0, 0, 0, 0]
+    stops, _, passed = run_model(tmp_path, None, boundary=0.0, aperture=0.0, leads=(30.0, 8.0, 5.0, 2.0, 0.0, -4.0))
+    np.testing.assert_allclose(passed, [30.0, 8.0, 5.0, 2.0, 0.0, 316.0], atol=1e-3)
 
 
 def test_counter_model_refuses_a_garbled_table(tmp_path):

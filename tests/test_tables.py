@@ -9,7 +9,7 @@ from arlinq import counter, dco, dtc, fit, tables, tdc
 from arlinq.measure import MeasurementError
 
 PS = 1e-12
-CODES = np.array([*range(20), 39])
+CODES = np.arange(20)
 
 
 def dtc_table(t0=380 * PS, step=34 * PS):
@@ -44,8 +44,7 @@ def test_phase_fit_takes_the_lines_and_adds_the_buffer():
     assert phase.stop_path == pytest.approx(44 * PS, abs=1e-6 * PS)
     assert phase.dtc_delays.size == fit.DTC_STAGES
     assert phase.dtc_delays[0] == pytest.approx(455 * PS, abs=1e-3 * PS)
-    assert phase.dtc_delays[25] == pytest.approx(455 * PS + 25 * 34 * PS, abs=1e-3 * PS)
-    assert phase.dtc_delays[39] == pytest.approx(455 * PS + 39 * 34 * PS, abs=1e-3 * PS)
+    assert phase.dtc_delays[19] == pytest.approx(455 * PS + 19 * 34 * PS, abs=1e-3 * PS)
     assert set(phase.dtc_converted.tolist()) == set(CODES.tolist())
     np.testing.assert_allclose(phase.tdc_thresholds / PS, 85 + 4 * np.arange(1, 17))
 

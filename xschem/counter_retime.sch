@@ -85,13 +85,14 @@ C {devices/lab_pin.sym} 20 -110 0 1 {name=l31 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {as MP4} -80 -90 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN4 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l33 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l34 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {pulls the CKR driver input
-down, the timed edge} -80 110 0 0 0.2 0.2 {}
+T {pulls the CKR driver input down,
+the timed edge, narrowed to centre
+CKR in the J window at slow} -80 110 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP6 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l37 sig_type=std_logic lab=QB}

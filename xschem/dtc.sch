@@ -5,37 +5,37 @@ V {}
 S {}
 E {}
 T {==============================================================
-dtc.sch : 40-stage feed-in-point DTC with FREF buffer
+dtc.sch : 20-stage feed-in-point DTC with FREF buffer
 ==============================================================} -1240 -420 0 0 0.3 0.3 {}
 T {ports} -1240 -330 0 0 0.25 0.25 {}
 T {top dummy} -600 -150 0 0 0.25 0.25 {}
-T {stages 39 to 0} -100 -150 0 0 0.25 0.25 {}
+T {stages 19 to 0} -100 -150 0 0 0.25 0.25 {}
 T {end dummy} 400 -150 0 0 0.25 0.25 {}
 T {FREF buffer} -1060 220 0 0 0.25 0.25 {}
 T {output buffer} 340 220 0 0 0.25 0.25 {}
 T {wire loads} -1060 560 0 0 0.25 0.25 {}
-T {The top dummy loads CHAIN[40] as the stage above loads any feed-in point, and the
+T {The top dummy loads CHAIN[20] as the stage above loads any feed-in point, and the
 end dummy loads CHAIN[0] as a stage does, so every feed-in point sees the same nodes.} -600 -280 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -1200 -300 0 0 {name=p1 lab=FREF}
-C {devices/ipin.sym} -1200 -260 0 0 {name=p2 lab=EK[39:0]}
-C {devices/ipin.sym} -1200 -220 0 0 {name=p3 lab=EB[39:0]}
+C {devices/ipin.sym} -1200 -260 0 0 {name=p2 lab=EK[19:0]}
+C {devices/ipin.sym} -1200 -220 0 0 {name=p3 lab=EB[19:0]}
 C {devices/opin.sym} -1100 -300 0 0 {name=p4 lab=FREF_DLY}
 C {devices/iopin.sym} -1200 -180 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -1200 -140 0 0 {name=p6 lab=VSS}
 C {dtc_stage.sym} -500 0 0 0 {name=xtop}
 C {devices/lab_pin.sym} -620 -40 0 0 {name=l1 sig_type=std_logic lab=CHTOP}
-C {devices/lab_pin.sym} -380 -40 0 1 {name=l2 sig_type=std_logic lab=CHAIN[40]}
+C {devices/lab_pin.sym} -380 -40 0 1 {name=l2 sig_type=std_logic lab=CHAIN[20]}
 C {devices/lab_pin.sym} -560 -100 0 0 {name=l5 sig_type=std_logic lab=FREFP}
 C {devices/lab_pin.sym} -480 -100 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -440 -100 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -480 100 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {dtc_stage.sym} 0 0 0 0 {name=xstage[39:0]}
-C {devices/lab_pin.sym} -120 -40 0 0 {name=l11 sig_type=std_logic lab=CHAIN[40:1]}
-C {devices/lab_pin.sym} 120 -40 0 1 {name=l12 sig_type=std_logic lab=CHAIN[39:0]}
+C {dtc_stage.sym} 0 0 0 0 {name=xstage[19:0]}
+C {devices/lab_pin.sym} -120 -40 0 0 {name=l11 sig_type=std_logic lab=CHAIN[20:1]}
+C {devices/lab_pin.sym} 120 -40 0 1 {name=l12 sig_type=std_logic lab=CHAIN[19:0]}
 C {devices/lab_pin.sym} -60 -100 0 0 {name=l15 sig_type=std_logic lab=FREFP}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l17 sig_type=std_logic lab=EK[39:0]}
-C {devices/lab_pin.sym} 60 -100 0 1 {name=l18 sig_type=std_logic lab=EB[39:0]}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l17 sig_type=std_logic lab=EK[19:0]}
+C {devices/lab_pin.sym} 60 -100 0 1 {name=l18 sig_type=std_logic lab=EB[19:0]}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {dtc_stage.sym} 500 0 0 0 {name=xend}
@@ -46,25 +46,25 @@ C {devices/lab_pin.sym} 520 -100 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 -100 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 300 0 0 {name=MI1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 300 0 0 {name=MI1P l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1020 300 0 0 {name=l31 sig_type=std_logic lab=FREF}
 C {devices/lab_pin.sym} -980 270 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -980 330 0 1 {name=l33 sig_type=std_logic lab=FREFN}
 C {devices/lab_pin.sym} -980 300 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {taper of six, 9 fF on the pin} -1060 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 420 0 0 {name=MI1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {taper of five, 6 fF on the pin} -1060 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 420 0 0 {name=MI1N l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1020 420 0 0 {name=l35 sig_type=std_logic lab=FREF}
 C {devices/lab_pin.sym} -980 390 0 1 {name=l36 sig_type=std_logic lab=FREFN}
 C {devices/lab_pin.sym} -980 450 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -980 420 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {half of MI1P} -1060 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 300 0 0 {name=MI2P l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 300 0 0 {name=MI2P l=0.13u w=13u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -820 300 0 0 {name=l39 sig_type=std_logic lab=FREFN}
 C {devices/lab_pin.sym} -780 270 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -780 330 0 1 {name=l41 sig_type=std_logic lab=FREFP}
 C {devices/lab_pin.sym} -780 300 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {about 0.4 pF over 42 stages} -860 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 420 0 0 {name=MI2N l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.2 pF over 22 stages, 40-stage edge rate} -860 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 420 0 0 {name=MI2N l=0.13u w=6.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -820 420 0 0 {name=l43 sig_type=std_logic lab=FREFN}
 C {devices/lab_pin.sym} -780 390 0 1 {name=l44 sig_type=std_logic lab=FREFP}
 C {devices/lab_pin.sym} -780 450 0 1 {name=l45 sig_type=std_logic lab=VSS}
@@ -120,10 +120,10 @@ C {sg13g2_pr/cap_cpara.sym} -850 650 0 0 {name=CFREFN model=cparasitic C=2f spic
 C {devices/lab_pin.sym} -850 620 0 0 {name=l89 sig_type=std_logic lab=FREFN}
 C {devices/lab_pin.sym} -850 680 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {local} -880 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 650 0 0 {name=CFREFP model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 650 0 0 {name=CFREFP model=cparasitic C=2.5f spiceprefix=X}
 C {devices/lab_pin.sym} -400 620 0 0 {name=l95 sig_type=std_logic lab=FREFP}
 C {devices/lab_pin.sym} -400 680 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {trunk to the rail} -430 700 0 0 0.2 0.2 {}
+T {trunk to the half-length rail} -430 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -100 650 0 0 {name=CCHTOP model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} -100 620 0 0 {name=l99 sig_type=std_logic lab=CHTOP}
 C {devices/lab_pin.sym} -100 680 0 0 {name=l100 sig_type=std_logic lab=VSS}

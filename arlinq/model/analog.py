@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import functools
 import math
 from pathlib import Path
 from typing import NamedTuple
@@ -13,22 +14,24 @@ from .. import counter, dco, dtc, measure, tdc
 from ..measure import MeasurementError
 
 REFERENCE_HZ  = 125e6
-DTC_STAGES    = dtc.STAGES
 TDC_LEVELS    = tdc.CODES
 TDC_MID       = 8
 COUNT_MODULUS = measure.JOHNSON_MODULUS
 
 BLOCKS        = ("dco", "dtc", "tdc", "counter")
+BISECTIONS    = 200
 
 
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
 
-def _table(value, what, size=None):
+def _table(value, what, size=None, least=1):
     array = np.array(value, dtype=float)
     if array.ndim != 1 or (size is not None and array.size != size):
         raise MeasurementError(f"{what}: {array.size} values, {size} expected")
+    if array.size < least:
+        raise MeasurementError(f"{what}: {array.size} values, at least {least} expected")
     if not np.all(np.isfinite(array)):
         raise MeasurementError(f"{what}: not finite at index {int(np.flatnonzero(~np.isfinite(array))[0])}")
     array.flags.writeable = False
@@ -46,6 +49,42 @@ def _band_table(value, what):
     return array
 
 
+def solve_lock_lead(gate_lead, gate_delay, interval, boundary):
+    """Lead d at or above the boundary at which the TDC reads interval, d + gate(d) = interval.
+
+    The gate delay is linear between table points and held beyond its ends, so past the last
+    point d + gate(d) rises one for one and the root there is exact. Within the table the
+    bisection keeps the left end below the interval and the right end above, so it ends on a
+    rising crossing, where the detector is stable.
+    """
+    def excess(lead):
+        return lead + float(np.interp(lead, gate_lead, gate_delay)) - interval
+
+    low = float(boundary)
+    if excess(low) >= 0:
+        raise MeasurementError(f"the TDC interval {interval * 1e12:.1f} ps is reached only below the "
+                               f"stop-gate boundary ({boundary * 1e12:.1f} ps)")
+    high = max(float(gate_lead[-1]), low)
+    if excess(high) <= 0:
+        return high - excess(high)
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if middle in (low, high):
+            break
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return (low + high) / 2
+
+
+def interval_slope(gate_lead, gate_delay, lead):
+    """d(lead + gate(lead)) / d lead on the table segment that holds lead, one beyond its ends."""
+    gate_lead, gate_delay = np.asarray(gate_lead, dtype=float), np.asarray(gate_delay, dtype=float)
+    segment = int(np.searchsorted(gate_lead, lead, side="right")) - 1
+    if segment < 0 or segment >= gate_lead.size - 1:
+        return 1.0
+    rise = (gate_delay[segment + 1] - gate_delay[segment]) / (gate_lead[segment + 1] - gate_lead[segment])
+    return 1.0 + float(rise)
+
+
 @dataclasses.dataclass(frozen=True)
 class AnalogParameters:
     """Measured tables of the analog blocks at one corner, in Hz and seconds.
@@ -54,6 +93,9 @@ class AnalogParameters:
     the bands knows the fine band through its fine runs alone. The model then keeps to that
     band, and beyond the codes run it follows the chord through them, as the settling run's
     behavioural DCO follows one line.
+
+    The stop gate's delay follows its table, linear between points and held beyond the ends,
+    so a table of one point is a constant delay.
     """
 
     band_low:         np.ndarray     # CKV at FINE 0, by band
@@ -61,13 +103,14 @@ class AnalogParameters:
     fine_codes:       np.ndarray     # codes measured in fine_band, rising
     fine_frequencies: np.ndarray
     fine_band:        int
-    dtc_delays:       np.ndarray     # FREF to FREF_DLY, codes 0 to 39
+    dtc_delays:       np.ndarray     # FREF to FREF_DLY, one a code from 0
     tdc_thresholds:   np.ndarray     # START to STOP at which level k + 1 is reached
-    stop_delay:       float          # CKFB rise to CK_TDC
+    gate_lead:        np.ndarray     # lead of the passed CKFB rise on FREF_DLY, rising
+    gate_delay:       np.ndarray     # CKFB rise to CK_TDC at each lead
     divider_delay:    float          # CKV rise to CKFB rise
     reference_hz:     float = REFERENCE_HZ
-    boundary:         float = 0.0    # a CKFB rise this far before FREF_DLY is still the watched one
-    aperture:         float = 0.0    # EARLY reads 1 when the watched rise leads FREF_DLY by this or more
+    boundary:         float = 0.0    # lead below which the gate skips a CKFB rise
+    aperture:         float = 0.0    # EARLY reads 1 when the first rise's lead is this or more
 
     def __post_init__(self):
         def put(name, value):
@@ -77,9 +120,11 @@ class AnalogParameters:
         put("band_high", _band_table(self.band_high, "band table at FINE 255"))
         put("fine_codes", _table(self.fine_codes, "fine step codes"))
         put("fine_frequencies", _table(self.fine_frequencies, "fine step frequencies", self.fine_codes.size))
-        put("dtc_delays", _table(self.dtc_delays, "DTC delays", DTC_STAGES))
+        put("dtc_delays", _table(self.dtc_delays, "DTC delays", least=2))
         put("tdc_thresholds", _table(self.tdc_thresholds, "TDC thresholds", TDC_LEVELS))
-        for name in ("stop_delay", "divider_delay", "reference_hz", "boundary", "aperture"):
+        put("gate_lead", _table(self.gate_lead, "stop-gate leads"))
+        put("gate_delay", _table(self.gate_delay, "stop-gate delays", self.gate_lead.size))
+        for name in ("divider_delay", "reference_hz", "boundary", "aperture"):
             value = float(getattr(self, name))
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is not finite")
@@ -106,10 +151,14 @@ class AnalogParameters:
             raise MeasurementError("a DTC delay is not positive")
         if np.any(np.diff(self.tdc_thresholds) < 0) or self.tdc_thresholds[0] <= 0:
             raise MeasurementError("the TDC thresholds are not positive and rising")
-        if self.stop_delay < 0 or self.divider_delay < 0 or self.reference_hz <= 0:
+        if np.any(np.diff(self.gate_lead) <= 0):
+            raise MeasurementError("the stop-gate leads do not rise")
+        if np.any(self.gate_delay < 0) or self.divider_delay < 0 or self.reference_hz <= 0:
             raise MeasurementError("stop delay, divider delay and reference must not be negative")
-        if self.boundary > 0:
-            raise MeasurementError(f"the stop-gate boundary ({self.boundary:.3g} s) must not be positive")
+        quarter = self.shortest_ckfb_period / 4
+        if self.boundary >= quarter:
+            raise MeasurementError(f"the stop-gate boundary ({self.boundary * 1e12:.1f} ps) is not below a quarter "
+                                   f"CKFB period ({quarter * 1e12:.1f} ps)")
 
     def frequency(self, band, fine):
         """CKV frequency at a band and fine code. Every band takes the fine shape of the
@@ -129,8 +178,38 @@ class AnalogParameters:
         return float(self.band_low[band] + (self.band_high[band] - self.band_low[band]) * shape)
 
     @property
+    def dtc_codes(self):
+        return self.dtc_delays.size
+
+    @property
     def dtc_step(self):
-        return (self.dtc_delays[-1] - self.dtc_delays[0]) / (DTC_STAGES - 1)
+        return (self.dtc_delays[-1] - self.dtc_delays[0]) / (self.dtc_codes - 1)
+
+    @property
+    def shortest_ckfb_period(self):
+        """CKFB period at the highest CKV frequency that the tables reach."""
+        top = max(float(np.nanmax(self.band_high, initial=-np.inf)),
+                  self.frequency(self.fine_band, dco.FINE_TOP))
+        return 2.0 / top
+
+    @property
+    def stop_delay(self):
+        """Gate delay at the largest lead of the table."""
+        return float(self.gate_delay[-1])
+
+    def gate(self, lead):
+        """CKFB rise to CK_TDC for a passed rise at lead."""
+        return float(np.interp(lead, self.gate_lead, self.gate_delay))
+
+    @functools.cached_property
+    def lock_lead(self):
+        """Lead of the watched rise at which the TDC reads its centre, lead + gate(lead) = centre."""
+        return solve_lock_lead(self.gate_lead, self.gate_delay, self.tdc_centre, self.boundary)
+
+    @property
+    def detector_slope(self):
+        """Rise of the TDC interval per second of lead at the lock lead, one for a flat gate."""
+        return interval_slope(self.gate_lead, self.gate_delay, self.lock_lead)
 
     @property
     def tdc_lsb(self):
@@ -171,8 +250,9 @@ def dco_tables(folder):
 
 
 def dtc_delays(folder):
-    """Delay of every DTC code, converted or from the line through codes 0 to 19."""
-    return dtc.code_delays(dtc.read_table(folder), DTC_STAGES)
+    """Delay of every DTC code up to the highest converted, converted or from the line."""
+    table = dtc.read_table(folder)
+    return dtc.code_delays(table, int(np.max(table.codes)) + 1)
 
 
 def tdc_thresholds(folder):
@@ -181,20 +261,29 @@ def tdc_thresholds(folder):
 
 
 class ClockPath(NamedTuple):
-    stop_delay: float      # s, CK rise to CK_TDC at the largest lead of the sweep
-    divider_delay: float   # s, tank rise to CKFB rise
-    boundary: float        # s, lead below which the gate skips the watched CK rise
-    aperture: float        # s, lead below which EARLY reads late
+    gate: counter.GateTable  # s, CK rise to CK_TDC against the lead of the passed rise
+    divider_delay: float     # s, tank rise to CKFB rise
+    boundary: float          # s, lead below which the gate skips a CK rise
+    aperture: float          # s, lead below which EARLY reads late
+
+    @property
+    def stop_delay(self):
+        return float(self.gate.delay[-1])
 
 
 def clock_path(folder):
-    """Stop delay, divider delay, skip boundary and EARLY aperture of a counter table."""
+    """Gate-delay table, divider delay, skip boundary and EARLY aperture of a counter table."""
     table = counter.read_table(folder)
-    found = ClockPath(float(table.gate), float(table.divider), float(table.boundary), float(table.aperture))
-    for name in ("stop_delay", "divider_delay"):
-        value = getattr(found, name)
-        if not (math.isfinite(value) and value >= 0):
-            raise MeasurementError(f"{folder}: {name.replace('_', ' ')} {value} s is no delay")
+    found = ClockPath(table.table, float(table.divider), float(table.boundary), float(table.aperture))
+    delays = np.asarray(found.gate.delay, dtype=float)
+    if not (np.all(np.isfinite(delays)) and np.all(delays >= 0)):
+        raise MeasurementError(f"{folder}: a stop-gate delay is no delay")
+    if not (math.isfinite(found.divider_delay) and found.divider_delay >= 0):
+        raise MeasurementError(f"{folder}: divider delay {found.divider_delay} s is no delay")
+    quarter = counter.ckfb_period(table) / 4
+    if not found.boundary < quarter:
+        raise MeasurementError(f"{folder}: the stop-gate boundary ({found.boundary * 1e12:.1f} ps) is not below "
+                               f"a quarter CKFB period ({quarter * 1e12:.1f} ps)")
     return found
 
 
@@ -210,8 +299,8 @@ def parameters_from_blocks(folder, reference_hz=REFERENCE_HZ):
     return AnalogParameters(
         band_low=low, band_high=high, fine_codes=codes, fine_frequencies=steps, fine_band=band,
         dtc_delays=dtc_delays(folder / "dtc"), tdc_thresholds=tdc_thresholds(folder / "tdc"),
-        stop_delay=path.stop_delay, divider_delay=path.divider_delay, reference_hz=reference_hz,
-        boundary=path.boundary, aperture=path.aperture)
+        gate_lead=path.gate.lead, gate_delay=path.gate.delay, divider_delay=path.divider_delay,
+        reference_hz=reference_hz, boundary=path.boundary, aperture=path.aperture)
 
 
 # ------------------------------------------------------------------------------
@@ -264,14 +353,16 @@ class AnalogPart:
         """
         parameters = self.parameters
         code = int(dtc_code)
-        if not 0 <= code < DTC_STAGES:
-            raise ValueError(f"DTC code {code} is outside 0 to {DTC_STAGES - 1}")
+        if not 0 <= code < parameters.dtc_codes:
+            raise ValueError(f"DTC code {code} is outside 0 to {parameters.dtc_codes - 1}")
         frequency = parameters.frequency(band, fine)
         period = 2.0 / frequency
         reference_period = 1.0 / parameters.reference_hz
         rise = reference_period / 2
         delayed = rise + parameters.dtc_delays[code]
-        if delayed + 2 * period + parameters.stop_delay >= reference_period:
+        if parameters.boundary >= period / 4:
+            raise ValueError(f"the stop-gate boundary is not below a quarter CKFB period at {frequency:.6g} Hz")
+        if delayed + 2 * period + float(np.max(parameters.gate_delay)) >= reference_period:
             raise ValueError("the conversion runs into the next logic clock")
 
         # CKFB at FREF_DLY
@@ -283,16 +374,20 @@ class AnalogPart:
         before = -fraction * period
         after = (1.0 - fraction) * period if fraction > 0 else 0.0
         judged = before if (high and fraction > 0) else after
-        watched = before if (fraction == 0 or (high and before >= parameters.boundary)) else after
+        if high and before >= parameters.boundary:
+            watched = before
+        elif after >= parameters.boundary:
+            watched = after
+        else:
+            watched = after + period
         early = int(judged >= parameters.aperture)
 
         # TDC
-        interval = max(watched + parameters.stop_delay, 0.0)
+        interval = max(watched + parameters.gate(watched), 0.0)
         level = int(np.searchsorted(parameters.tdc_thresholds, interval, side="right"))
 
         # CKFB rise nearest its lock position
-        lock = parameters.tdc_centre - parameters.stop_delay
-        offset = after / period - lock / period
+        offset = after / period - parameters.lock_lead / period
         edge_error = offset - math.floor(offset + 0.5)
 
         feedback_cycles, feedback_fraction = self._feedback(frequency, rise)

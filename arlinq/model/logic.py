@@ -10,7 +10,7 @@ from typing import NamedTuple
 FCW_FRACTION = 16
 G_FRACTION   = 10
 UI_FRACTION  = 16
-DTC_STAGES   = 40
+DTC_STAGES   = 20
 DTC_TOP      = DTC_STAGES - 1
 G_FLOOR      = 1 << G_FRACTION
 TDC_MID      = 8
@@ -287,7 +287,7 @@ class LoopLogic:
         dtc_product = wrap((0x10000 - phr_following) * old.g_value, 33)
         dtc_exact = wrap(dtc_product + (wrap(setting.d_offset, 34) << 26), 34)
         dtc_whole = bits(dtc_exact + (1 << 25), 33, 26)
-        dtc_clamped = DTC_TOP if dtc_whole > DTC_TOP else wrap(dtc_whole, 6)
+        dtc_clamped = DTC_TOP if dtc_whole > DTC_TOP else wrap(dtc_whole, 5)
 
         dtc_residue = signed((dtc_clamped << 26) - dtc_exact, 36)
         residue_codes = signed(bits(dtc_residue, 33, 10), 24)

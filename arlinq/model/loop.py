@@ -69,7 +69,7 @@ def tracking_gains():
 def codes_in_use(parameters, fcw, d_offset=1):
     """DTC codes that one CKV/2 period spans from the offset code, by the end-point step."""
     period = 1.0 / (fcw * parameters.reference_hz)
-    return np.arange(d_offset, min(d_offset + int(math.ceil(period / parameters.dtc_step)) + 1, analog.DTC_STAGES))
+    return np.arange(d_offset, min(d_offset + int(math.ceil(period / parameters.dtc_step)) + 1, parameters.dtc_codes))
 
 
 def band_lsb(parameters, band):
@@ -188,7 +188,11 @@ def spur(parameters, fcw=FCW_SPUR):
 
 
 def loop_gain(parameters, fcw, fine):
-    """Actual over calibrated gain of the DCO and the TDC at the fine code of lock."""
+    """Actual over calibrated gain of the DCO and the detector at the fine code of lock.
+
+    The detector's gain is the TDC's times the slope of lead + gate(lead) at the lock lead,
+    because the stop gate's delay moves with the lead.
+    """
     band = preset_band(parameters, fcw)
     local = local_fine_step(parameters, band, fine)
     calibrated = DCO_NORM_SCALE * parameters.reference_hz / dco_norm(parameters, band)
@@ -196,6 +200,7 @@ def loop_gain(parameters, fcw, fine):
 
     centre = np.diff(parameters.tdc_thresholds[TDC_CENTRE]).mean()
     tdc_ratio = (tdc_norm(parameters, fcw) / TDC_NORM_SCALE) / (centre * fcw * parameters.reference_hz)
+    tdc_ratio *= parameters.detector_slope
     return dco_ratio * tdc_ratio, dco_ratio, tdc_ratio
 
 
@@ -212,6 +217,8 @@ def figures(parameters, fcw=FCW_SPUR):
         "model_loop_gain":        gain,
         "model_dco_gain_ratio":   dco_ratio,
         "model_tdc_gain_ratio":   tdc_ratio,
+        "model_detector_slope":   parameters.detector_slope,
+        "model_lock_lead_ps":     parameters.lock_lead * 1e12,
         "model_lock_fine":        fine,
         "bandwidth_mhz":          transfer.bandwidth_hz(alpha, rho, LATENCY, gain, parameters.reference_hz) / 1e6,
         "peaking_db":             transfer.peaking_db(alpha, rho, LATENCY, gain, parameters.reference_hz),

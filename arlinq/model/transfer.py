@@ -45,6 +45,17 @@ def loop_polynomials(alpha, rho, latency, gain=1.0):
     return forward, denominator
 
 
+def open_loop(frequencies_hz, alpha, rho, latency, gain=1.0, reference_hz=REFERENCE_HZ):
+    """Complex open-loop transfer L from the detector's error to the DCO phase.
+
+    The error that the detector reads is its own error over 1 + L, so L times the error read
+    is the output phase that a detector error moves, H times that error.
+    """
+    forward, denominator = loop_polynomials(alpha, rho, latency, gain)
+    inverse = np.exp(-2j * np.pi * np.asarray(frequencies_hz, dtype=float) / reference_hz)
+    return polynomial.polyval(inverse, forward) / polynomial.polyval(inverse, denominator)
+
+
 def closed_loop(frequencies_hz, alpha, rho, latency, gain=1.0, reference_hz=REFERENCE_HZ):
     """Complex transfer from reference phase to DCO phase at the sampling instants."""
     forward, denominator = loop_polynomials(alpha, rho, latency, gain)

@@ -16,9 +16,7 @@ module arlinq_cycles_bench #(
     input  logic [27:0] in_vec,
     output logic [19:0] out_vec_0,
     output logic [19:0] out_vec_1,
-    output logic [19:0] out_vec_2,
-    output logic [19:0] out_vec_3,
-    output logic [16:0] out_vec_4
+    output logic [16:0] out_vec_2
 );
 
     arlinq_cosim #(
@@ -33,9 +31,7 @@ module arlinq_cycles_bench #(
         .in_vec    (in_vec),
         .out_vec_0 (out_vec_0),
         .out_vec_1 (out_vec_1),
-        .out_vec_2 (out_vec_2),
-        .out_vec_3 (out_vec_3),
-        .out_vec_4 (out_vec_4)
+        .out_vec_2 (out_vec_2)
     );
 
     // ------------------------------------------------------------------------
@@ -47,7 +43,7 @@ module arlinq_cycles_bench #(
     integer             record;
     logic [15:0]        phr_used     = '0;
     logic signed [19:0] residue_used = '0;
-    logic [5:0]         code_used    = '0;
+    logic [4:0]         code_used    = '0;
 
     // ngspice runs in the run folder, so the record lands beside the deck.
     initial begin

@@ -40,18 +40,16 @@ module arlinq_settle_bench #(
     input  logic [18:0] in_vec,
     output logic [19:0] out_vec_0,
     output logic [19:0] out_vec_1,
-    output logic [19:0] out_vec_2,
-    output logic [19:0] out_vec_3,
-    output logic [18:0] out_vec_4
+    output logic [18:0] out_vec_2
 );
 
     wire fref  = in_vec[18];
     wire rst_n = in_vec[17];
 
-    logic [17:0] core_vec_4;
+    logic [17:0] core_vec_2;
     logic        done = 1'b0;
 
-    assign out_vec_4 = {core_vec_4, done};
+    assign out_vec_2 = {core_vec_2, done};
 
     arlinq_settle_cosim #(
         .FCW            (FCW),
@@ -76,9 +74,7 @@ module arlinq_settle_bench #(
         .in_vec    (in_vec),
         .out_vec_0 (out_vec_0),
         .out_vec_1 (out_vec_1),
-        .out_vec_2 (out_vec_2),
-        .out_vec_3 (out_vec_3),
-        .out_vec_4 (core_vec_4)
+        .out_vec_2 (core_vec_2)
     );
 
     // ------------------------------------------------------------------------

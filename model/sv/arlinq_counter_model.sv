@@ -14,7 +14,7 @@ module arlinq_counter_model #(
     parameter real COUNT_DELAY_PS = 30.0,   // CKR to COUNT
     parameter real EARLY_DELAY_PS = 30.0,   // FREF_DLY rise to EARLY
     parameter real GATE_DELAY_PS  = 35.0,   // CK to CK_TDC, and CK fall to CK_TDC fall
-    parameter real BOUNDARY_PS    = 0.0,    // lead below which the watched CK rise is skipped
+    parameter real BOUNDARY_PS    = 0.0,    // lead below which a CK rise is skipped, either sign
     parameter real APERTURE_PS    = 0.0,    // lead below which EARLY reads 0
     parameter int  WATCHDOG       = 64      // CK cycles without FREF_DLY
 ) (
@@ -121,10 +121,12 @@ module arlinq_counter_model #(
     // Stop gate and EARLY
     // ------------------------------------------------------------------------
 
-    // The watched CK rise is the one nearest FREF_DLY. Its lead is known at
-    // FREF_DLY when CK is already high, and at the CK rise otherwise. A rise
-    // inside the boundary may already be past, so its stop edge is timed from
-    // that rise and is never earlier than now.
+    // The passed CK rise is the first whose lead is at or above the boundary.
+    // With a negative boundary a rise that came while CK is still high can be
+    // passed. It may already be past, so its stop edge is timed from that rise
+    // and is never earlier than now. A positive boundary skips rises that come
+    // less than that after FREF_DLY. EARLY is judged on the rise nearest
+    // FREF_DLY whichever rise is passed.
     task automatic pass_edge(input real lead, input real rise);
         stopped   = arrivals;
         stop_open = 1'b1;
@@ -149,11 +151,11 @@ module arlinq_counter_model #(
             pass_edge(rise_time - fref_time, rise_time);
     end
 
-    // A skipped arrival is passed at the next rise, with the lead that rise has.
     always @(posedge ck) begin
         rise_time = $realtime;
         if (judged != arrivals) judge(rise_time - fref_time);
-        if (stopped != arrivals) pass_edge(rise_time - fref_time, rise_time);
+        if (stopped != arrivals && rise_time - fref_time >= BOUNDARY_PS)
+            pass_edge(rise_time - fref_time, rise_time);
     end
 
     // The fall follows CK, but never ahead of the rise it ends.

@@ -9,14 +9,12 @@
 //   list     vector           bits  nodes, in order
 //   -------  ---------------  ----  ------------------------------------------
 //   input    in_vec[18:0]       19  fref rst_n fref_dly tdc_q[15:0]
-//   output   out_vec_0[19:0]    20  dtc_ek[39:20]
-//   output   out_vec_1[19:0]    20  dtc_ek[19:0]
-//   output   out_vec_2[19:0]    20  dtc_eb[39:20]
-//   output   out_vec_3[19:0]    20  dtc_eb[19:0]
-//   output   out_vec_4[17:0]    18  ck_tdc band[4:0] fine[7:0] lock tracking
+//   output   out_vec_0[19:0]    20  dtc_ek[19:0]
+//   output   out_vec_1[19:0]    20  dtc_eb[19:0]
+//   output   out_vec_2[17:0]    18  ck_tdc band[4:0] fine[7:0] lock tracking
 //                                   tdc_saturated ref_ok
 //
-// The settling-run top arlinq_settle_bench widens out_vec_4 to 19 bits and
+// The settling-run top arlinq_settle_bench widens out_vec_2 to 19 bits and
 // appends its stop flag done as the last node.
 //
 // The Icarus and Verilator shims of d_cosim pack each port into one 32-bit
@@ -42,7 +40,7 @@ module arlinq_settle_cosim #(
     parameter int  FCW            = 1646592,   // 25.125
     parameter int  BAND           = 14,
     parameter int  FINE           = 86,
-    parameter int  G              = 27168,     // 26.53
+    parameter int  G              = 9485,      // 9.26
     parameter int  GEAR           = 1,
     parameter int  DCO_NORM       = 40000,     // 625
     parameter int  TDC_NORM       = 823,       // 1/79.6
@@ -65,9 +63,7 @@ module arlinq_settle_cosim #(
     input  logic [18:0] in_vec,
     output logic [19:0] out_vec_0,
     output logic [19:0] out_vec_1,
-    output logic [19:0] out_vec_2,
-    output logic [19:0] out_vec_3,
-    output logic [17:0] out_vec_4
+    output logic [17:0] out_vec_2
 );
 
     wire        fref     = in_vec[18];
@@ -75,8 +71,8 @@ module arlinq_settle_cosim #(
     wire        fref_dly = in_vec[16];
     wire [15:0] tdc_q    = in_vec[15:0];
 
-    logic [39:0] dtc_ek;
-    logic [39:0] dtc_eb;
+    logic [19:0] dtc_ek;
+    logic [19:0] dtc_eb;
     logic [4:0]  band;
     logic [7:0]  fine;
     logic        ckv;
@@ -153,10 +149,8 @@ module arlinq_settle_cosim #(
         .ref_ok   (ref_ok)
     );
 
-    assign out_vec_0 = dtc_ek[39:20];
-    assign out_vec_1 = dtc_ek[19:0];
-    assign out_vec_2 = dtc_eb[39:20];
-    assign out_vec_3 = dtc_eb[19:0];
-    assign out_vec_4 = {ck_tdc, band, fine, lock, tracking, tdc_saturated, ref_ok};
+    assign out_vec_0 = dtc_ek;
+    assign out_vec_1 = dtc_eb;
+    assign out_vec_2 = {ck_tdc, band, fine, lock, tracking, tdc_saturated, ref_ok};
 
 endmodule

@@ -6,8 +6,8 @@
 
 Run it from the work tree (.venv/bin/python tests/cases/dtc_known.py) after a change here.
 Every signal is piecewise linear on the written time points, so every crossing and every
-average is exact. The defaults of waves and write keep the layout of the earlier all-code
-bench, which the model's case folder still uses.
+average is exact. The default names of write are those of the earlier all-code bench,
+whose waves the DTC module must refuse.
 """
 
 from pathlib import Path
@@ -19,27 +19,25 @@ PERIOD    = 8e-9
 FIRST     = 4.5e-9
 RAMP      = 40e-12
 LINE_RAMP = 100e-12
+CODES     = 20
 T0        = 150e-12
-STEP      = 10e-12
+STEP      = 25e-12
 BOW_CODE  = 13
-BOW       = 2.5e-12          # a quarter step, so INL and DNL are both 0.25 step
+BOW       = 6.25e-12         # a quarter step, so INL and DNL are both near 0.25 step
 BASE      = 0.5e-3           # A drawn at every time
 KICK      = 0.1e-3           # A for each line of the code, during KICK_TIME after FREF
 KICK_TIME = 1e-9
 
-# a first edge that is not measured, then code 20 converted twice, as in the earlier bench
-SEQUENCE = (39, *range(0, 21), 20, *range(21, 40))
-
-# the short deck and the full sweep, each after a warm-up edge at code 39
-SHORT = (39, 39, *range(19, -1, -1))
-SWEEP = (39, *range(40))
+# the short deck and the full sweep, each after a warm-up edge at code 19
+SHORT = (19, *range(19, -1, -1))
+SWEEP = (19, *range(20))
 NAMES = ("v(frefb)", "v(fref_dly)", "v(code)", "v(key)", "v(vdd)", "i(vdd)")
 WARM_DELAY = 900e-12
 HERE = Path(__file__).resolve().parent
 
 
 def known_delays(step=STEP, t0=T0, bows=((BOW_CODE, BOW),)):
-    delays = t0 + step * np.arange(40)
+    delays = t0 + step * np.arange(CODES)
     for code, bow in bows:
         delays[code] += bow
     return delays
@@ -63,8 +61,8 @@ def _steps(changes, ramp, levels, first):
     return points
 
 
-def waves(delays, sequence=SEQUENCE, stop=None, key_fault=None, warm_delay=WARM_DELAY, buffer=None):
-    """Time and the bench's columns for the given delays of codes 0 to 39.
+def waves(delays, sequence=SHORT, stop=None, key_fault=None, warm_delay=WARM_DELAY, buffer=None):
+    """Time and the bench's columns for the given delays of codes 0 to 19.
 
     With buffer given, a first column holds the reference that many seconds earlier.
     """
@@ -104,11 +102,6 @@ def write(path, time, columns, names=("v(fref)", "v(fref_dly)", "v(code)", "v(ke
     for index, moment in enumerate(time):
         lines.append(" ".join(f"{value:.12e}" for value in (moment, *(column[index] for column in columns))))
     path.write_text("\n".join(lines) + "\n")
-
-
-def known_power():
-    """Power in W over the period of code 20."""
-    return VDD * (BASE + KICK * 21 * KICK_TIME / PERIOD)
 
 
 def known_walk_power():

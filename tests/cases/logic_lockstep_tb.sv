@@ -45,13 +45,13 @@ module logic_lockstep_tb;
     logic        early       = 1'b0;
     logic        ref_ok      = 1'b0;
 
-    wire [39:0]        dtc_ek;
-    wire [39:0]        dtc_eb;
+    wire [19:0]        dtc_ek;
+    wire [19:0]        dtc_eb;
     wire [4:0]         band;
     wire [7:0]         fine;
     wire signed [23:0] phase_error;
     wire [15:0]        g_value;
-    wire [5:0]         dtc_code;
+    wire [4:0]         dtc_code;
     wire               tracking;
     wire               lock;
     wire               tdc_saturated;

@@ -39,15 +39,22 @@ STEP_RISE  = 0.40e6 * STEP_CODES + 3e6 + 0.02e6 * np.array([1.0, -0.5, -1.0, -0.
 DTC_T0     = 300 * PS
 DTC_STEP   = 30 * PS
 DTC_BOW    = ((13, 6 * PS),)
-DTC_CODES  = np.array([*range(20), 39])
+DTC_CODES  = np.arange(20)
 
 TDC_FIRST  = 46.25 * PS
 TDC_LSB    = 5 * PS
 TDC_MOVED  = (8, 2.5 * PS)        # threshold of level 9 sits half an LSB late
 
-STOP_DELAY_PS = 42.5
-GATE_LEADS    = np.array([-20.0, -10.0, 0.0, 30.0, 120.0]) * PS
-GATE_DELAYS   = np.array([70.0, 60.0, 52.0, 46.0, STOP_DELAY_PS]) * PS
+# The gate decides before the CK rise, so a rise less than BOUNDARY after
+# FREF_DLY is skipped and the next one passed. The delay is flat but for the
+# last few ps before the boundary.
+CKV_HZ        = 6.28e9
+CKFB_PERIOD   = 2 / CKV_HZ
+STOP_DELAY_PS = 52.0
+BOUNDARY      = 6 * PS
+SWEEP_LEADS   = np.array([-0.45 * CKFB_PERIOD, -0.3 * CKFB_PERIOD, -20 * PS, -6 * PS, 3 * PS, 8 * PS, 12 * PS,
+                          20 * PS, 0.2 * CKFB_PERIOD, 0.45 * CKFB_PERIOD])
+PASSED_DELAYS = {8 * PS: 55.0 * PS, 12 * PS: 53.0 * PS, 20 * PS: 52.4 * PS, 0.2 * CKFB_PERIOD: 52.1 * PS}
 
 
 def tdc_thresholds():
@@ -101,14 +108,22 @@ def write_tdc(folder):
     tdc.write_table(folder, table)
 
 
+def gate_sweep():
+    """Leads, delays and decisions of the known sweep. EARLY follows the decision."""
+    passed = SWEEP_LEADS >= BOUNDARY
+    stop_lead = np.where(passed, SWEEP_LEADS, SWEEP_LEADS + CKFB_PERIOD)
+    delays = np.array([PASSED_DELAYS.get(lead, STOP_DELAY_PS * PS) if kept else STOP_DELAY_PS * PS
+                       for lead, kept in zip(SWEEP_LEADS, passed)])
+    return counter.GateSweep(SWEEP_LEADS, delays, passed, passed, stop_lead)
+
+
 def write_counter(folder):
-    count = GATE_LEADS.size
-    sweep = counter.GateSweep(GATE_LEADS, GATE_DELAYS, np.ones(count, dtype=bool), GATE_LEADS > -12 * PS,
-                              GATE_LEADS)
-    margins = counter.Margins(GATE_LEADS, np.full(count, 150 * PS), np.full(count, 110 * PS),
+    sweep = gate_sweep()
+    count = SWEEP_LEADS.size
+    margins = counter.Margins(SWEEP_LEADS, np.full(count, 150 * PS), np.full(count, 110 * PS),
                               np.full(count, 120 * PS), np.full(count, 80 * PS), np.ones(count, dtype=bool))
-    table = counter.CounterTable(6.28e9, 240 * PS, STOP_DELAY_PS * PS, 150 * PS, 60 * PS,
-                                 counter.gate_table(sweep), -25 * PS, -12 * PS, 110 * PS, 120 * PS, sweep, margins)
+    table = counter.CounterTable(CKV_HZ, 240 * PS, STOP_DELAY_PS * PS, 150 * PS, 60 * PS,
+                                 counter.gate_table(sweep), BOUNDARY, BOUNDARY, 110 * PS, 120 * PS, sweep, margins)
     folder.mkdir(parents=True, exist_ok=True)
     counter.write_table(folder, table)
 

@@ -12,7 +12,7 @@ tracks the DTC gain G.
 
 ```
 FREF -+-> dtc ---- FREF_DLY --+--> tdc START           tdc Q[15:0] ---------------+
-      |    ^ EK/EB[39:0]      +--> counter             COUNT[7:0] EARLY REF_OK ---+
+      |    ^ EK/EB[19:0]      +--> counter             COUNT[7:0] EARLY REF_OK ---+
       |    |                        ^ CKFB   CK_TDC --> tdc STOP                  |
       +-> logic clock (FREF inverted)                                             v
            |                                                        logic (125 MHz)
@@ -40,7 +40,7 @@ short characterisations are listed below.
 | Function | Short decks | Table |
 |---|---|---|
 | `arlinq.dco.characterise` | one operating point a run: both ends of all 32 bands (blocks bench) or a band search at mid-scale FINE (loop runs), then five codes 16 either side of the preset, and an AC start-up run | band ends, preset band and code, fine slope at the preset, start-up gain, largest device voltage |
-| `arlinq.dtc.characterise` | codes 39 and 19 down to 0, one a reference edge in one transient, with the loop's FREF buffer, code-pin drivers and FREF_DLY loads | delay of each code, line through codes 0 to 19, range margin |
+| `arlinq.dtc.characterise` | a warm edge at code 19, then every code from 19 down to 0, one a reference edge in one transient, with the loop's FREF buffer, code-pin drivers and FREF_DLY loads | delay of each of the 20 codes, line through them, range margin |
 | `arlinq.tdc.characterise` | one conversion below and one above the span, with the line arrivals at every arbiter and the arbiters' own balance lag from probes, then eight spot conversions 0.25 LSB either side of the thresholds of levels 1, 6, 11 and 16 | 16 thresholds, LSB, offset, STOP driver delay; a spot that reads the wrong level fails the bench |
 | `arlinq.counter.characterise` | tank at the loaded preset codes, div2, the CKFB buffer and the counter, with FREF_DLY placed at twelve leads over one CKFB period | gate-delay table, skip boundary, EARLY aperture, COUNT setup and hold |
 

@@ -10,15 +10,15 @@ The sweep settings are listed below.
 
 | Setting | Value |
 |---|---|
-| leads (ps) | -0.45 T, -0.3 T, -20, -16, -13, -10, -6, -2, 3, 20, 0.2 T, 0.45 T (T the CKFB period at the FCW) |
+| leads (ps) | -0.45 T, -0.3 T, -24, -20, -17, -14, -11, -8, -5, -2, 2, 8, 20, 35, 0.2 T, 0.45 T (T the CKFB period at the FCW) |
 | run order | largest lead first |
 | spacing | 5 CK periods |
 | FREF_DLY high | 2 CK periods |
 | first test | 3.4 ns plus 2.5 periods, after the pacer's delay pulse |
 | time step | 3 ps, trtol 7 |
-| run length | 23.8 ns at FCW 25.125 |
+| run length | 30.7 ns at FCW 25.125 |
 
-Twelve tests are used. Four are spread over the period, so the gate-delay table covers it from about -13 ps to about +300 ps once the skipped tests are placed a period out. Eight lie between -20 and +20 ps, where the gate changes from passing to skipping (-16 to -13 ps over the corners) and where EARLY flips (-12 to 0 ps). Neighbouring leads there lie 3 to 5 ps apart, and the pacer places a lead within about 2 ps of its target, so the boundary and the aperture are each placed within about 3 ps. Each test costs about 15 CPU seconds, and the whole deck took 203 CPU seconds at tt and 211 at slow.
+Sixteen tests are used. Four are spread over the period, so the gate-delay table covers it from about -13 ps to about +300 ps once the skipped tests are placed a period out. Twelve lie between -24 and +35 ps, 3 ps apart where the gate changes from passing to skipping and where EARLY flips, and wider above, so that at least three passed tests lie more than 5 ps above the boundary. With 5 periods between tests the Johnson state moves by five states a test, and sixteen tests visit every state once. The pacer places a lead within about 2 ps of its target. The deck took 258 CPU seconds at tt, 233 at slow and 264 at fast.
 
 The pacer keeps one estimate of its drive to FREF_DLY delay for leads of either sign, because that delay is 2 to 4 ps shorter when FREF_DLY rises while CK is high. A test with a single estimate landed up to 3.8 ps from its target.
 
@@ -33,7 +33,8 @@ The table below defines the figures. Times are taken at half the supply.
 | counter_aperture_ps | midway between the largest lead with EARLY 0 and the smallest with EARLY 1, over the tests without a retiming slip |
 | counter_setup_ps | smallest time over the sweep from the last J edge (any tap) to the CKR rise |
 | counter_hold_ps | smallest time over the sweep from the CKR rise to the next J edge |
-| counter_margin_fraction | the smaller of setup and hold over the CKFB period |
+| counter_margin_fraction | the smaller of setup and hold over every test of the sweep, over the CKFB period |
+| counter_slope_min, counter_slope_max | smallest and largest slope of the TDC interval (lead of the passed CK rise plus gate delay) against that lead, between tests that pass the same CK rise, each paired with the nearest later test at least 10 ps away, leaving out every test within 5 ps of the boundary |
 | counter_divider_delay_ps | tank rise to IP rise plus IP rise to CKFB rise, mean |
 | counter_retime_ps | largest delay from the CK fall to the CKR rise, over the tests without a slip |
 | counter_retime_slips | tests whose CKR rose a whole CK period or more after the first CK fall after FREF_DLY |
@@ -103,3 +104,24 @@ The time step was checked against a 2 ps step at both corners, in run/counter/st
 | CPU (s) | | 203 against 277 | 211 against 278 |
 
 The aperture moves more than allowed, but not because of the step. The pacer places each lead from the delay it measured in the previous test, so the two runs placed their tests up to 1.8 ps apart, and the aperture is the middle of a bracket 3.6 to 5.7 ps wide. The brackets of the two runs overlap (-11.2 to -7.6 ps against -13.4 to -10.1 ps at tt, -10.0 to -4.3 ps against -6.3 to -1.8 ps at slow), so both steps agree on where EARLY flips, to the resolution of the grid. The step is kept at 3 ps. An aperture that must hold to 0.5 ps needs more tests between -14 and 0 ps.
+
+## 5 Sixteen Tests and the Detector Slope
+
+The slope is taken over at least 10 ps because the 3 ps step reads the gate delay to about 0.4 ps either way. Over the eleven skipped tests of run/counter/gate-tt, whose delay should not depend on the lead, it spread from 209.31 to 210.03 ps, which would move a slope over 3 ps by up to 0.25 and one over 10 ps by up to 0.07.
+
+The sweep with sixteen tests was run on the schematic at the codes of section 3 (run/counter/path16-tt, path16-slow and path16-fast), before `counter_retime` was changed as the note on the COUNT margin over the lead sweep describes. The figures are given below.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| counter_stop_delay_ps | 69.2 | 91.3 | 51.8 |
+| counter_boundary_ps | -17.9 | -13.6 | -14.2 |
+| counter_aperture_ps | -12.5 | -1.0 | -14.2 |
+| counter_slope_min | -1.47 | -0.36 | -0.84 |
+| counter_slope_max | 0.99 | 0.99 | 1.00 |
+| counter_setup_ps | 119.4 | 85.1 | 132.0 |
+| counter_hold_ps | 130.2 | 126.1 | 137.4 |
+| counter_margin_fraction | 0.376 | 0.267 | 0.414 |
+| CPU (s) | 258 | 233 | 264 |
+
+The slope row reads the fault of R4-3 at every corner, because the interval falls as the lead grows just above the boundary. The margins now cover all sixteen states. At slow the setup side is 41 ps shorter than the hold side, so the CKR edge lies early in the J data window.
+

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The DTC is characterised by one deck, benches/dtc.cir, which converts codes 0 to 19 and code 39 in one transient, one code a reference edge. The blocks bench, the settling run and the ten-cycle run each call the same function (`characterise` in arlinq/dtc.py) in their own folder, so every bench measures the DTC the same way. Codes 0 to 19 are every code of the 20-stage chain, and they cover the codes in use at every corner, G started 30% high at fast included. Code 39 is converted for the range row of the present 40-stage cell.
+The DTC is characterised by one deck, benches/dtc.cir, which converts codes 0 to 19 and code 39 in one transient, one code a reference edge. The blocks bench, the settling run and the ten-cycle run each call the same function (`characterise` in arlinq/dtc.py) in their own folder, so every bench measures the DTC the same way. Codes 0 to 19 are every code of the 20-stage chain, and they cover the codes in use at every corner, G started 30% high at fast included. Code 39 was converted for the range row of the 40-stage cell. Since the cut to 20 stages the deck converts codes 19 down to 0 after a warm-up edge at code 19, and the figures of this note are those of the 40-stage cell (note on the DTC cut to twenty stages).
 
 The DTC sits between the drivers and loads of the loop. They are listed below.
 

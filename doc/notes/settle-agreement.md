@@ -10,7 +10,7 @@ The settling bench runs the sampled model (arlinq/model) from the start of its o
 | divider delay | DIV_DELAY_PS |
 | DTC | delay of every code the loop can use, from the DTC decks (section 2), and the fitted line elsewhere |
 | TDC | the 16 thresholds from the coarse and fine TDC sweeps |
-| stop gate | the gate-delay table at the lock lead (settle_lock_margin_ps) as a constant stop delay, with the fitted boundary and aperture |
+| stop gate | the gate-delay table of the counter fit, followed at each cycle's lead, with the fitted boundary and aperture (note on the loop model's stop-gate table) |
 | logic | LoopLogic with FCW, BAND, FINE, G, GEAR, DCO_NORM, TDC_NORM and START_CYCLES as the run's logic got them |
 
 Each TDC threshold lies midway between the longest interval read below its level and the shortest read at or above it. Levels that the sweep steps over share one bracket and are spread evenly across it (`fit.tdc_thresholds`).

@@ -34,7 +34,7 @@ Every figure is taken by arlinq/fit.py from the waveforms. The watched CK rise o
 | settle_fine_offset_mhz | DCO model frequency at the preset less the target |
 | settle_fine_preset, settle_fine_chord_preset | FINE preset of the run, and the chord's |
 
-The model counter (model/sv/arlinq_counter_model.sv) reads the table from an include file that arlinq/settle.py writes into the loop folder and names in the define ARLINQ_GATE_TABLE. When FREF_DLY rises with CK low, the next CK rise is the watched one and passes. When it rises with CK high, the rise just past is the watched one, and it passes, with its stop edge timed from it, if its lead is at or above the boundary. Otherwise the next rise passes at its own lead. EARLY reads 1 at or above the aperture. The model sees FREF_DLY 1 ps late through its adc_bridge, so the leads, the boundary and the aperture are 1 ps shorter in the model, and the deck's own stop path (d_cosim delay, half the bridge ramp and the STOP buffer) is taken out of every delay. Without the define the table holds one point, GATE_DELAY_PS, with boundary and aperture at zero, which is the previous model. The behavioural loop testbench and the models testbench print the same output with this model as with the previous one.
+The model counter (model/sv/arlinq_counter_model.sv) reads the table from an include file that arlinq/settle.py writes into the loop folder and names in the define ARLINQ_GATE_TABLE. When FREF_DLY rises with CK low, the next CK rise is the watched one and passes. When it rises with CK high, the rise just past is the watched one, and it passes, with its stop edge timed from it, if its lead is at or above the boundary. Otherwise the next rise passes at its own lead. A later rise passes only at or above the boundary too, so with a positive boundary a rise that comes less than that after FREF_DLY is skipped and the one after it passes. EARLY reads 1 at or above the aperture. The model sees FREF_DLY 1 ps late through its adc_bridge, so the leads, the boundary and the aperture are 1 ps shorter in the model, and the deck's own stop path (d_cosim delay, half the bridge ramp and the STOP buffer) is taken out of every delay. Without the define the table holds one point, GATE_DELAY_PS, with boundary and aperture at zero, which is the previous model. The behavioural loop testbench and the models testbench print the same output with this model as with the previous one.
 
 ## 2 DCO Slope
 
