@@ -123,6 +123,7 @@ XDUT frefb
 VLOAD    vload 0 {vdd}
 VSTOP    stop  0 0
 VCK      ck    0 0
+VCKB     ckb   0 {vdd}
 
 * TDC
 XREPLICA fref_dly start_gated vload 0 tdc_replica
@@ -136,7 +137,7 @@ XWFAST   fast0       0 cparasitic C=1f
 
 * counter: retiming flop, stop gate and the watchdog's edge detector
 XRETIME  fref_dly ck ckr vload 0 counter_retime
-XSTOPG   fref_dly ck passed ck_tdc vload 0 counter_stop
+XSTOPG   fref_dly ck ckb passed ck_tdc vload 0 counter_stop
 XLATE    fref_late fref_dly vload 0 sg13g2_dlygate4sd3_1
 XLATEB   fref_late_b fref_late vload 0 sg13g2_inv_1
 XEDGE    edge_b fref_dly fref_late_b vload 0 sg13g2_nand2_1
