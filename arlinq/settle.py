@@ -208,20 +208,20 @@ class StopTiming(NamedTuple):
 def lock_lead(table, interval, span=fit.ckfb_period() / 2, boundary=None):
     """Lead d of the watched CK rise at which the TDC reads interval, so d + gate(d) = interval.
 
-    The root is found by bisection within span, from the boundary up when one is given, since
-    the gate passes no rise below it. At slow d + gate(d) falls from the boundary to about
-    +10 ps, below the mid-scale interval, so the root found is the one on the rising side.
+    The root is the highest rising crossing within span, from the boundary up when one is
+    given, since the gate passes no rise below it. Near the boundary the transistor gate's
+    delay falls faster than the lead grows, so d + gate(d) falls there and may cross the
+    interval on its falling side as well, where the detector is not stable.
     """
     def excess(lead):
         return lead + float(counter.table_delay(table, lead)) - interval
 
     low, high = -span if boundary is None else max(-span, boundary), span
-    if not excess(low) < 0 < excess(high):
+    points = [low, *(float(lead) for lead in table.lead if low < lead < high), high]
+    root = analog.rising_root(excess, points) if excess(high) > 0 else None
+    if root is None:
         raise MeasurementError(f"no lead within {span * 1e12:.0f} ps gives a TDC interval of {interval * 1e12:.1f} ps")
-    for _ in range(60):
-        middle = (low + high) / 2
-        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
-    return (low + high) / 2
+    return root
 
 
 def stop_timing(fitted):

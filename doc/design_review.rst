@@ -126,7 +126,8 @@ and says whether it exists yet.
      - A 9 ps step at fast with G started 30 % high asks for 47 codes, above
        the largest DTC code, and cal_fail fires at once.
      - serious
-     - The DTC code is clamped to 39 during acquisition. G plus the offset is
+     - The DTC code is clamped to its largest code (19 since the cut of R4-2)
+       during acquisition. G plus the offset is
        judged against the largest code only once G has settled or timed out.
        The lock-time row is run from both +30 % and -30 %.
      - Code clamp in the loop logic (exists); calibration-failure cases in the

@@ -219,3 +219,13 @@ def test_garbled_counter_table_is_refused(tmp_path, old, new):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(MeasurementError):
         analog.parameters_from_blocks(folder)
+
+
+def test_lock_lead_skips_the_falling_crossing_next_to_the_boundary():
+    # the interval falls from 90.5 ps at -14 ps to 24.5 ps at 5 ps, then rises one for one
+    table = dict(gate_lead=np.array([-14.0, 5.0, 100.0]) * PS, gate_delay=np.array([104.5, 19.5, 19.5]) * PS)
+    parameters = ideal(boundary=-14.2 * PS, **table)
+    lead = parameters.lock_lead
+    assert lead + parameters.gate(lead) == pytest.approx(parameters.tdc_centre, abs=1e-18)
+    assert lead > 5 * PS
+    assert parameters.detector_slope == 1.0

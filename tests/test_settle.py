@@ -579,3 +579,10 @@ def test_counter_model_with_a_positive_boundary_skips_rises_inside_it(tmp_path):
 
 def test_counter_model_refuses_a_garbled_table(tmp_path):
     assert run_model(tmp_path, "localparam int GATE_POINTS = 3;\nreal gate_lead [0:2];\n") is None
+
+
+def test_lock_lead_skips_the_falling_crossing_next_to_the_boundary():
+    # the interval falls from 90.5 ps at -14 ps to 24.5 ps at 5 ps, then rises one for one
+    fast = counter.GateTable(np.array([-14.0, 5.0, 100.0]) * PS, np.array([104.5, 19.5, 19.5]) * PS)
+    assert settle.lock_lead(fast, 80 * PS, boundary=-14.2 * PS) == pytest.approx(60.5 * PS, abs=1e-15)
+    assert settle.lock_lead(fast, 80 * PS) == pytest.approx(60.5 * PS, abs=1e-15)

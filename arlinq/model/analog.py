@@ -49,30 +49,48 @@ def _band_table(value, what):
     return array
 
 
+def rising_root(excess, points):
+    """Highest lead among rising points at which excess crosses zero upwards.
+
+    excess is linear between the points. Near the skip boundary a gate whose delay falls
+    faster than the lead grows makes d + gate(d) fall, so it can cross the interval twice.
+    The detector is stable only on the rising crossing, so the search runs down from the top
+    segment and takes the first one that starts below zero and ends at or above it. None is
+    returned where no segment does.
+    """
+    values = [excess(point) for point in points]
+    for index in range(len(points) - 2, -1, -1):
+        if values[index] < 0 <= values[index + 1]:
+            low, high = points[index], points[index + 1]
+            for _ in range(BISECTIONS):
+                middle = (low + high) / 2
+                if middle in (low, high):
+                    break
+                low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+            return (low + high) / 2
+    return None
+
+
 def solve_lock_lead(gate_lead, gate_delay, interval, boundary):
     """Lead d at or above the boundary at which the TDC reads interval, d + gate(d) = interval.
 
     The gate delay is linear between table points and held beyond its ends, so past the last
-    point d + gate(d) rises one for one and the root there is exact. Within the table the
-    bisection keeps the left end below the interval and the right end above, so it ends on a
-    rising crossing, where the detector is stable.
+    point d + gate(d) rises one for one and the root there is exact. Within the table the root
+    is the highest rising crossing (rising_root), where the detector is stable.
     """
     def excess(lead):
         return lead + float(np.interp(lead, gate_lead, gate_delay)) - interval
 
     low = float(boundary)
-    if excess(low) >= 0:
-        raise MeasurementError(f"the TDC interval {interval * 1e12:.1f} ps is reached only below the "
-                               f"stop-gate boundary ({boundary * 1e12:.1f} ps)")
     high = max(float(gate_lead[-1]), low)
     if excess(high) <= 0:
         return high - excess(high)
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        if middle in (low, high):
-            break
-        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
-    return (low + high) / 2
+    points = [low, *(float(lead) for lead in gate_lead if low < lead < high), high]
+    root = rising_root(excess, points)
+    if root is None:
+        raise MeasurementError(f"the TDC interval {interval * 1e12:.1f} ps is reached only below the "
+                               f"stop-gate boundary ({boundary * 1e12:.1f} ps)")
+    return root
 
 
 def interval_slope(gate_lead, gate_delay, lead):

@@ -39,7 +39,7 @@ The chosen buffer was then run at the other corners against the 40-stage cell. T
 
 The deck (benches/dtc.cir) converts code 19 at an unmeasured warm-up edge and then walks down from code 19 to code 0, 21 edges in all. Every code below 19 follows a higher code whose edge ran through its stage, as most conversions do in the loop (note on the DTC delay after a lower code). The table must hold codes 0 to 19 exactly once, and a table with a code missing or converted twice is refused with the code named. The step, t0 and INL come from the least-squares line through all 20 codes, and the range is code 19 less code 0.
 
-The figures are listed below, from the schematic (runs run/dtc/short2-tt, short2-slow and short2-fast, made with `python -m arlinq.dtc FOLDER --corner CORNER`). The counter front end on FREF_DLY is the stop gate of the present counter cell. The CPU time is that of the ngspice run, taken with a load average of about three. The 40-stage cell in its own deck (codes 39, 39 and 19 down to 0) was run once more on the same machine for comparison (run/dtc/base40).
+The figures are listed below, from the schematic (runs run/dtc/short2-tt, short2-slow and short2-fast, made with `python -m arlinq.dtc FOLDER --corner CORNER`). These runs loaded FREF_DLY with a candidate stop gate that was tried in the counter at the time and not kept (note on the counter stop gate with an arm latch). With the counter's own stop gate restored as the load, the short characterisation gave steps of 34.558, 48.616 and 24.645 ps, range margins of 293.1, 546.0 and 115.0 ps and a largest INL of 0.056, 0.051 and 0.060 steps at tt, slow and fast, in 142, 130 and 139 CPU seconds (run/dtc/fix-tt, fix-slow and fix-fast), the same within 0.01 ps of step. The CPU time is that of the ngspice run, taken with a load average of about three. The 40-stage cell in its own deck (codes 39, 39 and 19 down to 0) was run once more on the same machine for comparison (run/dtc/base40).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -57,7 +57,7 @@ The figures are listed below, from the schematic (runs run/dtc/short2-tt, short2
 | CPU time (s) | 154 | 157 | 164 |
 | CPU time, 40 stages (s) | 265 | 254 | 272 |
 
-The step is 0.13 to 0.25 ps (0.5%) longer than in the 40-stage cell, and t0 is 3.9 to 5.2 ps shorter, most of it from the earlier FREFP edge. The dtc_range row holds at every corner with 114.9 ps to spare at fast. An earlier run with the stop gate of the previous counter cell (run/dtc/short-tt, short-slow and short-fast) gave the same step within 0.002 ps and took 114 to 124 s of CPU.
+The step is 0.13 to 0.25 ps (0.5%) longer than in the 40-stage cell, and t0 is 3.9 to 5.2 ps shorter, most of it from the earlier FREFP edge. The dtc_range row holds at every corner with 114.9 ps to spare at fast. An earlier run with the counter's own stop gate (run/dtc/short-tt, short-slow and short-fast) gave the same step within 0.002 ps and took 114 to 124 s of CPU.
 
 The largest INL is that of code 19 at every corner, 0.05 to 0.06 step (1.5 to 2.5 ps) early against the line. Code 19 follows the warm-up edge at its own code, since no higher code exists. Codes 0 to 18 alone give 0.022 to 0.028 step, as in the 40-stage cell. In the loop code 19 also follows itself or a lower code, so the deck gives it the history it has there.
 
