@@ -135,3 +135,26 @@ def test_rows_from_a_bench_folder():
 def test_rows_refuse_a_missing_table(tmp_path):
     with pytest.raises(MeasurementError):
         analog.parameters_from_blocks(tmp_path)
+
+
+def loop_run_tables():
+    """The uniform tables as a loop run holds them: the fine band through its fine runs alone."""
+    full = uniform()
+    unrun = np.full(32, np.nan)
+    codes = np.arange(112.0, 145.0, 8.0)
+    return full, dataclasses.replace(full, band_low=unrun, band_high=unrun, fine_codes=codes,
+                                     fine_frequencies=full.band_low[16] + FINE_LSB * codes)
+
+
+def test_a_loop_run_table_gives_the_preset_band_and_its_fine_lsb():
+    full, run = loop_run_tables()
+    assert loop.preset_band(run, 25.125) == 16
+    assert loop.band_lsb(run, 16) == pytest.approx(FINE_LSB, rel=1e-12)
+    assert loop.dco_norm(run, 16) == loop.dco_norm(full, 16)
+    with pytest.raises(MeasurementError, match="band 15 was not run"):
+        loop.band_lsb(run, 15)
+
+
+def test_a_loop_run_table_gives_the_spur_of_the_full_table():
+    full, run = loop_run_tables()
+    assert loop.spur(run)[0] == pytest.approx(loop.spur(full)[0], abs=0.5)

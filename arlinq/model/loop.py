@@ -41,8 +41,10 @@ def target_frequency(fcw, parameters):
 def preset_band(parameters, fcw):
     """The band whose mid-scale fine code lies nearest the target, as the band search leaves it."""
     target = target_frequency(fcw, parameters)
-    middle = [parameters.frequency(band, FINE_MID) for band in range(len(parameters.band_low))]
-    return int(np.argmin(np.abs(np.array(middle) - target)))
+    bands = [band for band in range(len(parameters.band_low))
+             if np.isfinite(parameters.band_low[band]) or band == parameters.fine_band]
+    middle = [parameters.frequency(band, FINE_MID) for band in bands]
+    return bands[int(np.argmin(np.abs(np.array(middle) - target)))]
 
 
 def nearest_fine(parameters, band, fcw):
@@ -73,7 +75,15 @@ def codes_in_use(parameters, fcw, d_offset=1):
 
 
 def band_lsb(parameters, band):
-    """CKV step of one fine code in a band, as the DCO gain calibration measures it."""
+    """CKV step of one fine code in a band, as the DCO gain calibration measures it.
+
+    A loop run's table holds the fine band through its fine runs alone, so there the step
+    is the measured fine LSB.
+    """
+    if not (np.isfinite(parameters.band_low[band]) and np.isfinite(parameters.band_high[band])):
+        if band != parameters.fine_band:
+            raise MeasurementError(f"band {band} was not run")
+        return parameters.fine_lsb
     return (parameters.band_high[band] - parameters.band_low[band]) / analog.dco.FINE_TOP
 
 

@@ -42,7 +42,7 @@ short characterisations are listed below.
 | `arlinq.dco.characterise` | one operating point a run: both ends of all 32 bands (blocks bench) or a band search at mid-scale FINE (loop runs), then five codes 16 either side of the preset, and an AC start-up run | band ends, preset band and code, fine slope at the preset, start-up gain, largest device voltage |
 | `arlinq.dtc.characterise` | a warm edge at code 19, then every code from 19 down to 0, one a reference edge in one transient, with the loop's FREF buffer, code-pin drivers and FREF_DLY loads | delay of each of the 20 codes, line through them, range margin |
 | `arlinq.tdc.characterise` | one conversion below and one above the span, with the line arrivals at every arbiter and the arbiters' own balance lag from probes, then eight spot conversions 0.25 LSB either side of the thresholds of levels 1, 6, 11 and 16 | 16 thresholds, LSB, offset, STOP driver delay; a spot that reads the wrong level fails the bench |
-| `arlinq.counter.characterise` | tank at the loaded preset codes, div2, the CKFB buffer and the counter, with FREF_DLY placed at twelve leads over one CKFB period | gate-delay table, skip boundary, EARLY aperture, COUNT setup and hold |
+| `arlinq.counter.characterise` | tank at the loaded preset codes, div2, the CKFB buffer and the counter, with FREF_DLY placed at sixteen leads over one CKFB period, so that every Johnson state is visited | gate-delay table, skip boundary, EARLY aperture, detector slope, COUNT setup and hold |
 
 The blocks bench (folder `blocks/CORNER`) takes the DCO bare and with the
 divider load, the counter at the loaded preset, and the DTC, TDC and bias cell,
@@ -99,7 +99,7 @@ cells at the logic's pins as transistors and runs the logic by d_cosim. The DCO,
 divider, CKFB buffer and counter are a behavioural model fitted at the corner
 from the run's own block tables: the DCO with the divider load at the local fine
 slope around its preset, and the counter's stop gate and EARLY flag as a
-gate-delay table over twelve FREF_DLY leads across one CKFB period, with its
+gate-delay table over sixteen FREF_DLY leads across one CKFB period, with its
 skip boundary and aperture (note on the counter lead sweep). FREF_DLY carries
 the counter's own front end as transistors (note on the settling run FREF_DLY
 load). It starts in the tracking gear with a lead, with LOCK_CYCLES preset to
@@ -160,10 +160,11 @@ band and follows the chord through the runs beyond them, as the behavioural DCO
 follows one line. The bench prints `agreement_pct`, the largest difference of
 the two phase trajectories up to 16 cycles past the first cycle of the final
 in-window run, each less its mean over the last 32 cycles, in percent of the
-run's first phase error, beside the floor of one TDC LSB. The model's stop gate
-is one delay, that of the largest lead, where the behavioural counter of the run
-takes the gate's table, so the detector's reversed slope next to the skip
-boundary is in the run and not in the model (pending row settle-detector-gain).
+run's first phase error, beside the floor of one TDC LSB. The model takes the
+same gate-delay table as the run's behavioural counter, with its skip boundary,
+and both place the lock lead on the highest rising crossing of lead plus gate
+delay (notes on the loop model's stop-gate table and on the settling run lock
+lead), so the detector's reversed slope next to the skip boundary is in both.
 At tt the run stopped 24 clocks after lock. At slow and fast its error entered
 the window for good 6 and 3 cycles after the model's slowest pull-in, so the
 cycle limit ended the run with 34 and 37 cycles in the window, and the verdict
@@ -194,8 +195,8 @@ Its logic part is a cycle-exact copy of `rtl/arlinq_loop.sv`, compared with the
 RTL register by register in Icarus on eleven cases (`tests/test_model_logic.py`).
 Its analog part takes the band table and the five fine runs 16 codes either
 side of the preset, the delay of every DTC code, the threshold of every TDC
-level, and the counter's stop-gate delay at its largest lead, divider delay, skip
-boundary and EARLY aperture from the block tables of the same corner, so the DTC
+level, and the counter's gate-delay table over its lead sweep, divider delay,
+skip boundary and EARLY aperture from the block tables of the same corner, so the DTC
 INL and the local fine slope are in. The TDC gain and DCO gain calibrations are not in the logic
 yet, so their results are set from the measured TDC LSB and the fine LSB of the
 preset band, in the word widths of the logic's ports. Bandwidth and peaking come
