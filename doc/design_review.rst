@@ -354,7 +354,9 @@ exists yet.
      - The DTC holds 40 stages where its range needs 15 at fast.
      - moderate
      - 20 stages (488 ps at fast).
-     - dtc_range row on the 20-stage chain (to come).
+     - dtc_range row on the 20-stage schematic chain at every corner, met
+       with 115 ps to spare at fast (sign-off run of commit ae5bbf4). The
+       extracted chain comes with the DTC layout.
    * - R4-3
      - The stop gate's delay depends on the lead, so the detector is not
        monotonic near the skip boundary, and at slow its gain sags to 0.70
@@ -362,16 +364,24 @@ exists yet.
      - serious
      - CK_TDC is timed from the CK rise alone, a project row holds the detector
        slope, and the model takes the gate table.
-     - Slope row and spur agreement row (to come). The counter's
-       characterisation now sweeps the lead over one whole CKFB period (exists).
+     - Open. The rows detector_slope_min, detector_slope_max and
+       spur_agreement exist, and the model and the settling run's behavioural
+       counter take the gate table (sign-off run of commit ae5bbf4). The gate is
+       not yet redesigned: three gates timed by a delayed CK met the slope at tt
+       only and failed at slow, so detector_slope_min stays pending, and with
+       it spur_agreement at fast and g_error_fraction, which the model's gate
+       table now shows failing.
    * - R4-4
      - At slow CKR rises at about the next CK rise and COUNT reads one state
        late.
      - serious
      - The COUNT flops keep 25 % of a CKFB period of setup and hold at every
        corner and at the slow-cold crossing.
-     - COUNT margin row (to come). The counter's characterisation prints the
-       setup and hold over its lead sweep (exists).
+     - count_margin row at every corner over a lead sweep of 16 tests that
+       visits every Johnson state, met at slow with CKR centred by a narrower
+       retiming device (sign-off run of commit ae5bbf4). At the slow-cold
+       crossing CKFB does not reach the rails, so the margin cannot be read
+       there until the buffer repair of R4-15.
    * - R4-5
      - Near integer FCW the G gear shifts on the PHR_F pattern alone and lock is
        declared with G up to 7.7 % off.
@@ -444,8 +454,8 @@ exists yet.
        with G started 30 % high.
      - moderate
      - Every one of the codes 0 to 19 is converted in CI.
-     - The DTC characterisation of codes 0 to 19 and the top code in every bench
-       (sign-off run of commit 22f3728).
+     - Every one of the 20 codes is converted in every bench, 19 down to 0
+       after a warm edge at code 19 (sign-off run of commit ae5bbf4).
    * - R4-14
      - Counting G reversals over whole PHR_F periods still shifts the gear on
        the pattern alone.

@@ -25,7 +25,7 @@ dco (+ coil) -- CKV --> div2 --I--> phase_buf: CK000 CK180 CKFB
 
 Every block is a schematic cell of transistors with estimated wire loads, and no
 layout has been drawn. The figures below come from one `signoff run
-signoff/arlinq.toml` made by `.ci/run` in a clean clone of commit abaeca3, with
+signoff/arlinq.toml` made by `.ci/run` in a clean clone of commit ae5bbf4, with
 each run's folder under `build/signoff/arlinq/spec/` (not committed). Every
 figure is from schematic transistors unless the table says otherwise.
 
@@ -59,17 +59,19 @@ side by side. The figures below come from it.
 | Mean fine LSB (MHz) | 0.409 | 0.391 | 0.425 | 0.35 to 0.5 (design budget) |
 | Fine slope at the preset, 16 codes either side (MHz) | 0.404 | 0.381 | 0.440 |  |
 | DCO power (mW) | 5.55 | 5.28 | 6.23 | 8 (design budget) |
-| DTC step (ps) | 34.4 | 48.4 | 24.5 | 9 to 30 (design budget) |
-| DTC gain G at FCW 25.125 | 9.26 | 6.58 | 12.98 |  |
-| DTC range margin (ps) | 975 | 1506 | 602 | at least 0 |
-| DTC INL over codes 0 to 19, largest (steps) | 0.025 | 0.024 | 0.029 |  |
+| DTC step (ps) | 34.6 | 48.6 | 24.6 | 9 to 30 (design budget) |
+| DTC gain G at FCW 25.125 | 9.21 | 6.55 | 12.92 |  |
+| DTC range margin (ps) | 293 | 546 | 115 | at least 0 |
+| DTC INL over the 20 codes, largest (steps) | 0.056 | 0.051 | 0.060 |  |
 | TDC LSB (ps) | 3.97 | 5.44 | 2.98 | at most 6 (design budget) |
-| TDC span (DTC steps) | 1.85 | 1.80 | 1.94 | at least 1.2 |
+| TDC span (DTC steps) | 1.84 | 1.79 | 1.93 | at least 1.2 |
 | TDC offset (ps) | 85.6 | 118.2 | 65.1 |  |
 | TDC spot conversions read right | 8 | 8 | 8 | every one |
-| Counter stop-gate delay at the largest lead (ps) | 68.8 | 92.0 | 51.8 |  |
-| Counter skip boundary (ps) | -16.0 | -14.2 | -12.9 |  |
-| COUNT setup and hold, smaller, over the CKFB period (%) | 37.6 | 26.3 | 41.3 |  |
+| Counter stop-gate delay at the largest lead (ps) | 68.9 | 92.9 | 51.9 |  |
+| Counter skip boundary (ps) | -16.2 | -14.7 | -15.7 |  |
+| COUNT setup and hold, smaller, over the CKFB period (%) | 38.8 | 29.4 | 41.5 | at least 25 (project row) |
+| Detector slope, smallest, outside 5 ps of the skip boundary | -1.30 | -0.50 | -0.80 | at least 0.9 (project row) |
+| Detector slope, largest, outside 5 ps of the skip boundary | 0.99 | 0.99 | 1.00 | at most 1.1 (project row) |
 | Bias current (uA) | 49.8 | 52.5 | 51.1 |  |
 
 The TDC's START passes through a replica of the counter's stop gate, so the TDC
@@ -130,26 +132,29 @@ that slope, where it was held to the chord of half the bank before.
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Settling run: locked | 1 | 1 | 1 | 1 |
-| Settling run: start lead, measured (UI) | 0.152 | 0.152 | 0.138 | at least 0.1 |
-| Settling run: lock time (ns) | 136 | 160 | 200 |  |
-| Settling run: model pull-in (cycles) | 17 | 14 | 22 |  |
-| Settling run: running logic clocks | 54 | 54 | 62 |  |
-| Settling run: cycle limit (logic clocks) | 60 | 57 | 65 |  |
-| Settling run: final edge error (UI) | 0.014 | 0.022 | 0.016 | within 0.05 |
-| Settling run: agreement with the model (%) | 9.1 | 12.5 | 19.9 | at most 20 |
-| Settling run: agreement floor, one TDC LSB (%) | 8.2 | 11.2 | 6.8 |  |
-| Settling run: skip boundary of the stop gate (ps) | -16.0 | -14.2 | -12.9 |  |
-| Settling run: EARLY aperture (ps) | -9.3 | -4.2 | -12.9 |  |
+| Settling run: start lead, measured (UI) | 0.175 | 0.161 | 0.135 | at least 0.1 |
+| Settling run: lock time (ns) | 168 | 160 | 280 |  |
+| Settling run: model pull-in (cycles) | 18 | 20 | 29 |  |
+| Settling run: running logic clocks | 56 | 60 | 69 |  |
+| Settling run: cycle limit (logic clocks) | 61 | 63 | 72 |  |
+| Settling run: final edge error (UI) | 0.015 | 0.011 | 0.017 | within 0.05 |
+| Settling run: agreement with the model (%) | 4.6 | 16.4 | 12.7 | at most 20 |
+| Settling run: agreement floor, one TDC LSB (%) | 7.1 | 10.6 | 6.9 |  |
+| Settling run: skip boundary of the stop gate (ps) | -16.2 | -14.7 | -15.7 |  |
+| Settling run: EARLY aperture (ps) | -11.5 | -6.1 | -12.8 |  |
 | Settling run: fine slope at the preset (MHz) | 0.416 | 0.398 | 0.429 |  |
+| Settling run: spur implied by its in-lock pattern (dBc) | -65.3 | -52.7 | -60.7 |  |
+| Settling run: same estimate on the matched model (dBc) | -65.6 | -51.5 | -67.6 |  |
+| Settling run: spur agreement (dB) | 0.36 | -1.16 | 6.92 | within 3 (project row) |
 | Ten-cycle run: locked | 1 | 1 | 1 | 1 |
 | Ten-cycle run: count errors | 0 | 0 | 0 | 0 |
 | Ten-cycle run: start error (UI) | 0.139 | 0.142 | 0.133 | at least 0.1 |
 | Ten-cycle run: corrections judged | 10 | 10 | 9 | at least 5 |
-| Ten-cycle run: in-loop fine gain over the fitted slope | 0.92 | 0.88 | 0.99 | 0.8 to 1.2 |
-| Ten-cycle run: DCO frequency offset (MHz) | 0.37 | 0.47 | 1.18 | within 2 |
-| Ten-cycle run: edge error against the loop model (UI) | 0.0057 | 0.0024 | -0.0022 | within one TDC LSB |
+| Ten-cycle run: in-loop fine gain over the fitted slope | 0.91 | 0.89 | 0.93 | 0.8 to 1.2 |
+| Ten-cycle run: DCO frequency offset (MHz) | 0.38 | 0.47 | 1.28 | within 2 |
+| Ten-cycle run: edge error against the loop model (UI) | 0.0094 | 0.0026 | -0.0025 | within one TDC LSB |
 | Ten-cycle run: supply power (mW) | 33.6 | 25.4 | 40.7 | at most 90 at tt |
-| Ten-cycle run: agreement with the rows' model (%) | 41.6 | 4.1 | 90.8 |  |
+| Ten-cycle run: agreement with the rows' model (%) | 39.7 | 7.4 | 91.3 |  |
 | Ten-cycle run: agreement floor, one TDC LSB (%) | 9.0 | 12.0 | 7.0 |  |
 
 The settling bench then builds the rows' model from its own tables, through the
@@ -165,12 +170,22 @@ same gate-delay table as the run's behavioural counter, with its skip boundary,
 and both place the lock lead on the highest rising crossing of lead plus gate
 delay (notes on the loop model's stop-gate table and on the settling run lock
 lead), so the detector's reversed slope next to the skip boundary is in both.
-At tt the run stopped 24 clocks after lock. At slow and fast its error entered
-the window for good 6 and 3 cycles after the model's slowest pull-in, so the
-cycle limit ended the run with 34 and 37 cycles in the window, and the verdict
-held. The agreement meets the 20 % at every corner, at fast with no margin (19.9 %,
-against 13.7 % when the model was built from the settling fit with the gate's
-delay at the lock lead).
+The run locked at every corner. The logic ran 56, 60 and 69 clocks at tt, slow
+and fast, of the 58, 60 and 69 that the cycle limit leaves after the 3 start
+clocks, so at slow and fast the limit ended the run, with the verdict's 32
+in-window cycles met. At fast the logic's error swung between -0.11 and +0.06
+UI for about 30 cycles before it drifted into the window, the reversed slope of
+the stop gate next to its boundary (row detector_slope_min). The agreement meets
+the 20 % at every corner (4.6, 16.4 and 12.7 %).
+
+The run also prints the spur that its own in-lock pattern implies: a tone at
+15.625 MHz with two harmonics and a line, fitted to the last 32 in-window cycles
+of the logic's phase error, times the open-loop gain at the run's own gain,
+beside the same estimate on the model run matched to its start (note on the
+settling run spur from its own phase-error pattern). The two agree within 0.36
+dB at tt and 1.16 dB at slow. At fast the run's window still drifts by about 25
+mUI with the hunting, and the pattern reads 6.9 dB above the model (row
+spur_agreement, pending with the stop gate).
 
 The ten-cycle run builds the same model from its own tables and prints
 `cycles_agreement_pct`, the largest difference over its ten judged cycles in
@@ -215,14 +230,25 @@ yet.
 
 | Figure (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 1.84 | 1.82 | 1.96 | 1.6 to 2.4 at tt, 1.2 to 3.6 |
-| Peaking (dB) | 1.00 | 1.01 | 0.95 | at most 2 |
-| Loop gain over nominal | 0.969 | 0.956 | 1.034 |  |
-| Spur at 15.6 MHz, lane clock (dBc) | -73.7 | -65.6 | -77.5 | at most -40 |
-| Spur at 15.6 MHz, DCO (dBc) | -67.7 | -59.5 | -71.5 |  |
-| Lock time (us) | 7.14 | 6.15 | 7.05 | at most 15 |
-| G error at lock (%) | 0.14 | 0.16 | 0.07 | at most 2 |
-| Worst G error at lock, FCW_F 0.05 to 0.45 (%) | 0.33 | 1.30 | 0.70 | at most 2 (project row) |
+| Bandwidth (MHz) | 1.69 | 1.50 | 1.88 | 1.6 to 2.4 at tt, 1.2 to 3.6 |
+| Peaking (dB) | 1.08 | 1.19 | 0.98 | at most 2 |
+| Loop gain over nominal | 0.881 | 0.773 | 0.990 |  |
+| Detector slope at the lock lead | 0.909 | 0.809 | 0.957 |  |
+| Spur at 15.6 MHz, lane clock (dBc) | -69.5 | -48.7 | -58.3 | at most -40 |
+| Spur at 15.6 MHz, DCO (dBc) | -63.5 | -42.6 | -52.3 |  |
+| Lock time (us) | 7.21 | 4.36 | 6.63 | at most 15 |
+| G error at lock (%) | 1.45 | 1.28 | 0.94 | at most 2 |
+| Worst G error at lock, FCW_F 0.05 to 0.45 (%) | no lock | 4.38 | no lock | at most 2 (project row) |
+
+The model now takes the stop gate's delay table with its skip boundary, so the
+detector's gain at the lock lead is the slope of lead plus gate delay there
+(0.909, 0.809 and 0.957 at tt, slow and fast), and the loop gain, bandwidth and
+peaking follow it (note on the loop model's stop-gate table). With that table
+FCW 25.25 started with G 30 % low does not lock at tt and fast and locks with G
+4.38 % off at slow, so the worst G error over the range reads no lock at tt and
+fast. The same tables with the gate held at the delay of its largest lead give
+at most 1.56 %, so the miss comes from the stop gate's reversed slope next to
+its boundary, and the row stays pending with detector_slope_min.
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
 so the phase noise and the jitter are estimates from simulated sensitivities and
@@ -242,11 +268,11 @@ of the FREF pin are not in the estimate yet.
 
 | Figure (estimate, model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Integrated jitter, lane clock (ps rms) | 0.374 | 0.444 | 0.344 | at most 1.5 at slow |
-| TDC quantisation share (ps) | 0.238 | 0.328 | 0.186 | 0.45 (design budget) |
-| DTC and reference share (ps) | 0.058 | 0.094 | 0.039 | 0.30 (design budget) |
-| DCO device share (ps) | 0.185 | 0.200 | 0.167 | 0.30 (design budget) |
-| Fine-bank modulator share (ps) | 0.214 | 0.202 | 0.233 | 0.30 (design budget) |
+| Integrated jitter, lane clock (ps rms) | 0.374 | 0.437 | 0.344 | at most 1.5 at slow |
+| TDC quantisation share (ps) | 0.228 | 0.301 | 0.182 | 0.45 (design budget) |
+| DTC and reference share (ps) | 0.059 | 0.091 | 0.039 | 0.30 (design budget) |
+| DCO device share (ps) | 0.196 | 0.227 | 0.171 | 0.30 (design budget) |
+| Fine-bank modulator share (ps) | 0.214 | 0.201 | 0.233 | 0.30 (design budget) |
 | DCO phase noise at 1 MHz (dBc/Hz) | -106.3 | -105.7 | -106.9 |  |
 | DCO phase noise at 10 MHz (dBc/Hz) | -127.9 | -127.2 | -128.4 |  |
 | Clamp share of the white DCO noise (%) | 4.1 | 3.8 | 4.3 |  |
@@ -336,34 +362,31 @@ normal one, so they keep a core each while the divider samples and the block
 decks fill the rest. The divider samples and the behavioural loop then wait for
 about 50 minutes, past the 30-minute time-out of a deck run, so the sign-off
 configuration triples every time-out. The table below gives the CPU time a
-corner of each bench in the sign-off run of commit abaeca3, against the budgets of
+corner of each bench in the sign-off run of commit ae5bbf4, against the budgets of
 the architecture, which hold under the load of a whole sign-off run.
 
 | Bench | tt | slow | fast | Budget a corner |
 |---|---|---|---|---|
-| blocks, short characterisation, noise decks and model (CPU min) | 18.8 | 18.4 | 19.9 | 25 (blocks) plus 10 (noise) |
-| divider, 30 samples (CPU min) | 21.1 | 20.1 | 21.2 | 15 |
-| divider, one sample (CPU s) | 41 to 47 | 39 to 41 | 42 to 43 | 30 |
-| settle (CPU min) | 37.5 | 34.6 | 42.6 | 45 |
-| settle, fit in three threads (CPU min) | 13.6 | 13.0 | 13.6 | |
-| settle, loop (CPU s a reference cycle) | 24.7 | 22.3 | 26.3 | |
-| cycles (CPU min) | 51.0 | 46.5 | 50.8 | 50 |
-| cycles, fit in three threads (CPU min) | 13.5 | 12.9 | 13.7 | |
+| blocks, short characterisation, noise decks and model (CPU min) | 14.0 | 13.5 | 14.3 | 25 (blocks) plus 10 (noise) |
+| divider, 30 samples (CPU min) | 19.2 | 18.1 | 19.3 | 15 |
+| divider, one sample (CPU s) | 37 to 43 | 35 to 37 | 38 to 39 | 30 |
+| settle (CPU min) | 25.0 | 24.5 | 30.0 | 45 |
+| settle, fit in three threads (CPU min) | 10.6 | 10.3 | 10.9 | |
+| settle, loop (CPU s a reference cycle) | 14.3 | 13.3 | 15.8 | |
+| cycles (CPU min) | 38.1 | 35.6 | 37.7 | 50 |
+| cycles, fit in three threads (CPU min) | 10.6 | 10.3 | 10.8 | |
 | cycles, loop (CPU s a reference cycle) | 153 | 146 | 152 | |
 
-The blocks bench, with the noise decks and the model, and the settling run keep
-to their budgets at every corner. The settling run now stops 24 logic clocks
-after the logic declares lock, and took 37.5, 34.6 and 42.6 CPU minutes, where
-it took 48.3, 45.9 and 54.0 when it ran on for 72 cycles after the phase error
-entered the window (sign-off run of commit 22f3728). The ten-cycle run now also
-characterises the counter, so that the rows' model can be built from its own
-tables, and its fit grew from 7.5 to 7.9 CPU minutes to 12.9 to 13.7. The bench
-then misses its 50 CPU minutes at tt and fast (51.0 and 50.8). A divider sample
-takes 39 to 47 CPU seconds against 30, and its window step cannot be coarsened
-within the 3 % rule (note on the divider window step). Both stay in
-`signoff/pending`. The sign-off run took 51.6 minutes of wall time on 8 cores
-(stages: set-up 2 s, build 22 s, tests 81 s, sign-off 2988 s), within the cap
-of 80 minutes, and its benches printed 382 CPU minutes between them.
+Every bench but the divider keeps to its budget at every corner. The DTC of 20
+stages halved the settling run's CPU time a reference cycle (24.7 to 14.3 at tt
+in the run of commit abaeca3 and this one) and cut the ten-cycle run from 51.0,
+46.5 and 50.8 CPU minutes to 38.1, 35.6 and 37.7. The settling run's fit and
+the ten-cycle run's fit each fell by about 3 CPU minutes. A divider sample takes
+35 to 43 CPU seconds against 30, and its window step cannot be coarsened within
+the 3 % rule (note on the divider window step), so it stays in
+`signoff/pending`. The sign-off run took 40.2 minutes of wall time on 8 cores
+(stages: set-up 2 s, build 19 s, tests 78 s, sign-off 2312 s), within the cap of
+80 minutes.
 
 ## 2 Use
 
