@@ -246,8 +246,9 @@ detector's gain at the lock lead is the slope of lead plus gate delay there
 peaking follow it (note on the loop model's stop-gate table). With that table
 FCW 25.25 started with G 30 % low does not lock at tt and fast and locks with G
 4.38 % off at slow, so the worst G error over the range reads no lock at tt and
-fast. The same tables with the gate held at the delay of its largest lead give
-at most 1.56 %, so the miss comes from the stop gate's reversed slope next to
+fast. The blocks tables of the sign-off run of commit 84f279a, run through the
+model outside CI with the gate held at the delay of its largest lead, give at
+most 1.56 %, so the miss comes from the stop gate's reversed slope next to
 its boundary, and the row stays pending with detector_slope_min.
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
