@@ -475,6 +475,12 @@ exists yet.
      - moderate
      - The DTC testbench converges at every crossing.
      - The DTC's crossing run (to come).
+   * - R4-17
+     - The README gave the lock row as met without naming FCW 25.125, and no
+       result at slow and cold; the loop fails in both cases.
+     - moderate
+     - The README states both failures.
+     - Pending rows lock-near-integer and loop-slow-cold.
 
 4 Checked and Sound
 ===================

@@ -95,7 +95,10 @@ samples a corner) gives the worst lanes below.
 | div2 power, largest sample (mW) | 5.96 | 4.56 | 7.06 | 8 (design budget) |
 | Power of one phase buffer, largest sample (mW) | 3.49 | 2.48 | 4.35 | 3 (design budget) |
 
-The loop closes on transistors at every corner in the ten-cycle run. The
+The loop closes on transistors at every corner in the ten-cycle run. Those are
+the three corners of the sign-off. At slow and cold (ss, 1.14 V, -40 °C) CKFB
+does not reach the rails, the counter miscounts in every reference cycle, and
+the loop fails (design review R4-15). The
 settling run (folder `settle/CORNER`) holds only the DTC, the TDC and the kit
 cells at the logic's pins as transistors and runs the logic by d_cosim. The DCO,
 divider, CKFB buffer and counter are a behavioural model fitted at the corner
@@ -236,9 +239,14 @@ yet.
 | Detector slope at the lock lead | 0.909 | 0.809 | 0.957 |  |
 | Spur at 15.6 MHz, lane clock (dBc) | -69.5 | -48.7 | -58.3 | at most -40 |
 | Spur at 15.6 MHz, DCO (dBc) | -63.5 | -42.6 | -52.3 |  |
-| Lock time (us) | 7.21 | 4.36 | 6.63 | at most 15 |
-| G error at lock (%) | 1.45 | 1.28 | 0.94 | at most 2 |
+| Lock time at FCW 25.125 (us) | 7.21 | 4.36 | 6.63 | at most 15 |
+| G error at lock at FCW 25.125 (%) | 1.45 | 1.28 | 0.94 | at most 2 |
 | Worst G error at lock, FCW_F 0.05 to 0.45 (%) | no lock | 4.38 | no lock | at most 2 (project row) |
+
+Within 1/32 of an integer FCW the loop as built misses the lock row. G then
+moves only at each PHR_F wrap and the gear waits for 32 reversals of those
+updates, so from G 30 % off the loop does not lock within 15 us, and nearest
+the integer it does not even from an exact G.
 
 The model now takes the stop gate's delay table with its skip boundary, so the
 detector's gain at the lock lead is the slope of lead plus gate delay there
